@@ -1,0 +1,73 @@
+# attest-rows: build the at_ cell library, check it and test it.
+#   make signoff   build every cell from source and run the sign-off
+#   make test      run the tests
+#   make views     (developers) copy regenerated schematics, sticks and views into the committed folders
+
+CELLS := at_einvp_1 at_mux2i_1
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
+PYTHON := .venv/bin/python
+HDL21_PYTHON := .venv-hdl21/bin/python
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all lib venv netlists sticks layout views extract test signoff clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: lib
+
+# virtual environments
+venv: .venv/stamp .venv-hdl21/stamp
+
+.venv/stamp: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+.venv-hdl21/stamp:
+	python3 -m venv .venv-hdl21
+	.venv-hdl21/bin/pip install --quiet --disable-pip-version-check hdl21==7.0.0 sky130-hdl21==7.0.0
+	touch $@
+
+# make lib writes only under build/ and the uncommitted layouts lib/CELL.mag and lib/CELL.gds
+lib: netlists sticks layout $(CELLS:%=build/views/%.lef)
+
+netlists: .venv-hdl21/stamp
+	$(HDL21_PYTHON) -m cells.netlists --out build/netlists $(CELLS)
+
+sticks: $(CELLS:%=build/sticks/%.stick)
+
+build/sticks/%.stick: lib/%.spice cellgen/stick.py cellgen/spice.py attest_rows/kit.py .venv/stamp
+	$(PYTHON) -m cellgen.stick $< --out build/sticks
+
+# the layout is drawn from the committed stick file
+layout: $(CELLS:%=lib/%.gds)
+
+build/raw/%.gds: cells/sticks/%.stick cellgen/draw.py attest_rows/kit.py .venv/stamp
+	$(PYTHON) -m cellgen.draw $< --out build/raw
+
+lib/%.gds: build/raw/%.gds cellgen/magic/import.tcl
+	CELL=$* RAW=build/raw OUT=lib magic -dnull -noconsole -rcfile $(MAGICRC) cellgen/magic/import.tcl > build/magic_$*.log 2>&1 || (cat build/magic_$*.log; exit 1)
+	test -s $@
+
+build/views/%.lef: lib/%.gds lib/%.spice cellgen/lef.py .venv/stamp
+	$(PYTHON) -m cellgen.lef $< --schematic lib/$*.spice --out $@
+
+# developers only: CI never copies into committed folders, so a stale committed file fails there
+views: netlists sticks $(CELLS:%=build/views/%.lef)
+	cp $(CELLS:%=build/netlists/%.spice) lib/
+	cp $(CELLS:%=build/sticks/%.stick) cells/sticks/
+	cp $(CELLS:%=build/views/%.lef) lib/
+
+extract: lib
+	signoff extract signoff/at_sc.toml $(CELLS)
+
+test: .venv/stamp
+	$(PYTHON) -m pytest -q tests
+
+signoff: extract
+	signoff run signoff/at_sc.toml
+
+clean:
+	rm -rf build $(CELLS:%=lib/%.gds) $(CELLS:%=lib/%.mag)

@@ -1,0 +1,228 @@
+Design review
+=============
+
+Each failing case that a review of the design finds gets one row in this
+table. The row gives its severity, the fix or the reason for none, and the
+test or run that covers it. Where nothing covers a row yet, the last column
+names the issue that will add the cover. The DR rows come from the review of
+the plan before any design work, and the R2 rows from the second review
+(issue 12). Work that changes the architecture is read by one fresh reviewer
+of the same kind before it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 35 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - The kit's mux2i_1, read and written back by Magic with the kit's
+       magicrc, came out with hvtp starting 0.235 um inside its side and
+       nsdm and psdm 0.01 um short of both sides. Abutted copies then broke
+       the 0.38 um implant spacing, side by side and across a mirrored row.
+     - ``import.tcl`` sets ``gds maskhints yes`` before reading, which keeps
+       the implants as drawn.
+     - ``tests/test_magic_gds.py`` (implants span the full cell width in the
+       Magic GDS), and signoff's abutment check in the whole signoff run in
+       CI.
+   * - DR-2
+     - high
+     - ORFS synthesis ends with ``check -assert``, which stops with
+       "multiple conflicting drivers" when two einvp_1 cells drive one net.
+       The block's tri-state bus would never reach floorplan.
+     - The structural netlist goes in through ``SYNTH_NETLIST_FILES`` and
+       Yosys does not run.
+     - Not built yet. The block issue (7) adds the block run in CI.
+   * - DR-3
+     - high
+     - The kit's sides hardly repeat (874 sides give 821 classes on
+       sky130_fd_sc_hd), so all pairs in four flips come to about 670,000
+       junctions. That is about 90 minutes and 20 GB in KLayout, or 4.6 hours
+       in Magic, for hd alone.
+     - ``abut`` decides every pair from side profiles and spacing
+       arithmetic. Both DRC engines run only on our own cells (with each
+       other and with every kit cell), on flagged pairs and on a committed
+       list of kit pairs. The full kit-by-kit run is a make target outside
+       CI, with its result in ``reports/``.
+     - Not built yet. The abut issue (9) adds the kit-library report test and
+       a timed run of the make target.
+   * - DR-4
+     - medium
+     - With nwell drawn exactly to the cell edge, P diffusion 0.135 um from
+       the side has only 0.135 um of enclosure against the 0.18 um rule
+       (difftap.8) at a row end. sky130hd places no endcaps there.
+     - Nwell runs 0.19 um past both sides, as in the kit's cells.
+     - Signoff's drc check on each cell in CI. The routed block is checked
+       once the block issue (7) builds it.
+   * - DR-5
+     - medium
+     - Met1 tracks at 0.34 um pitch over 0.46 um sites give a cell 17 track
+       phases. On the kit LEF, 845 of 1,707 li1 signal pins have two
+       crossings at the origin but only 428 keep two at every phase
+       (clkinv_1 pin A has none at 13 of the 17).
+     - ``pins`` counts crossings at every phase in both flips and reports
+       the worst. Our pins are drawn wide enough to pass at every phase.
+     - Not built yet. The pins issue (8) adds the pins tests and the
+       blocked-crossing case.
+   * - DR-6
+     - high
+     - At TOV = TCL + 5 ps a two-flop chain does not race, because the
+       receiving flop's V1 still needs about TC1 after its D moves. In a tt
+       sketch TC1 was 31 ps and V1 fell only to 1.77 V with D 5 to 15 ps
+       ahead of CLKB, so a planted race there could never show.
+     - The race threshold is found by bisection and the planted race sits
+       5 ps past it. TOV < TCL + TCOMB stays the conservative design rule,
+       and a case at TC1 + 5 ps must capture.
+     - Not built yet. The overlap study issue (10) adds it, and until then
+       the spec rows planted_race and planted_capture_holds stand in
+       ``signoff/pending``.
+   * - DR-7
+     - high
+     - Magic snaps its input to the 5 nm grid. A vertex moved off grid in
+       the generator is gone from the built GDS, and the grid fault could
+       not be caught.
+     - The off-grid vertex is planted in the built GDS, after Magic. The
+       other damaged cases survive Magic (checked for the nwell notch).
+     - Not built yet. The grid issue (3) adds the grid fault entry and its
+       damaged case.
+   * - DR-8
+     - medium
+     - The pending list refuses rows under which nothing fails, and a locked
+       list would have had no room for checker misses.
+     - The pending list is not locked. Each checker miss gets a row of its
+       own, and a row is removed in the change that meets it.
+     - ``signoff/pending`` is not locked, and CI prints it (``.ci/run``).
+   * - DR-9
+     - medium
+     - OpenROAD has an open report of ``improve_placement`` failing with
+       DPL-0400 on multi-height cells. A reviewer's small test with 8
+       double-height cells passed.
+     - The block keeps detailed-placement optimisation unless it fails, and
+       then sets ``ENABLE_DPO = 0`` with that reason. A script fails the flow
+       when a double-height cell starts on an odd row.
+     - Not built yet. The mux4 issue (4) and the block issue (7) add the
+       placement and block runs.
+   * - DR-10
+     - medium
+     - The kit's sky130_fd_sc_hdll folder has no ``techlef/`` and its merged
+       LEF has no SITE or grid. A checker that expects the hd folder shape
+       exits 2 on it.
+     - The cell LEF is found by glob and the technology LEF comes from
+       ``--tech-lef`` (sky130_fd_sc_hd's by default). The report names the
+       one used.
+     - Not built yet. The checker issue (3) adds a test on the hdll folder.
+   * - DR-11
+     - medium
+     - The LEF and Liberty writers wrote straight into the committed
+       ``lib/``, so the ``rebuilt`` check compared each file with itself.
+     - Writers write into ``build/views/`` and ``make views`` copies into
+       ``lib/``. The ``rebuilt`` check compares the two.
+     - Signoff's ``rebuilt`` check compares ``lib/*.lef`` with
+       ``build/views/*.lef`` in CI.
+   * - DR-12
+     - high
+     - CI did not fit in 60 minutes on 2 cores. Characterisation alone took
+       64 core-minutes, and the plan's steps added up to about 65 minutes
+       even with perfect sharing.
+     - Budgets are kept in core-minutes. Transients use a 10 ps step (kit
+       mux2i_1 delays moved by at most 0.36 ps and ran six times faster).
+       The block uses the committed Liberty and runs alongside
+       characterisation, and ``.ci/run`` is timed pinned to two cores.
+     - The two-core timing of ``.ci/run`` is recorded in ``README.md``.
+       Characterisation and the block are not built yet (issues 6 and 7).
+   * - DR-13
+     - high
+     - In a schematic sketch a 1.0 um M2 to M4 stack fails capture with CLK
+       edges of 45 ps or faster at tt (60 ps at ss), which the kit's clock
+       buffers deliver. A 2.0 um stack races from 150 ps at tt. The inverter
+       NMOS is already at the 0.42 um floor, so its width cannot lengthen
+       TOV.
+     - The stack is sized first (1.4 to 1.6 um held in the sketch) and TOV
+       is set by the inverter NMOS length. The CLK slew range is stated at
+       both ends and the block checks every flop's CLK slew in OpenSTA. The
+       race margin goes into the hold constraint.
+     - Not built yet. The overlap flop issue (5) adds it, and until then the
+       spec rows overlap_capture, overlap_race and overlap_m67 stand in
+       ``signoff/pending``.
+   * - DR-14
+     - medium
+     - Five faults that each rebuild the whole library in a copy take about
+       10 of the 15 minutes that the plan gave the whole signoff run.
+     - Each fault's build remakes only the damaged cell, and the signoff
+       budget is taken from a timed whole run.
+     - Not built yet. The faults come with the checker issues (3 and 8).
+   * - DR-15
+     - medium
+     - Found while writing the plan. The kit's combined models have no bin
+       for sky130_fd_pr__nfet_01v8 at W = 0.36 um, L = 0.15 um, and ngspice
+       stops with "could not find a valid modelname".
+     - Pull-downs stay at 0.42 um or wider, which the specification allows.
+     - ``tests/test_model_bins.py`` (an ngspice ``.op`` on each schematic at
+       tt, and a made-up nfet_01v8 at 0.36 um that must fail).
+   * - R2-1
+     - high
+     - The overlap flop's dynamic Q node is its output pin. Routed coupling
+       or charge sharing with a mux4 tree node can lose a stored 1 while CLK
+       is low.
+     - Two inverters inside the cell sit between the dynamic node and pin Q.
+       Droop is measured on the internal node, and the window bounds and the
+       area are derived again.
+     - Not built yet. The overlap flop issue (5) adds it, and until then
+       ``attest-rows:r2:flop_output_buffered`` stands in
+       ``signoff/pending``.
+   * - R2-2
+     - high
+     - A flop holding 1 dips its Q inside the next flop's capture window,
+       which slows the V1 discharge of the next stage.
+     - TC1 and the capture margin are measured with D driven by another
+       extracted at_dfxtp_ov_1 at its lightest load, over the whole CLK slew
+       range.
+     - Not built yet. The overlap flop issue (5) adds it, and until then
+       ``attest-rows:r2:tc1_driven_by_flop`` stands in ``signoff/pending``.
+   * - R2-3
+     - high
+     - The race and M6/M7 margins state no Q load. A 20 fF load hides a
+       failure that shows at 3 fF.
+     - Every overlap margin is measured at the lightest load allowed, which
+       is one extracted D pin with no wire, or the smallest Liberty load if
+       that is lower.
+     - Not built yet. The overlap flop issue (5) adds it, and until then
+       ``attest-rows:r2:margins_at_lightest_load`` stands in
+       ``signoff/pending``.
+   * - R2-4
+     - high
+     - Setup and hold bisection accepts data that reaches Q much later than
+       the Liberty CLK-to-Q.
+     - A setup or hold point also fails when its CLK-to-Q is more than 10%
+       above the early-data CLK-to-Q at the same slew and load.
+     - Not built yet. The characterisation issue (6) adds it, and until then
+       ``attest-rows:r2:setup_counts_late_q`` stands in
+       ``signoff/pending``.
+   * - R2-5
+     - high
+     - ``make lib`` in CI copied fresh views over the committed ones before
+       the ``rebuilt`` check ran, so a stale committed LEF or stick file
+       could never fail.
+     - Done. ``make lib`` writes only under ``build/`` (netlists to
+       ``build/netlists``, sticks to ``build/sticks``, views to
+       ``build/views``). The layout, which is not committed, goes to
+       ``lib/CELL.mag`` and ``lib/CELL.gds`` and is drawn from the committed
+       stick file. Only the developer command ``make views`` copies into
+       committed folders, and ``.ci/run`` never calls it.
+     - ``tests/test_committed.py`` (regenerated netlists and stick files
+       equal the committed ones) and signoff's ``rebuilt`` check on
+       ``lib/*.lef``, both in CI.
+   * - R2-6
+     - medium
+     - Stage 1 of ``abut`` compares shapes only when their y-intervals
+       overlap. Two li1 corners 0.12 um apart on a diagonal pass against the
+       0.17 um rule.
+     - Stage 1 compares shapes whose y-intervals come within the rule
+       distance, using the corner-to-corner distance where they do not
+       overlap. A diagonal damaged case goes into ``tests/cases/``.
+     - Not built yet. The abut issue (9) adds it, and until then
+       ``attest-rows:r2:abut_diagonal`` stands in ``signoff/pending``.

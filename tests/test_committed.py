@@ -1,0 +1,32 @@
+"""Committed schematics and stick files equal what their generators write now."""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+from cellgen import spice, stick
+
+from .conftest import BUILT_CELLS, ROOT
+
+
+@pytest.mark.parametrize("cell", BUILT_CELLS)
+def test_stick_file_is_regenerated_unchanged(cell, tmp_path):
+    source = f"lib/{cell}.spice"
+    schematic = spice.read(ROOT / source)
+    with open(tmp_path / "new.stick", "w") as f:
+        stick.write(schematic, source, f)
+    committed = (ROOT / "cells" / "sticks" / f"{cell}.stick").read_text()
+    assert (tmp_path / "new.stick").read_text() == committed, f"cells/sticks/{cell}.stick is stale: run make views"
+
+
+def test_schematics_are_regenerated_unchanged(tmp_path):
+    python = ROOT / ".venv-hdl21" / "bin" / "python"
+    assert python.exists(), "the Hdl21 venv is missing: run make venv"
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    subprocess.run([str(python), "-m", "cells.netlists", "--out", str(tmp_path), *BUILT_CELLS],
+                   cwd=ROOT, env=env, check=True, capture_output=True)
+    for cell in BUILT_CELLS:
+        fresh = (tmp_path / f"{cell}.spice").read_text()
+        assert fresh == (ROOT / "lib" / f"{cell}.spice").read_text(), f"lib/{cell}.spice is stale: run make views"

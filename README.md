@@ -1,0 +1,39 @@
+# attest-rows
+
+attest-rows is a small SKY130 standard-cell library (the `at_` cells) together with a checker for SKY130 cell libraries. Our cells are drawn by our own generator from Hdl21 netlists, pass through Magic, and are judged by the machine's sign-off command. They use the row template of sky130_fd_sc_hd, so they abut the kit's cells in the same rows.
+
+## Set-up
+
+On a fresh machine two commands do all of the set-up:
+
+```
+make signoff    # venvs, every cell from source, extraction, and the whole sign-off
+make test       # the tests (pytest)
+```
+
+The project needs these tools on the machine: GNU make, Python 3.10 or later, Magic, Netgen, ngspice, the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command. `signoff run signoff/at_sc.toml` ends with one verdict line. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the list of what is not built or not met yet.
+
+The Makefile makes two venvs: `.venv` for our packages (gdstk, klayout, networkx, numpy, pytest) and `.venv-hdl21` for the netlists (hdl21 and sky130-hdl21 7.0.0). If Hdl21 stops being served, the netlists can be written as plain Python with the same device names.
+
+## How a cell is made
+
+| Step | Command | Writes |
+|---|---|---|
+| schematic | `python -m cells.netlists` (Hdl21) | `build/netlists/CELL.spice`, committed as `lib/CELL.spice` |
+| sticks | `python -m cellgen.stick lib/CELL.spice` | `build/sticks/CELL.stick`, committed in `cells/sticks/` |
+| drawing | `python -m cellgen.draw cells/sticks/CELL.stick` | `build/raw/CELL.gds` |
+| Magic | `cellgen/magic/import.tcl` | `lib/CELL.mag`, `lib/CELL.gds` (not committed) |
+| LEF | `python -m cellgen.lef lib/CELL.gds` | `build/views/CELL.lef`, committed as `lib/CELL.lef` |
+
+`make lib` writes only under `build/` and the uncommitted layouts in `lib/`. The layout is drawn from the committed stick file, so it is decided by committed text. `make views` is the developers' command that copies regenerated schematics, stick files and views into the committed folders. CI never runs it, so a stale committed file fails the tests (`tests/test_committed.py`) or signoff's `rebuilt` check.
+
+The row template, the kit's layer numbers and the rule values live in `attest_rows/kit.py`, which the generator imports. The cells and their template are described in `doc/cells.rst`, and the project's design-review table is `doc/design_review.rst`.
+
+## CI
+
+`.ci/run` builds the library from a clean clone, extracts it, runs `make test` and the whole `signoff run`, prints `signoff/pending`, and fails when the sign-off says FAIL.
+
+| Run | Wall time |
+|---|---|
+| `.ci/run` on a clean clone, 8 cores | to be measured |
+| `taskset -c 0,1 bash .ci/run`, 2 cores | to be measured |
