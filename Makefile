@@ -4,7 +4,9 @@
 #   make views     (developers) copy regenerated schematics, sticks and views into the committed folders
 
 CELLS := at_einvp_1 at_mux2i_1
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it names the folder that holds the sky130A kit)
+endif
 PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 PYTHON := .venv/bin/python

@@ -161,6 +161,7 @@ def macro(gds, schematic, cell):
     shapes = pin_shapes(layout, top, ports)
 
     lines = [
+        f"# {cell}: written by cellgen.lef from {gds}, do not edit",
         "VERSION 5.7 ;",
         "  NOWIREEXTENSIONATPIN ON ;",
         '  DIVIDERCHAR "/" ;',

@@ -23,12 +23,18 @@ RAILS = {"p": POWER, "n": GROUND}
 N_DIFF_BOTTOM = 0.235        # poly endcaps keep poly spacing to the mirrored row below
 P_DIFF_TOP = 2.485
 GATE_TO_CONTACT = 0.345       # li1 strap beside a gate pad keeps li1 spacing
+GATE_TO_RAIL = 0.24           # a rail contact's li1 never enters the channel; the gates on
+                              # either side still keep their poly pads apart on one row
 GATE_TO_GATE = 0.48           # across an uncontacted node, poly pads at one y keep poly spacing
 GATE_TO_SPLIT = 0.51          # the same beside a split gate, whose pads are wider than tall
 BREAK = 0.52                  # two contacts across a diffusion break
 END = 0.125 + kit.ROW["diff.side_space"]  # contact centre to cell side
 ROW_PITCH = 0.48              # split poly pads, one above the other
+LI1_REACH = 0.34              # li1 nodes of two nets on one level
 SPLIT_LI1_REACH = 0.42        # li1 of another net keeps this far from a split pad's centre
+PAD_REACH = 0.48              # two poly pads on one row
+MET1_REACH = 0.37             # met1 nodes of two nets on one level (0.23 pad and 0.14 space)
+SPLIT_PAD_REACH = 0.51        # the same when either pad belongs to a split gate
 PDIFF_TO_POLY_LICON = 0.235   # licon.9 with psdm.5a
 
 LEVELS = ("n", "nrow", "prow", "p")
@@ -173,15 +179,26 @@ class Placement:
         items.append(("slot", previous))
 
         # uncontacted slots between two gates vanish, and the gates close up
+        def rail_only(pnet, nnet, pc, nc):
+            return (pc or nc) and (not pc or pnet == POWER) and (not nc or nnet == GROUND)
+
         x = 0.0
         last = None
+        last_rail = False
         for index, (kind, data) in enumerate(items):
             if kind == "break":
                 x += BREAK
             elif kind == "gate":
-                step = {None: 0.0, "slot": GATE_TO_CONTACT, "open": GATE_TO_GATE}[last]
-                if last == "open" and (data[0] != data[1] or self.gates[-1][1] != self.gates[-1][2]):
-                    step = GATE_TO_SPLIT
+                if last == "slot":
+                    step = GATE_TO_CONTACT
+                    if last_rail:
+                        split = data[0] != data[1] or (self.gates and self.gates[-1][1] != self.gates[-1][2])
+                        step = SPLIT_PAD_REACH / 2 if split else GATE_TO_RAIL
+                elif last == "open":
+                    split = data[0] != data[1] or self.gates[-1][1] != self.gates[-1][2]
+                    step = GATE_TO_SPLIT if split else GATE_TO_GATE
+                else:
+                    step = 0.0
                 x += step
                 self.gates.append([x, *data])
             else:
@@ -191,8 +208,14 @@ class Placement:
                 if inner and not (pc or nc):
                     last = "open"
                     continue
+                last_rail = bool(rail_only(pnet, nnet, pc, nc))
                 if last == "gate":
-                    x += GATE_TO_CONTACT
+                    step = GATE_TO_CONTACT
+                    if last_rail:
+                        after = items[index + 1][1] if index + 1 < len(items) and items[index + 1][0] == "gate" else None
+                        split = self.gates[-1][1] != self.gates[-1][2] or (after is not None and after[0] != after[1])
+                        step = SPLIT_PAD_REACH / 2 if split else GATE_TO_RAIL
+                    x += step
                 self.slots.append([x, pnet, nnet, pc, nc])
             last = kind
 
@@ -237,6 +260,9 @@ class Router:
         self.terminals = {}    # net -> list of sets of nodes
         self.fixed = {}        # node -> net, pre-assigned
         self.split = set()     # li1 nodes of split poly contacts
+        self.gate_nets = {x: (pnet, nnet) for x, pnet, nnet in placement.gates}
+        self.ports = [p for p in placement.schematic.ports
+                      if placement.schematic.directions[p] != "B" and p not in (POWER, GROUND)]
 
         for x, pnet, nnet, pc, nc in placement.slots:
             for side, net, contacted in (("p", pnet, pc), ("n", nnet, nc)):
@@ -290,20 +316,48 @@ class Router:
         owner = self.owner.get(node)
         if owner is not None and owner != net:
             return True
-        index = self.xs.index(node[1])
-        if node[0] == "li1":
-            for j in (index - 1, index + 1):
-                if 0 <= j < len(self.xs) and abs(self.xs[j] - node[1]) < SPLIT_LI1_REACH:
-                    other = ("li1", self.xs[j], node[2])
-                    if other in self.split and self.owner[other] != net:
+        layer, x, level = node
+        index = self.xs.index(x)
+        neighbours = [self.xs[j] for j in (index - 2, index - 1, index + 1, index + 2) if 0 <= j < len(self.xs)]
+        if layer == "li1":
+            for other_x in neighbours:
+                other = ("li1", other_x, level)
+                holder = self.owner.get(other)
+                if holder is None or holder == net:
+                    continue
+                reach = SPLIT_LI1_REACH if (other in self.split or node in self.split) else LI1_REACH
+                if abs(other_x - x) < reach - 1e-9:
+                    return True
+            if self._pad_net(x, level) == net:
+                for other_x in neighbours:
+                    other_net = self._pad_net(other_x, level)
+                    if other_net is None or self.owner.get(("li1", other_x, level)) != other_net:
+                        continue
+                    split = self.gate_nets[x][0] != self.gate_nets[x][1] or \
+                        self.gate_nets[other_x][0] != self.gate_nets[other_x][1]
+                    if abs(other_x - x) < (SPLIT_PAD_REACH if split else PAD_REACH) - 1e-9:
                         return True
-        if node[0] == "met1":
-            for j in (index - 1, index + 1):
-                if 0 <= j < len(self.xs):
-                    other = self.owner.get(("met1", self.xs[j], node[2]))
-                    if other is not None and other != net:
-                        return True
+        if layer == "met1":
+            for other_x in neighbours:
+                if abs(other_x - x) >= MET1_REACH - 1e-9:
+                    continue
+                other = self.owner.get(("met1", other_x, level))
+                if other is not None and other != net:
+                    return True
         return False
+
+    def _pad_net(self, x, level):
+        """The net whose li1 on this node makes a poly pad, or None."""
+        if x not in self.gate_nets or level not in ("nrow", "prow"):
+            return None
+        pnet, nnet = self.gate_nets[x]
+        return nnet if level == "nrow" else pnet
+
+    def pin_spots(self, net):
+        """li1 nodes of a net where a met1 via can land clear of other met1."""
+        nodes = {n for path in self.paths.get(net, []) for n in path if n[0] == "li1"}
+        return sorted((n for n in nodes if not self.blocked(("met1", n[1], n[2]), net)),
+                      key=lambda n: (abs(LEVELS.index(n[2]) - 1.5), LEVELS.index(n[2]), n[1]))
 
     def route(self):
         """The routing with the least met1, then the shortest wire, over net orders and pad rows."""
@@ -320,19 +374,26 @@ class Router:
                 self.paths = {}
                 if not all(self._claim(net, node) for net, node in zip(single, claims)):
                     break
-                if all(self._route_net(net) for net in attempt):
+                if all(self._route_net(net) for net in attempt) and \
+                        all(self.pin_spots(port) for port in self.ports):
                     score = route_score(self.paths)
                     if best is None or score < best[0]:
                         best = (score, self.paths)
         if best is None:
-            raise StickError(f"{self.pl.schematic.name}: no routing found for {', '.join(multi + single)}")
+            raise StickError(f"{self.pl.schematic.name}: no routing found for {', '.join(multi + single)}"
+                             " that leaves every pin a met1 via")
         self.paths = best[1]
+        self.owner = {n: net for net, paths in self.paths.items() for path in paths for n in path}
+        self.owner.update(self.fixed)
         return self.paths
 
     def _claim(self, net, node):
-        if self.blocked(node, net):
+        """Take a lone pad, and keep the met1 above it free for the pin's via."""
+        via = ("met1", node[1], node[2])
+        if self.blocked(node, net) or self.blocked(via, net):
             return False
         self.owner[node] = net
+        self.owner[via] = net
         self.paths[net] = [[node]]
         return True
 
@@ -391,18 +452,19 @@ def build(schematic):
     failures = []
     for order in orders[:ROUTE_TRIES]:
         placement = Placement(schematic, order)
+        router = Router(placement)
         try:
-            paths = Router(placement).route()
+            paths = router.route()
         except StickError as error:
             failures.append(str(error))
             continue
         score = (placement.sites, route_score(paths))
         if best is None or score < best[0]:
-            best = (score, placement, order, paths)
+            best = (score, placement, order, router)
     if best is None:
         raise StickError(f"{schematic.name}: none of {min(len(orders), ROUTE_TRIES)} column orders routes; first: {failures[0]}")
-    _, placement, order, paths = best
-    return placement, order, breaks, paths
+    _, placement, order, router = best
+    return placement, order, breaks, router
 
 
 def _fmt(value):
@@ -410,7 +472,8 @@ def _fmt(value):
 
 
 def write(schematic, source, out):
-    placement, order, breaks, paths = build(schematic)
+    placement, order, breaks, router = build(schematic)
+    paths = router.paths
     pl = placement
     lines = [f"# {schematic.name}: written by cellgen.stick from {source}, do not edit",
              f"cell {schematic.name} sites {pl.sites} width {_fmt(pl.width)} height {_fmt(kit.SITE.height)}",
@@ -450,11 +513,10 @@ def write(schematic, source, out):
     for port in schematic.ports:
         if port in (POWER, GROUND) or schematic.directions[port] == "B":
             continue
-        nodes = sorted({n for path in paths.get(port, []) for n in path if n[0] == "li1"},
-                       key=lambda n: (abs(LEVELS.index(n[2]) - 1.5), LEVELS.index(n[2]), n[1]))
-        if not nodes:
-            raise StickError(f"{schematic.name}: port {port} has no li1")
-        layer, x, level = nodes[0]
+        spots = router.pin_spots(port)
+        if not spots:
+            raise StickError(f"{schematic.name}: port {port} has no li1 where a met1 via can land")
+        layer, x, level = spots[0]
         pins.append(f"pin {port} {_fmt(x)}:{level}")
     lines += sorted(pins)
     out.write("\n".join(lines) + "\n")

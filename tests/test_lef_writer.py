@@ -53,7 +53,9 @@ def test_cell_view(tmp_path):
     text = out.read_text()
     assert "  SIZE 1.380 BY 2.720 ;" in text
     assert "  SITE unithd ;" in text
-    assert text.startswith("VERSION 5.7 ;") and text.endswith("END LIBRARY\n")
+    first, second = text.splitlines()[:2]
+    assert first.startswith("# ") and "written by cellgen.lef" in first
+    assert second == "VERSION 5.7 ;" and text.endswith("END LIBRARY\n")
     assert sections(text) == VIEW
 
     pin_a = text[text.index("PIN A"):text.index("END A")]

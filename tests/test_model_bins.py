@@ -10,7 +10,7 @@ from cellgen import spice
 
 from .conftest import BUILT_CELLS, ROOT
 
-MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
 def deck(body):

@@ -11,7 +11,7 @@ make signoff    # venvs, every cell from source, extraction, and the whole sign-
 make test       # the tests (pytest)
 ```
 
-The project needs these tools on the machine: GNU make, Python 3.10 or later, Magic, Netgen, ngspice, the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command. `signoff run signoff/at_sc.toml` ends with one verdict line. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the list of what is not built or not met yet.
+The project needs these tools on the machine: GNU make, Python 3.10 or later, Magic, Netgen, ngspice, the sky130A kit under `$PDK_ROOT`, which must be set, and `signoff`, the sign-off command. `signoff run signoff/at_sc.toml` ends with one verdict line. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the list of what is not built or not met yet.
 
 The Makefile makes two venvs: `.venv` for our packages (gdstk, klayout, networkx, numpy, pytest) and `.venv-hdl21` for the netlists (hdl21 and sky130-hdl21 7.0.0). If Hdl21 stops being served, the netlists can be written as plain Python with the same device names.
 
