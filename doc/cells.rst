@@ -1,5 +1,5 @@
-The at_ cells
-=============
+Our cells
+=========
 
 Our cells sit in the rows of sky130_fd_sc_hd and abut its cells. Each one is
 drawn by our generator from an Hdl21 netlist, passes through Magic, and is
@@ -60,12 +60,31 @@ drive is lower (see below).
 
 Routing runs on a grid of li1 and met1 nodes. Its x positions are the gates
 and the contacted diffusions. Its y levels are the N diffusion contacts, the
-two channel rows and the P diffusion contacts. A contact strap that crosses
-the channel sits 0.345 um from the next gate, so that its li1 keeps 0.17 um
-from that gate's li1 pad. Two gates that share an uncontacted node are 0.48 um
-apart, which keeps their poly pads 0.21 um apart on the same row, or 0.51 um
-beside a split gate, whose pads are wider than tall. Met1 is used where li1
-cannot reach, and the router prefers the fewest met1 segments.
+two channel rows and the P diffusion contacts. The steps between gates and
+contacts are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Between
+     - Step (um)
+     - Set by
+   * - a gate and a signal contact
+     - 0.345
+     - the contact's li1 may cross the channel, 0.17 um from the gate's li1 pad
+   * - a gate and a rail contact
+     - 0.24 (0.255 beside a split gate)
+     - poly pads of the gates on either side, 0.21 um apart on one row
+   * - two gates across an uncontacted node
+     - 0.48 (0.51 beside a split gate)
+     - the same poly pad spacing
+
+Met1 is used where li1 cannot reach, and the router keeps the met1 node above
+each lone input pad free, so that a router can drop a via on every pin. Among
+the routings it finds, it keeps the one with the fewest met1 segments.
+``tests/test_pin_access.py`` places each cell at all 17 site phases against
+the met1 tracks, in all four orientations, and asks OpenROAD's
+``pin_access`` for an access point on every signal pin.
 
 Cells
 -----
@@ -81,10 +100,10 @@ Cells
      - Ratio
    * - at_einvp_1
      - Z = TE ? !A : z
-     - 6
-     - 7.51
+     - 5
+     - 6.26
      - einvp_1 (6.26)
-     - 1.20
+     - 1.00
    * - at_mux2i_1
      - Y = !(S ? A1 : A0)
      - 8
@@ -96,6 +115,37 @@ The areas are the figures ``at_einvp_1.area_um2`` and ``at_mux2i_1.area_um2``
 of the whole ``signoff run signoff/at_sc.toml`` in CI for the commit that adds
 them. Both cells put their enable devices on the rail side of each stack, and
 the data device next to the output.
+
+Delay
+-----
+
+Our narrower devices make both cells slower than the kit's. The figures below
+are from the design-review run T-2 (ngspice at tt, 1.8 V, 25 C, 10 fF load,
+a ramp of 100 ps from 10% to 90%, 50% points), on ``lib/*.spice`` against
+the kit's netlists, both without wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Kit (ps)
+     - Ours (ps)
+   * - einvp_1 A to Z, fall / rise
+     - 90.1 / 204.1
+     - 118.1 / 262.8
+   * - einvp_1 TE to Z, fall / rise
+     - 86.2 / 212.4
+     - 113.5 / 268.4
+   * - mux2i_1 A0 to Y, fall / rise
+     - 101.1 / 212.7
+     - 130.4 / 271.2
+   * - mux2i_1 S to Y, fall / rise
+     - 100.1 / 240.2
+     - 128.9 / 296.9
+
+One row of poly contacts, with the two halves of a split gate offset in x as
+the kit draws them, would leave room for the kit's widths. That change is
+recorded as T-2 in ``doc/design_review.rst`` and listed in ``signoff/pending``.
 
 Open points
 -----------

@@ -6,8 +6,11 @@ table. The row gives its severity, the fix or the reason for none, and the
 test or run that covers it. Where nothing covers a row yet, the last column
 names the issue that will add the cover. The DR rows come from the review of
 the plan before any design work, and the R2 rows from the second review
-(issue 12). Work that changes the architecture is read by one fresh reviewer
-of the same kind before it is built.
+(issue 12). The T rows come from one fresh reviewer of ordinary operation,
+who read the row template as the first two cells drew it (gate pitch, device
+widths and pins differ from the plan's table) and ran OpenROAD and ngspice on
+them. Work that changes the architecture is read by one fresh reviewer of the
+same kind before it is built.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +218,9 @@ of the same kind before it is built.
        committed folders, and ``.ci/run`` never calls it.
      - ``tests/test_committed.py`` (regenerated netlists and stick files
        equal the committed ones) and signoff's ``rebuilt`` check on
-       ``lib/*.lef``, both in CI.
+       ``lib/*.lef``, ``lib/*.spice`` and ``cells/sticks/*.stick``, both in
+       CI. A committed LEF with one rail shortened failed ``rebuilt`` in a
+       trial run.
    * - R2-6
      - medium
      - Stage 1 of ``abut`` compares shapes only when their y-intervals
@@ -226,3 +231,56 @@ of the same kind before it is built.
        overlap. A diagonal damaged case goes into ``tests/cases/``.
      - Not built yet. The abut issue (9) adds it, and until then
        ``attest-rows:r2:abut_diagonal`` stands in ``signoff/pending``.
+   * - T-1
+     - high
+     - The stick router ran the s_b met1 strap of at_mux2i_1 along the lower
+       contact row, over both lone input pads, so OpenROAD found no access
+       point for A0 or A1 at any of 17 site phases in any orientation
+       (DRT-0073). The block's first stage would never route.
+     - The router keeps the met1 node above each lone pad free, and rejects
+       a routing that leaves any signal pin without a met1 node clear of
+       other met1. The pin label is placed on such a node.
+     - ``tests/test_pin_access.py`` (OpenROAD ``pin_access`` at every phase
+       and orientation), which fails on the earlier layout.
+   * - T-2
+     - medium
+     - Two rows of poly contacts in the channel leave 1.175 um for both
+       device widths, so we draw N 0.45 um and P 0.72 um against the kit's
+       0.65 um and 1.0 um. Our cells are 24 to 32% slower than the kit's at
+       tt with 10 fF (``doc/cells.rst``).
+     - None yet. One row of poly contacts with the halves of a split gate
+       offset in x, as the kit draws them, fits the kit's widths. It changes
+       the generator's channel and is reviewed before it is built.
+     - Open. ``attest-rows:review:t2_drive`` stands in ``signoff/pending``.
+   * - T-3
+     - medium
+     - at_einvp_1 took 6 sites because a rail contact, whose li1 never
+       enters the channel, kept the 0.345 um step of a signal contact.
+     - Rail contacts sit 0.24 um from their gates (0.255 um beside a split
+       gate), and the router keeps li1 of other nets and poly pads on one
+       row apart. at_einvp_1 is now 5 sites, the kit's area.
+     - signoff's drc, lvs and abutment checks on at_einvp_1 in CI, and the
+       recorded goal ``area_ratio_at_einvp_1``.
+   * - T-4
+     - medium
+     - At a 0.69 um contacted gate pitch a mux4 transmission-gate core
+       (9 columns, at least 4 breaks) needs about 25 um2, more than the
+       kit's whole mux4_2 (22.52 um2).
+     - The split-gate offset of T-2 allows a 0.46 um contacted pitch, and
+       the mux4 is sized after it.
+     - Not built yet. The mux4 issue (4).
+   * - T-5
+     - medium
+     - The stick step's search over every ordering of a row stops on a mux4
+       core ("more than 20000 orderings of one row").
+     - A bounded Euler-path search with networkx and a small local search.
+     - Not built yet. The mux4 issue (4).
+   * - T-6
+     - medium
+     - The overlap flop has 3 P and 6 N devices, its M2 to M4 stack needs
+       about 1.5 um, and its clock inverter needs a long gate, but the stick
+       step refuses rows of unequal length and the drawing has one width per
+       row and a 0.15 um gate.
+     - Rows of unequal length, one width per column, and each gate drawn at
+       its schematic length.
+     - Not built yet. The overlap flop issue (5).
