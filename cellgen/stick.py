@@ -1,8 +1,9 @@
 """Stick step: schematic to placed columns and routed tracks (cells/sticks/CELL.stick).
 
-Devices are paired into columns, ordered along an Euler path of the shared
-diffusion, placed on the row template and routed on a small grid of li1 and
-met1 nodes. The stick file holds every coordinate the drawing step needs.
+Each row's devices are ordered along an Euler path of its diffusion (a search
+over the orderings with the fewest breaks), the two rows are paired into
+columns, placed on the row template and routed on a small grid of li1 and met1
+nodes (networkx). The stick file holds every coordinate the drawing step needs.
 """
 
 import argparse
@@ -33,9 +34,11 @@ ROW_PITCH = 0.48              # split poly pads, one above the other
 LI1_REACH = 0.34              # li1 nodes of two nets on one level
 SPLIT_LI1_REACH = 0.42        # li1 of another net keeps this far from a split pad's centre
 PAD_REACH = 0.48              # two poly pads on one row
-MET1_REACH = 0.37             # met1 nodes of two nets on one level (0.23 pad and 0.14 space)
 SPLIT_PAD_REACH = 0.51        # the same when either pad belongs to a split gate
+MET1_REACH = 0.37             # met1 nodes of two nets on one level (0.23 pad and 0.14 space)
 PDIFF_TO_POLY_LICON = 0.235   # licon.9 with psdm.5a
+N_LEVEL = 0.50                # routing over the contacts; a met1 via here clears the VGND rail by 0.145
+P_LEVEL = 2.10                # and here the VPWR rail by 0.265
 
 LEVELS = ("n", "nrow", "prow", "p")
 ROUTE_TRIES = 24
@@ -96,7 +99,8 @@ def order_columns(devices):
     The fewest diffusion breaks come first, then the fewest columns whose P and N
     gates differ (each needs two poly contacts), then the smallest canonical key,
     so the result does not depend on the order of devices in the schematic.
-    Returns (columns, breaks); a column is ((p, left, right), (n, left, right)).
+    Returns (orders, breaks): every pairing in that order of preference, each a
+    list of columns ((p, left, right), (n, left, right)).
     """
     ps = [d for d in devices if d.kind == "p"]
     ns = [d for d in devices if d.kind == "n"]
@@ -244,7 +248,7 @@ class Placement:
         if p_bottom < kit.ROW["nwell.y"][0] + kit.RULES["nwell.pdiff_enc"] - 1e-9:
             raise StickError(f"{self.schematic.name}: P diffusion leaves the nwell")
         self.diff = {"n": (N_DIFF_BOTTOM, kit.snap(n_top)), "p": (kit.snap(p_bottom), P_DIFF_TOP)}
-        self.levels = {"n": 0.50, "nrow": kit.snap(nrow), "prow": kit.snap(prow), "p": 2.1}
+        self.levels = {"n": N_LEVEL, "nrow": kit.snap(nrow), "prow": kit.snap(prow), "p": P_LEVEL}
 
 
 # routing

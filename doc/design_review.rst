@@ -250,7 +250,8 @@ same kind before it is built.
        tt with 10 fF (``doc/cells.rst``).
      - None yet. One row of poly contacts with the halves of a split gate
        offset in x, as the kit draws them, fits the kit's widths. It changes
-       the generator's channel and is reviewed before it is built.
+       the generator's channel, so one fresh reviewer reads it before it is
+       built.
      - Open. ``attest-rows:review:t2_drive`` stands in ``signoff/pending``.
    * - T-3
      - medium
