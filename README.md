@@ -33,7 +33,9 @@ The row template, the kit's layer numbers and the rule values live in `attest_ro
 
 `.ci/run` builds the library from a clean clone, extracts it, runs `make test` and the whole `signoff run`, prints `signoff/pending`, and fails when the sign-off says FAIL.
 
-| Run | Wall time |
-|---|---|
-| `.ci/run` on a clean clone, 8 cores | to be measured |
-| `taskset -c 0,1 bash .ci/run`, 2 cores | to be measured |
+Both runs below were made on a clean clone of commit 7fa1ed0, with an empty HOME, one after the other on the same 8-core machine. Most of the time goes to installing the two venvs from the package index.
+
+| Run | Install | Cells, extraction | Tests | Sign-off | Wall time |
+|---|---|---|---|---|---|
+| `bash .ci/run`, 8 cores | 86 s | 7 s | 26 s | 13 s | 2 min 12 s |
+| `taskset -c 0,1 bash .ci/run`, 2 cores | 80 s | 10 s | 35 s | 14 s | 2 min 19 s |
