@@ -111,9 +111,9 @@ Cells
      - mux2i_1 (10.01)
      - 1.00
 
-The areas are the figures ``at_einvp_1.area_um2`` and ``at_mux2i_1.area_um2``
-of the whole ``signoff run signoff/at_sc.toml`` in CI for the commit that adds
-them. Both cells put their enable devices on the rail side of each stack, and
+The areas are the figures ``at_einvp_1.area_um2`` (6.256) and
+``at_mux2i_1.area_um2`` (10.01) of the whole ``signoff run`` in the
+clean-clone run of ``.ci/run`` on commit 7fa1ed0 that README.md times. Both cells put their enable devices on the rail side of each stack, and
 the data device next to the output.
 
 Delay
