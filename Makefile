@@ -65,7 +65,7 @@ views: netlists sticks $(CELLS:%=build/views/%.lef)
 extract: lib
 	signoff extract signoff/at_sc.toml $(CELLS)
 
-test: .venv/stamp
+test: lib
 	$(PYTHON) -m pytest -q tests
 
 signoff: extract
