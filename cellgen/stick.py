@@ -186,40 +186,39 @@ class Placement:
         def rail_only(pnet, nnet, pc, nc):
             return (pc or nc) and (not pc or pnet == POWER) and (not nc or nnet == GROUND)
 
+        def split(gate):
+            return gate is not None and gate[0] != gate[1]
+
+        def gate_beside(index, direction):
+            """The (p net, n net) of the gate next to item index, or None."""
+            index += direction
+            return items[index][1] if 0 <= index < len(items) and items[index][0] == "gate" else None
+
         x = 0.0
         last = None
-        last_rail = False
+        contact_step = GATE_TO_CONTACT  # from the last contact to the next gate
         for index, (kind, data) in enumerate(items):
             if kind == "break":
                 x += BREAK
             elif kind == "gate":
                 if last == "slot":
-                    step = GATE_TO_CONTACT
-                    if last_rail:
-                        split = data[0] != data[1] or (self.gates and self.gates[-1][1] != self.gates[-1][2])
-                        step = SPLIT_PAD_REACH / 2 if split else GATE_TO_RAIL
+                    x += contact_step
                 elif last == "open":
-                    split = data[0] != data[1] or self.gates[-1][1] != self.gates[-1][2]
-                    step = GATE_TO_SPLIT if split else GATE_TO_GATE
-                else:
-                    step = 0.0
-                x += step
+                    x += GATE_TO_SPLIT if split(data) or split(gate_beside(index, -2)) else GATE_TO_GATE
                 self.gates.append([x, *data])
             else:
                 pnet, nnet = data
                 pc, nc = needs_contact("p", pnet), needs_contact("n", nnet)
-                inner = 0 < index < len(items) - 1 and items[index - 1][0] == "gate" and items[index + 1][0] == "gate"
+                inner = gate_beside(index, -1) is not None and gate_beside(index, 1) is not None
                 if inner and not (pc or nc):
                     last = "open"
                     continue
-                last_rail = bool(rail_only(pnet, nnet, pc, nc))
+                contact_step = GATE_TO_CONTACT
+                if rail_only(pnet, nnet, pc, nc):
+                    near_split = split(gate_beside(index, -1)) or split(gate_beside(index, 1))
+                    contact_step = SPLIT_PAD_REACH / 2 if near_split else GATE_TO_RAIL
                 if last == "gate":
-                    step = GATE_TO_CONTACT
-                    if last_rail:
-                        after = items[index + 1][1] if index + 1 < len(items) and items[index + 1][0] == "gate" else None
-                        split = self.gates[-1][1] != self.gates[-1][2] or (after is not None and after[0] != after[1])
-                        step = SPLIT_PAD_REACH / 2 if split else GATE_TO_RAIL
-                    x += step
+                    x += contact_step
                 self.slots.append([x, pnet, nnet, pc, nc])
             last = kind
 
@@ -456,8 +455,8 @@ def build(schematic):
     failures = []
     for order in orders[:ROUTE_TRIES]:
         placement = Placement(schematic, order)
-        router = Router(placement)
         try:
+            router = Router(placement)
             paths = router.route()
         except StickError as error:
             failures.append(str(error))

@@ -10,13 +10,17 @@ from cellgen import spice
 
 from .conftest import BUILT_CELLS, ROOT
 
-MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+def models():
+    assert "PDK_ROOT" in os.environ, "PDK_ROOT must name the folder that holds the sky130A kit"
+    path = pathlib.Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert path.is_file(), f"no combined models at {path}"
+    return path
 
 
 def deck(body):
     return "\n".join([
         "* model bin check",
-        f".lib {MODELS} tt",
+        f".lib {models()} tt",
         body,
         "vdd vdd 0 1.8",
         ".control",
@@ -49,7 +53,7 @@ def run_all(decks, folder):
 
 
 def test_every_device_has_a_bin(tmp_path):
-    assert MODELS.is_file(), f"no combined models at {MODELS}"
+    models()
     decks = {cell: cell_deck(ROOT / "lib" / f"{cell}.spice") for cell in BUILT_CELLS}
     decks["nfet_036"] = deck("xbad vdd vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.36 l=0.15")
     decks["nfet_042"] = deck("xgood vdd vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15")

@@ -58,7 +58,7 @@ def test_device_order_does_not_change_the_stick(cell, tmp_path):
     for seed in (1, 2):
         devices = list(schematic.devices)
         random.Random(seed).shuffle(devices)
-        renamed = [Device(f"X{i}", *d[1:]) if isinstance(d, tuple) else Device(f"X{i}", d.drain, d.gate, d.source, d.body, d.model, d.w, d.l)
+        renamed = [Device(f"X{i}", d.drain, d.gate, d.source, d.body, d.model, d.w, d.l)
                    for i, d in enumerate(devices)]
         path = tmp_path / f"{seed}.stick"
         with open(path, "w") as f:
