@@ -2,8 +2,12 @@
 #   make signoff   build every cell from source and run the sign-off
 #   make test      run the tests
 #   make views     (developers) copy regenerated schematics, sticks and views into the committed folders
+#   make compare   our cells against the kit's in ngspice, into reports/kit_compare.txt
+#   make pictures  PNGs of our cells beside the kit's, into build/pictures
 
 CELLS := at_einvp_1 at_mux2i_1
+KIT_CELLS := $(CELLS:at_%=sky130_fd_sc_hd__%)
+GENERATOR := cellgen/order.py cellgen/place.py cellgen/route.py cellgen/channel.py cellgen/stick.py cellgen/spice.py attest_rows/kit.py
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it names the folder that holds the sky130A kit)
 endif
@@ -13,7 +17,7 @@ PYTHON := .venv/bin/python
 HDL21_PYTHON := .venv-hdl21/bin/python
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all lib venv netlists sticks layout views extract test signoff clean
+.PHONY: all lib venv netlists sticks layout views extract test signoff compare pictures clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -40,13 +44,13 @@ netlists: .venv-hdl21/stamp
 
 sticks: $(CELLS:%=build/sticks/%.stick)
 
-build/sticks/%.stick: lib/%.spice cellgen/stick.py cellgen/spice.py attest_rows/kit.py .venv/stamp
+build/sticks/%.stick: lib/%.spice $(GENERATOR) .venv/stamp
 	$(PYTHON) -m cellgen.stick $< --out build/sticks
 
 # the layout is drawn from the committed stick file
 layout: $(CELLS:%=lib/%.gds)
 
-build/raw/%.gds: cells/sticks/%.stick cellgen/draw.py attest_rows/kit.py .venv/stamp
+build/raw/%.gds: cells/sticks/%.stick cellgen/draw.py $(GENERATOR) .venv/stamp
 	$(PYTHON) -m cellgen.draw $< --out build/raw
 
 lib/%.gds: build/raw/%.gds cellgen/magic/import.tcl
@@ -62,14 +66,23 @@ views: netlists sticks $(CELLS:%=build/views/%.lef)
 	cp $(CELLS:%=build/sticks/%.stick) cells/sticks/
 	cp $(CELLS:%=build/views/%.lef) lib/
 
+# the kit's counterparts too, for the comparison bench
 extract: lib
-	signoff extract signoff/at_sc.toml $(CELLS)
+	signoff extract signoff/at_sc.toml $(CELLS) $(KIT_CELLS)
 
 test: lib
 	$(PYTHON) -m pytest -q tests
 
 signoff: extract
 	signoff run signoff/at_sc.toml
+
+# our cells against the kit's in ngspice at tt, on the current layouts
+compare: extract
+	$(PYTHON) -m benches.kit_compare --out reports/kit_compare.txt
+
+# our cells beside their kit counterparts, at one scale
+pictures: layout .venv/stamp
+	$(PYTHON) -m cellgen.pictures $(CELLS:%=lib/%.gds) --kit $(KIT_CELLS) --out build/pictures
 
 clean:
 	rm -rf build $(CELLS:%=lib/%.gds) $(CELLS:%=lib/%.mag)

@@ -3,13 +3,14 @@ Our cells
 
 Our cells sit in the rows of sky130_fd_sc_hd and abut its cells. Each one is
 drawn by our generator from an Hdl21 netlist, passes through Magic, and is
-judged by ``signoff``. This page describes the row template as drawn, the cells
-that exist so far, and how they compare with the kit's cells.
+judged by ``signoff``. This page describes the row template and the channel
+as drawn, the cells that exist so far, and how they compare with the kit's
+cells.
 
 Row template
 ------------
 
-The template values live in ``attest_rows/kit.py`` and ``cellgen/stick.py``.
+The template values live in ``attest_rows/kit.py`` and ``cellgen/channel.py``.
 
 .. list-table::
    :header-rows: 1
@@ -24,12 +25,14 @@ The template values live in ``attest_rows/kit.py`` and ``cellgen/stick.py``.
      - y 1.305 to 2.91, from 0.19 um left of the cell to 0.19 um right of it
    * - Implants
      - nsdm y -0.19 to 1.015, psdm y 1.355 to 2.91, hvtp y 1.25 to 2.72, all across the full width
+   * - npc
+     - y 0.975 to 1.345, across the full width
    * - N diffusion
-     - from y 0.235, so poly end caps keep 0.21 um from the mirrored row below
+     - from y 0.235 up to at most 0.885, so poly end caps keep 0.21 um from the mirrored row below
    * - P diffusion
-     - up to y 2.485
+     - from y 2.485 down to at most 1.485
    * - Devices
-     - sky130_fd_pr__nfet_01v8 0.45 um and sky130_fd_pr__pfet_01v8_hvt 0.72 um, L = 0.15 um, one width per row
+     - sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt, width and length read per device from the schematic, at most 0.65 um N and 1.0 um P in one finger
    * - Diffusion ends
      - 0.135 um from each side (half of the 0.27 um diffusion spacing)
    * - Marker
@@ -46,45 +49,107 @@ checks that a 0.36 um device still fails.
 The channel
 -----------
 
-Between the two diffusions there is a channel with two rows of poly contacts,
-``nrow`` and ``prow``. A gate whose P and N halves have the same net (a shared
-gate) has one contact on either row. A split gate, whose halves have
-different nets, has both, one above the other. The two rows set the channel
-height. From the top of the N diffusion there are 0.19 um to the first poly
-licon, 0.48 um between the two licon centres (so the two poly pads keep
-0.21 um apart), and 0.235 um from the upper licon to the P diffusion, which
-Magic's deck requires (licon.9 with psdm.5a). With the diffusions fixed at
-y 0.235 and y 2.485, that leaves 1.175 um for both device widths, and we use
-0.45 um N and 0.72 um P. The kit's einvp_1 uses 0.65 um and 1.0 um, so our
-drive is lower (see below).
+Between the two diffusions there is one row of poly contacts, as in the
+kit's single-height cells. The licons are centred on y = 1.16, so the N
+diffusion can reach y = 0.885 (0.19 um to a poly licon) and the P diffusion
+can start at y = 1.485 (0.235 um, licon.9 with psdm.5a). That leaves room for
+the kit's drive-1 widths, N 0.65 um and P 1.0 um.
 
-Routing runs on a grid of li1 and met1 nodes. Its x positions are the gates
-and the contacted diffusions. Its y levels are the N diffusion contacts, the
-two channel rows and the P diffusion contacts. The steps between gates and
-contacts are:
+Every gate's poly reaches the contact row, so along that row the stripes of
+both diffusions stand in one order. A gate whose P and N halves have one net
+is a straight stripe. Where the halves differ (a split gate), they are two
+stripes at their own x, and each row of diffusion is placed on its own x
+positions. Neighbouring stripes of one net are joined by a poly jog along the
+row and share one pad, as the kit joins TE in its einvp_1. Each pad is a
+0.27 x 0.33 um poly square around its licon, and it may hang beside its
+stripe, over it, or clear of it on a short poly bridge.
+
+The generator works in four stages, one module each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Module
+     - What it decides
+   * - ordering
+     - ``cellgen/order.py``
+     - each row's devices along Euler trails of its diffusion nets, with the fewest breaks
+   * - placement
+     - ``cellgen/place.py``
+     - x of every contact, stripe and pad, and where li1 crosses the contact row
+   * - routing
+     - ``cellgen/route.py``
+     - li1 wires on a grid, met1 only when no li1 routing is found
+   * - stick file
+     - ``cellgen/stick.py``
+     - writes and reads ``cells/sticks/CELL.stick``
+
+Placement solves difference constraints by longest paths, so every position
+is the least that the rules allow. The spacings it keeps are:
 
 .. list-table::
    :header-rows: 1
 
    * - Between
-     - Step (um)
+     - Least distance (um)
      - Set by
-   * - a gate and a signal contact
-     - 0.345
-     - the contact's li1 may cross the channel, 0.17 um from the gate's li1 pad
-   * - a gate and a rail contact
-     - 0.24 (0.255 beside a split gate)
-     - poly pads of the gates on either side, 0.21 um apart on one row
-   * - two gates across an uncontacted node
-     - 0.48 (0.51 beside a split gate)
-     - the same poly pad spacing
+   * - a diffusion contact and a gate, centre to centre
+     - 0.21
+     - licon.11a inside areaid.sc (0.05)
+   * - two gates over shared, uncontacted diffusion
+     - 0.40
+     - 0.25 um of diffusion past each gate (poly.7)
+   * - two gates of different widths, contact between or not
+     - 0.475
+     - the step sits 0.075 um from the narrow gate's poly and 0.25 um from the wide gate
+   * - two contacts across a diffusion break
+     - 0.52
+     - diffusion spacing 0.27 and 0.04 of enclosure each side
+   * - poly of two components along the contact row
+     - 0.21 edge to edge
+     - poly spacing; with two pads the stripes come to 0.48 apart, with one to 0.42
+   * - a pad's licon and an li1 wire crossing the row
+     - 0.34
+     - li1 spacing beside the pad's vertical li1
 
-Met1 is used where li1 cannot reach, and the router keeps the met1 node above
-each lone input pad free, so that a router can drop a via on every pin. Among
-the routings it finds, it keeps the one with the fewest met1 segments.
-``tests/test_pin_access.py`` places each cell at all 17 site phases against
-the met1 tracks, in all four orientations, and asks OpenROAD's
-``pin_access`` for an access point on every signal pin.
+Routing runs on six levels. The li1 over a signal contact's licon runs from
+y 0.255 to 0.585 on the N side and from 2.135 to 2.465 on the P side, so it
+keeps 0.17 um from the rails' li1. A rail contact's li1 runs into its rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - y (um)
+     - Use
+   * - n
+     - 0.42
+     - N contacts, and wires between them
+   * - nt
+     - 0.80
+     - over the N diffusion, above rail contacts and under pads whose li1 runs sideways
+   * - row
+     - 1.16
+     - the poly contacts
+   * - pt, pm
+     - 1.58, 1.88
+     - over the P diffusion, under rail contacts
+   * - p
+     - 2.30
+     - P contacts
+
+Every wire is checked against the exact li1 of other nets as it is laid, and
+the finished cell's li1 is checked once more as merged polygons (spacing with
+notches, width and area), after the gaps between pieces of one net have been
+filled. The router keeps the routing with the least met1, then the shortest.
+The search runs in one process per core, so ``make lib`` takes about
+20 s on 8 cores for at_mux2i_1 and most of that time goes to orderings that
+do not route.
+
+``make pictures`` draws each of our cells and its kit counterpart with
+KLayout and the kit's layer properties, at 200 pixels per um, into
+``build/pictures/``.
 
 Cells
 -----
@@ -101,28 +166,42 @@ Cells
    * - at_einvp_1
      - Z = TE ? !A : z
      - 5
-     - 6.26
-     - einvp_1 (6.26)
+     - 6.256
+     - einvp_1 (6.256)
      - 1.00
    * - at_mux2i_1
      - Y = !(S ? A1 : A0)
-     - 8
-     - 10.01
+     - 7
+     - 8.758
      - mux2i_1 (10.01)
-     - 1.00
+     - 0.875
 
-The areas are the figures ``at_einvp_1.area_um2`` (6.256) and
-``at_mux2i_1.area_um2`` (10.01) of the whole ``signoff run`` in the
-clean-clone run of ``.ci/run`` on commit 7fa1ed0 that README.md times. Both cells put their enable devices on the rail side of each stack, and
-the data device next to the output.
+The areas are the figures ``at_einvp_1.area_um2`` and ``at_mux2i_1.area_um2``
+of ``signoff run signoff/at_sc.toml`` on the layouts that the commit adding
+this page draws. at_einvp_1 sizes its enable inverter at 0.42 um, as the kit
+does, because it drives one gate. at_mux2i_1 uses 0.65 um and 1.0 um
+throughout.
 
-Delay
------
+at_mux2i_1 needs one met1 strap besides its rails. S and s_b are both wanted
+at either end of the cell, and Y crosses the contact row in between, so one
+of them cannot stay in li1. The strap carries s_b from the inverter at the
+right end to its gate at the left, about 1.9 um along the pt level. The kit
+avoids it with diffusion breaks whose internal nodes are joined in li1, and
+with contacts at two heights so that one li1 wire passes under another
+net's contact. Our generator draws neither yet, and
+``attest-rows:met1:at_mux2i_1`` stands in ``signoff/pending``.
 
-Our narrower devices make both cells slower than the kit's. The figures below
-are from the design-review run T-2 (ngspice at tt, 1.8 V, 25 C, 10 fF load,
-a ramp of 100 ps from 10% to 90%, 50% points), on ``lib/*.spice`` against
-the kit's netlists, both without wiring.
+Delay and supply charge
+-----------------------
+
+``benches/kit_compare`` simulates each of our cells and its kit counterpart
+on the netlists that ``signoff extract`` writes, at tt (1.80 V, 25 C), with a
+10 fF load and a 100 ps input ramp (10% to 90%). A delay is 50% to 50%, the
+worst over the side states that let the arc move the output. Supply charge
+is taken from VPWR over one rise and one fall of the input. The figures below
+are those of ``reports/kit_compare.txt``, written by ``make compare`` on the
+layouts of the commit that adds this page (the netlists' hashes are in the
+report's header).
 
 .. list-table::
    :header-rows: 1
@@ -130,27 +209,41 @@ the kit's netlists, both without wiring.
    * - Arc
      - Kit (ps)
      - Ours (ps)
+     - Ratio
    * - einvp_1 A to Z, fall / rise
-     - 90.1 / 204.1
-     - 118.1 / 262.8
-   * - einvp_1 TE to Z, fall / rise
-     - 86.2 / 212.4
-     - 113.5 / 268.4
+     - 97.0 / 223.5
+     - 95.1 / 218.5
+     - 0.980 / 0.978
+   * - einvp_1 TE to Z, rise / fall
+     - 251.6 / 93.3
+     - 242.7 / 92.8
+     - 0.965 / 0.995
    * - mux2i_1 A0 to Y, fall / rise
-     - 101.1 / 212.7
-     - 130.4 / 271.2
+     - 106.1 / 252.3
+     - 107.4 / 250.7
+     - 1.012 / 0.994
+   * - mux2i_1 A1 to Y, fall / rise
+     - 110.1 / 255.6
+     - 110.3 / 257.5
+     - 1.002 / 1.007
    * - mux2i_1 S to Y, fall / rise
-     - 100.1 / 240.2
-     - 128.9 / 296.9
+     - 171.1 / 287.7
+     - 173.1 / 291.5
+     - 1.012 / 1.013
 
-One row of poly contacts, with the two halves of a split gate offset in x as
-the kit draws them, would leave room for the kit's widths. That change is
-recorded as T-2 in ``doc/design_review.rst`` and listed in ``signoff/pending``.
+at_einvp_1 is at or below the kit on every arc and in supply charge (21.85 fC
+against 22.32 fC for A, 31.02 fC against 32.55 fC for TE). at_mux2i_1 is up
+to 1.3% slower on five arcs and draws up to 1.0% more charge. Its Y wire runs
+round the A1 pad from the P contact at x = 1.15 to a crossing at x = 0.60 and
+back to the N contact at x = 1.57, and S reaches s_b through the met1 strap.
+Each arc above the kit's has its row in ``signoff/pending`` with its figure.
+Disable arcs (TE falling, Z to high impedance) are not measured.
 
 Open points
 -----------
 
-Pins are single li1 pads or strips on the routing grid, narrower than the
-0.5 um that two met1 track crossings at every placement phase need. They are
-listed in ``signoff/pending`` until the ``pins`` check and wider pins come.
-Delay and energy against the kit's cells come with the Liberty files.
+Pins are single li1 pads or the li1 of the output, narrower in x than the
+0.5 um that two met1 track crossings at every placement phase need.
+``tests/test_pin_access.py`` finds an OpenROAD access point on every pin at
+all 17 phases in four orientations, but the pin rows stay in
+``signoff/pending`` until the ``pins`` check and wider pins come.

@@ -9,8 +9,10 @@ the plan before any design work, and the R2 rows from the second review
 (issue 12). The T rows come from one fresh reviewer of ordinary operation,
 who read the row template as the first two cells drew it (gate pitch, device
 widths and pins differ from the plan's table) and ran OpenROAD and ngspice on
-them. Work that changes the architecture is read by one fresh reviewer of the
-same kind before it is built.
+them. The C rows come from one fresh reviewer of the same kind, who read the
+change to a single row of poly contacts before it was built. The G rows were
+found while building that channel. Work that changes the architecture is
+read by one fresh reviewer of the same kind before it is built.
 
 .. list-table::
    :header-rows: 1
@@ -244,15 +246,17 @@ same kind before it is built.
        and orientation), which fails on the earlier layout.
    * - T-2
      - medium
-     - Two rows of poly contacts in the channel leave 1.175 um for both
-       device widths, so we draw N 0.45 um and P 0.72 um against the kit's
-       0.65 um and 1.0 um. Our cells are 24 to 32% slower than the kit's at
-       tt with 10 fF (``doc/cells.rst``).
-     - None yet. One row of poly contacts with the halves of a split gate
-       offset in x, as the kit draws them, fits the kit's widths. It changes
-       the generator's channel, so one fresh reviewer reads it before it is
-       built.
-     - Open. ``attest-rows:review:t2_drive`` stands in ``signoff/pending``.
+     - Two rows of poly contacts in the channel left 1.175 um for both
+       device widths, so the first two cells drew N 0.45 um and P 0.72 um
+       against the kit's 0.65 um and 1.0 um, and were 22 to 32% slower than
+       the kit's cells at tt with 10 fF.
+     - Done. The channel has one row of poly contacts, split gates are two
+       stripes at their own x, and the cells use the kit's widths. On the
+       extracted netlists at_einvp_1 is 0.965 to 0.995 of the kit's delay
+       and at_mux2i_1 0.994 to 1.013 (``reports/kit_compare.txt``).
+     - ``tests/test_kit_compare.py`` runs the bench in CI and compares it
+       with the committed report. The arcs of at_mux2i_1 still above the
+       kit's stand in ``signoff/pending`` under ``attest-rows:compare``.
    * - T-3
      - medium
      - at_einvp_1 took 6 sites because a rail contact, whose li1 never
@@ -285,3 +289,70 @@ same kind before it is built.
      - Rows of unequal length, one width per column, and each gate drawn at
        its schematic length.
      - Not built yet. The overlap flop issue (5).
+   * - C-1
+     - high
+     - A split gate drawn as one column needs both pads on the one contact
+       row, and poly spacing pushes them 0.84 um apart. at_mux2i_1 would need
+       9 sites against the kit's 8.
+     - The P and N halves are separate stripes, each row is placed on its
+       own x positions, and the placement orders every stripe of both rows
+       along the contact row, so pads share the row with the other row's
+       stripes.
+     - The whole signoff run in CI: at_einvp_1 takes 5 sites (ratio 1.00)
+       and at_mux2i_1 7 sites (ratio 0.875), both clean in drc, lvs and
+       abutment.
+   * - C-2
+     - high
+     - at_mux4_2's tree split over both halves must cross the middle VPWR
+       rail, and the contact-row budget comes to 10 sites, 11% over the
+       kit's area.
+     - C-1's offset first, then crossings in li1 through a gap in the rail's
+       li1 or in poly with a pad in each half, counted before drawing.
+     - Not built yet. The mux4 issue (4) adds the area against 22.52 um2.
+   * - C-3
+     - medium
+     - At a 0.36 um uncontacted pitch a gate with its own pad leaves 0.15 um
+       to its neighbour, under the 0.21 um poly spacing.
+     - The placement keeps poly of different components 0.21 um apart edge
+       to edge, so stripes with one pad between them come to 0.42 um and
+       with two pads to 0.48 um. It also keeps 0.25 um of diffusion past
+       each gate, so no uncontacted pitch is under 0.40 um.
+     - ``tests/test_stick.py`` and signoff's drc in CI for the first two
+       cells. The flop's stack is sized on its extracted layout in the
+       overlap flop issue (5).
+   * - C-4
+     - medium
+     - npc touches the side in 427 of the kit's 437 hd cells, so a stage 1
+       that allows only rails, wells and implants at a side would flag every
+       cell drawn the kit's way, ours included.
+     - npc is a template layer that may touch the side over any y range that
+       covers the contact row. Our cells draw it across their full width at
+       y 0.975 to 1.345.
+     - Not built yet. The abut issue (9) adds stage 1.
+   * - C-5
+     - medium
+     - With only the widths raised, the first two cells came to 0.97 to
+       1.02 of the kit's delay, so "no larger on every arc" already failed.
+     - The target stands, and an arc that stays above the kit's is a pending
+       row with its figure.
+     - ``reports/kit_compare.txt`` in CI: every arc of at_einvp_1 is at or
+       below the kit's. Five arcs of at_mux2i_1 are 0.2 to 1.3% above and
+       stand in ``signoff/pending``.
+   * - G-1
+     - medium
+     - In at_mux2i_1 with no diffusion break, S and s_b are both wanted at
+       either end of the cell and Y crosses the contact row in between, so
+       no li1-only routing exists. The router offers met1 only after li1
+       fails everywhere, and draws one strap for s_b.
+     - None yet. The kit's mux2i_1 uses diffusion breaks with internal nodes
+       joined in li1, and contacts at two heights so that one li1 wire
+       passes under another net's contact. Both need orderings with more
+       breaks and contacts that move, which the generator does not draw.
+     - Open. ``attest-rows:met1:at_mux2i_1`` stands in ``signoff/pending``.
+   * - G-2
+     - low
+     - ngspice stopped with "timestep too small" exactly at the stop time
+       of a transient whose stop time was a whole number of maximum steps
+       (kit einvp_1 at a 2 ps step).
+     - The comparison bench runs half a step past its last measurement.
+     - ``tests/test_kit_compare.py`` runs the bench in CI.

@@ -1,71 +1,114 @@
-"""Column pairing and ordering of the stick step."""
+"""Ordering, placement and routing stages of the stick step, and the stick file reader."""
 
 import random
 
 import pytest
 
-from cellgen import spice, stick
+from cellgen import channel, order, place, route, spice, stick
 from cellgen.spice import Device, Schematic
 
-from .conftest import ROOT
+from .conftest import BUILT_CELLS, ROOT
 
 N, P = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 
 
-def inverter_pair():
-    """Two inverters in series: one Euler path, A's inverter beside B's, sharing the rails."""
-    devices = [
-        Device("mp1", "B", "A", "VPWR", "VPB", P, 0.72, 0.15),
-        Device("mn1", "B", "A", "VGND", "VNB", N, 0.45, 0.15),
-        Device("mp2", "Y", "B", "VPWR", "VPB", P, 0.72, 0.15),
-        Device("mn2", "Y", "B", "VGND", "VNB", N, 0.45, 0.15),
-    ]
-    ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+def schematic(devices, ports):
     return Schematic("pair", ports, dict.fromkeys(ports, "B") | {"A": "I", "Y": "O"}, devices)
 
 
+def inverter_pair(wn=0.65, wn2=0.65):
+    """Two inverters in series: one Euler path, A's inverter beside B's, sharing the rails."""
+    devices = [
+        Device("mp1", "B", "A", "VPWR", "VPB", P, 1.0, 0.15),
+        Device("mn1", "B", "A", "VGND", "VNB", N, wn, 0.15),
+        Device("mp2", "Y", "B", "VPWR", "VPB", P, 1.0, 0.15),
+        Device("mn2", "Y", "B", "VGND", "VNB", N, wn2, 0.15),
+    ]
+    return schematic(devices, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"])
+
+
 def test_euler_path_without_break():
-    orders, breaks = stick.order_columns(inverter_pair().devices)
+    pairs, breaks = order.row_pairs(inverter_pair().devices)
     assert breaks == 0
-    best = orders[0]
-    assert [(p[0].gate, n[0].gate) for p, n in best] in ([("A", "A"), ("B", "B")], [("B", "B"), ("A", "A")])
-    assert best[0][0][2] == best[1][0][1] == "VPWR"
-    assert best[0][1][2] == best[1][1][1] == "VGND"
+    ptrail, ntrail = pairs[0]
+    assert [step[0].gate for step in ptrail] == [step[0].gate for step in ntrail]
+    assert ptrail[0][2] == ptrail[1][1] == "VPWR"
+    assert ntrail[0][2] == ntrail[1][1] == "VGND"
 
 
 def test_no_euler_path_gives_a_break():
     # two P devices with no shared diffusion can only sit apart
     devices = [
-        Device("mp1", "X", "A", "VPWR", "VPB", P, 0.72, 0.15),
-        Device("mn1", "X", "A", "VGND", "VNB", N, 0.45, 0.15),
-        Device("mp2", "Y", "B", "Z", "VPB", P, 0.72, 0.15),
-        Device("mn2", "Y", "B", "VGND", "VNB", N, 0.45, 0.15),
+        Device("mp1", "X", "A", "VPWR", "VPB", P, 1.0, 0.15),
+        Device("mn1", "X", "A", "VGND", "VNB", N, 0.65, 0.15),
+        Device("mp2", "Y", "B", "Z", "VPB", P, 1.0, 0.15),
+        Device("mn2", "Y", "B", "VGND", "VNB", N, 0.65, 0.15),
     ]
-    orders, breaks = stick.order_columns(devices)
+    _, breaks = order.row_pairs(devices)
     assert breaks == 1
 
 
-def test_unequal_rows_are_refused():
-    devices = inverter_pair().devices[:3]
-    with pytest.raises(stick.StickError, match="unequal"):
-        stick.order_columns(devices)
+def test_unequal_rows_are_placed():
+    # a third P device in parallel with the first leaves the N row one column short
+    cell = inverter_pair()
+    devices = cell.devices + [Device("mp3", "B", "A", "VPWR", "VPB", P, 1.0, 0.15)]
+    cell = schematic(devices, cell.ports)
+    pairs, breaks = order.row_pairs(devices)
+    placements = place.candidates(cell, pairs, breaks, 4)
+    assert placements
+    gates = {row: [e for e in placements[0].rows[row] if e.kind == "g"] for row in "pn"}
+    assert (len(gates["p"]), len(gates["n"])) == (3, 2)
 
 
-@pytest.mark.parametrize("cell", ["at_einvp_1", "at_mux2i_1"])
+@pytest.mark.parametrize("narrow_first", [True, False])
+def test_width_step_keeps_both_gates_legal(narrow_first):
+    # across a shared contact, a 0.42 um gate and a 0.65 um gate sit 0.475 um apart at the least
+    # (0.075 to the step from the narrow gate's edge, 0.25 of diffusion past the wide one's)
+    widths = (0.42, 0.65) if narrow_first else (0.65, 0.42)
+    cell = inverter_pair(*widths)
+    pairs, breaks = order.row_pairs(cell.devices)
+    placement = place.candidates(cell, pairs, breaks, 1)[0]
+    gates = [placement.x[e.index] for e in placement.rows["n"] if e.kind == "g"]
+    assert gates[1] - gates[0] >= 0.475 - 1e-9
+    steps = [rect for rect in placement.diffusion["n"]]
+    narrow = min(steps, key=lambda rect: rect[2])
+    wide = max(steps, key=lambda rect: rect[2])
+    assert narrow[2] == 0.42 and wide[2] == 0.65
+
+
+def test_too_wide_a_finger_is_refused():
+    cell = inverter_pair(wn=0.70)
+    with pytest.raises(stick.StickError, match="one finger of the channel holds 0.650 um"):
+        stick.build(cell)
+
+
+@pytest.mark.parametrize("gap, clean", [(0.165, False), (0.17, True)])
+def test_li1_spacing_at_the_limit(gap, clean):
+    shapes = [("A", (0.0, 0.0, 0.17, 0.6)), ("B", (0.17 + gap, 0.0, 0.34 + gap, 0.6))]
+    assert route.li1_clean(shapes) is clean
+    # the same order-independent answer with the nets swapped
+    assert route.li1_clean(shapes[::-1]) is clean
+
+
+def test_notch_of_one_net_is_filled():
+    # two strips of one net 0.1 um apart become one polygon, so no spacing error remains
+    shapes = [("A", (0.0, 0.0, 0.17, 0.6)), ("A", (0.27, 0.0, 0.44, 0.6)), ("A", (0.0, 0.6, 0.44, 0.77))]
+    assert route.li1_clean(shapes)
+    assert route.li1_regions(shapes)["A"].count() == 1
+
+
+@pytest.mark.parametrize("cell", BUILT_CELLS)
 def test_device_order_does_not_change_the_stick(cell, tmp_path):
-    schematic = spice.read(ROOT / "lib" / f"{cell}.spice")
-    texts = []
-    for seed in (1, 2):
-        devices = list(schematic.devices)
-        random.Random(seed).shuffle(devices)
-        renamed = [Device(f"X{i}", d.drain, d.gate, d.source, d.body, d.model, d.w, d.l)
-                   for i, d in enumerate(devices)]
-        path = tmp_path / f"{seed}.stick"
-        with open(path, "w") as f:
-            stick.write(Schematic(schematic.name, schematic.ports, schematic.directions, renamed), "x", f)
-        texts.append(path.read_text())
-    assert texts[0] == texts[1]
-    assert texts[0] == (ROOT / "cells" / "sticks" / f"{cell}.stick").read_text().replace(f"lib/{cell}.spice", "x")
+    schematic_ = spice.read(ROOT / "lib" / f"{cell}.spice")
+    devices = list(schematic_.devices)
+    random.Random(1).shuffle(devices)
+    renamed = [Device(f"X{i}", d.drain, d.gate, d.source, d.body, d.model, d.w, d.l)
+               for i, d in enumerate(devices)]
+    path = tmp_path / "shuffled.stick"
+    with open(path, "w") as f:
+        stick.write(Schematic(schematic_.name, schematic_.ports, schematic_.directions, renamed), "x", f)
+    committed = (ROOT / "cells" / "sticks" / f"{cell}.stick").read_text()
+    assert path.read_text() == committed.replace(f"lib/{cell}.spice", "x")
 
 
 def test_garbled_schematic_fails(tmp_path):
@@ -75,3 +118,27 @@ def test_garbled_schematic_fails(tmp_path):
         spice.read(path)
     with pytest.raises(spice.SpiceError, match="no such schematic"):
         spice.read(tmp_path / "missing.spice")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("pin A", "pin A 2.055:middle"), "unknown level middle"),
+    (("path Z li1:1.995:p", "path Z met1:1.995:p"), "no met1 at level p"),
+    (("levels n 0.420", "levels n 0.425"), "level n at 0.425"),
+    (("pad A 2.055 v", "pad A 2.055 x"), "is not v, h or -"),
+])
+def test_garbled_stick_file_fails(tmp_path, edit, message):
+    text = (ROOT / "cells" / "sticks" / "at_einvp_1.stick").read_text()
+    assert edit[0] in text, "the committed stick file changed: pick another line to garble"
+    path = tmp_path / "bad.stick"
+    path.write_text(text.replace(edit[0], edit[1], 1))
+    with pytest.raises(stick.StickFormatError, match=message):
+        stick.Stick(path)
+    with pytest.raises(stick.StickFormatError, match="no such stick file"):
+        stick.Stick(tmp_path / "missing.stick")
+
+
+def test_levels_clear_the_rails_and_pads():
+    # a signal contact's li1 keeps 0.17 um from the rail's li1, and pt clears a vertical pad
+    assert channel.contact_li1("n", 1.0, "Y", 2.72)[1] - 0.085 >= 0.17 - 1e-9
+    assert 2.635 - channel.contact_li1("p", 1.0, "Y", 2.72)[3] >= 0.17 - 1e-9
+    assert channel.wire((1.0, "pt"), (1.0, "pt"))[1] - channel.pad_li1(1.0, "v")[3] >= 0.17 - 1e-9

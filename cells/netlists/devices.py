@@ -5,9 +5,10 @@ from decimal import Decimal
 import hdl21 as h
 import sky130_hdl21 as sky130
 
-# drive-1 widths, set by the row template's channel (doc/cells.rst)
-WN = Decimal("0.45")
-WP = Decimal("0.72")
+# drive-1 widths, the most that one finger of the channel holds
+WN = Decimal("0.65")
+WP = Decimal("1.0")
+WMIN = Decimal("0.42")
 L = Decimal("0.15")
 
 

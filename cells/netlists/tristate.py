@@ -2,7 +2,7 @@
 
 import hdl21 as h
 
-from .devices import nfet, pfet
+from .devices import WMIN, nfet, pfet
 
 
 @h.module
@@ -14,9 +14,9 @@ class at_einvp_1:
     VGND, VNB, VPB, VPWR = h.Ports(4)
     te_b, pu, pd = h.Signals(3)
 
-    # enable inverter
-    mp0 = pfet()(d=te_b, g=TE, s=VPWR, b=VPB)
-    mn0 = nfet()(d=te_b, g=TE, s=VGND, b=VNB)
+    # enable inverter, at the least width because it drives one gate
+    mp0 = pfet(w=WMIN)(d=te_b, g=TE, s=VPWR, b=VPB)
+    mn0 = nfet(w=WMIN)(d=te_b, g=TE, s=VGND, b=VNB)
 
     # output stack
     mp1 = pfet()(d=pu, g=te_b, s=VPWR, b=VPB)

@@ -1,0 +1,465 @@
+"""Placement stage: x positions of contacts, gate stripes and poly pads.
+
+Each row keeps its own x positions. Every gate's poly reaches the contact row,
+so in the band around it all stripes of both rows stand in one order, and
+neighbouring stripes of one net are joined there by a poly jog into one
+component with one pad. Positions are the least that satisfy every spacing,
+found as longest paths over difference constraints.
+"""
+
+import concurrent.futures
+from dataclasses import dataclass, field
+import itertools
+import math
+
+from attest_rows import kit
+from . import channel
+
+R = kit.RULES
+RAILS = {"p": "VPWR", "n": "VGND"}
+
+CONTACT_TO_GATE = channel.LICON_HALF + 0.05           # licon.11a inside areaid.sc, plus half the gate length
+DIFF_END = channel.LICON_HALF + R["licon.diff_enc"]   # contact centre to diffusion end
+BREAK = 2 * DIFF_END + R["diff.space"]                # two contacts across a diffusion break
+GATE_GAP = 0.25                                       # diffusion between two gates (poly.7)
+STEP_NARROW = 0.075                                   # a narrower gate to the wider diffusion (poly.4)
+STEP_WIDE = 0.25                                      # a wider gate to its own diffusion edge (poly.7)
+POLY_SPACE = R["poly.space"]
+SIDE_DIFF = kit.ROW["diff.side_space"]
+SIDE_POLY = POLY_SPACE / 2
+
+# li1 crossing the contact row: a vertical wire beside a pad's vertical li1
+CROSSING_SPACE = channel.LI_HALF + channel.LI_SPACE + channel.LI_HALF
+CROSSING_SIDE = channel.LI_SIDE + channel.LI_HALF
+
+# pad offsets from the stripe it hangs on: beside it, over it, or clear past it
+PAD_OFFSETS = {"beyond_left": -0.27, "far_left": -0.21, "left": -0.06, "centre": 0.0,
+               "right": 0.06, "far_right": 0.21, "beyond_right": 0.27}
+
+
+class PlaceError(ValueError):
+    pass
+
+
+@dataclass
+class Stripe:
+    net: str
+    devices: dict                 # row -> device
+    index: int = -1               # variable
+
+    @property
+    def length(self):
+        return max(d.l for d in self.devices.values())
+
+
+@dataclass
+class Component:
+    net: str
+    stripes: list
+    pad: tuple = ("centre", 0)    # (option, stripe number) or ("inside", None)
+
+
+@dataclass
+class Element:
+    kind: str                     # "c" contact, "g" gate, "u" uncontacted node, "b" break
+    net: str = None
+    stripe: Stripe = None
+    index: int = -1
+
+
+@dataclass
+class Placement:
+    """One solved placement; x values are final (shifted into the cell)."""
+    name: str
+    sites: int
+    width: float
+    rows: dict                    # row -> list of Element
+    components: list
+    x: list
+    pads: list                    # (net, x)
+    diffusion: dict = field(default_factory=dict)   # row -> [(x1, x2, width)]
+    breaks: int = 0
+    ports: list = field(default_factory=list)        # (port, direction) of the signal ports
+    crossings: list = field(default_factory=list)    # (net, x) where li1 crosses the contact row
+
+    def band(self):
+        """(net, x1, x2) of each component's poly along the contact row."""
+        for component, (_, pad) in zip(self.components, self.pads):
+            first, last = component.stripes[0], component.stripes[-1]
+            x1 = min(self.x[first.index] - first.length / 2, pad - channel.PAD_HALF)
+            x2 = max(self.x[last.index] + last.length / 2, pad + channel.PAD_HALF)
+            yield component.net, kit.snap(x1), kit.snap(x2)
+
+    def xs(self, element):
+        return self.x[element.index]
+
+    def contacts(self):
+        for row in ("p", "n"):
+            for element in self.rows[row]:
+                if element.kind == "c":
+                    yield row, self.x[element.index], element.net
+
+    def stripes(self):
+        for component in self.components:
+            yield from component.stripes
+
+
+def needs_contact(schematic, row, net, uses):
+    """A node between two gates needs no contact when only those two devices touch it."""
+    if net in RAILS.values() or net in schematic.ports:
+        return True
+    other = "n" if row == "p" else "p"
+    if (other, net) in uses or any(d.gate == net for d in schematic.devices):
+        return True
+    return uses[(row, net)] != 2
+
+
+def row_elements(schematic, row, trail, stripes_of):
+    uses = {}
+    for d in schematic.devices:
+        for net in (d.drain, d.source):
+            uses[(d.kind, net)] = uses.get((d.kind, net), 0) + 1
+    elements = []
+    for number, (device, left, right) in enumerate(trail):
+        if number == 0:
+            elements.append(Element("c", left))
+        else:
+            previous = trail[number - 1][2]
+            if previous == left:
+                kind = "c" if needs_contact(schematic, row, left, uses) else "u"
+                elements.append(Element(kind, left))
+            else:
+                elements += [Element("c", previous), Element("b"), Element("c", left)]
+        elements.append(Element("g", device.gate, stripes_of[id(device)]))
+    if trail:
+        elements.append(Element("c", trail[-1][2]))
+    for element in elements:
+        if element.kind == "c" and element.net in RAILS.values() and element.net != RAILS[row]:
+            raise PlaceError(f"{schematic.name}: {element.net} on the {row} row is not drawn")
+    return elements
+
+
+def band_orders(ptrail, ntrail):
+    """Stripe orders: the k-th gates of both rows share a stripe when their nets agree,
+    otherwise either may come first."""
+    pg = [step[0] for step in ptrail]
+    ng = [step[0] for step in ntrail]
+    columns = []
+    for k in range(max(len(pg), len(ng))):
+        p = pg[k] if k < len(pg) else None
+        n = ng[k] if k < len(ng) else None
+        if p is not None and n is not None and p.gate == n.gate:
+            columns.append([[("pn", p, n)]])
+        elif p is not None and n is not None:
+            columns.append([[("p", p), ("n", n)], [("n", n), ("p", p)]])
+        else:
+            columns.append([[("p", p)] if p is not None else [("n", n)]])
+    for choice in itertools.product(*columns):
+        yield [entry for column in choice for entry in column]
+
+
+def make_stripes(order):
+    stripes, stripes_of = [], {}
+    for entry in order:
+        if entry[0] == "pn":
+            stripe = Stripe(entry[1].gate, {"p": entry[1], "n": entry[2]})
+        else:
+            stripe = Stripe(entry[1].gate, {entry[0]: entry[1]})
+        for device in stripe.devices.values():
+            stripes_of[id(device)] = stripe
+        stripes.append(stripe)
+    components = []
+    for stripe in stripes:
+        if components and components[-1].net == stripe.net:
+            components[-1].stripes.append(stripe)
+        else:
+            components.append(Component(stripe.net, [stripe]))
+    return stripes, stripes_of, components
+
+
+def pad_options(component):
+    options = [(name, 0) for name in PAD_OFFSETS]
+    if len(component.stripes) > 1:
+        last = len(component.stripes) - 1
+        options = [("inside", None)] + [(name, 0) for name in ("beyond_left", "far_left", "left")] + \
+                  [(name, last) for name in ("right", "far_right", "beyond_right")]
+    return options
+
+
+def pad_extent(component):
+    """(left, right) of the component's band poly, relative to its first and last stripe."""
+    first, last = component.stripes[0], component.stripes[-1]
+    left, right = -first.length / 2, last.length / 2
+    option, number = component.pad
+    if option != "inside":
+        offset = PAD_OFFSETS[option]
+        if number == 0:
+            left = min(left, offset - channel.PAD_HALF)
+        if number == len(component.stripes) - 1:
+            right = max(right, offset + channel.PAD_HALF)
+    return left, right
+
+
+class Problem:
+    """Difference constraints x[j] >= x[i] + d over the contacts and stripes of one ordering."""
+
+    def __init__(self, schematic, ptrail, ntrail, order):
+        self.schematic = schematic
+        self.stripes, stripes_of, self.components = make_stripes(order)
+        self.rows = {"p": row_elements(schematic, "p", ptrail, stripes_of),
+                     "n": row_elements(schematic, "n", ntrail, stripes_of)}
+        count = 0
+        for stripe in self.stripes:
+            stripe.index = count
+            count += 1
+        for row in ("p", "n"):
+            for element in self.rows[row]:
+                if element.kind == "g":
+                    element.index = element.stripe.index
+                elif element.kind == "c":
+                    element.index = count
+                    count += 1
+        # nets with contacts in both rows and no pad of their own cross the contact row in li1
+        sides = {}
+        for row in ("p", "n"):
+            for element in self.rows[row]:
+                if element.kind == "c" and element.net not in RAILS.values():
+                    sides.setdefault(element.net, set()).add(row)
+        padded = {c.net for c in self.components}
+        self.crossing_nets = sorted(n for n, s in sides.items() if len(s) == 2 and n not in padded)
+        self.crossing_index = {}
+        for net in self.crossing_nets:
+            self.crossing_index[net] = count
+            count += 1
+        self.crossings = {}      # net -> number of pads before it in the row
+        self.count = count
+        self.fixed = []          # (i, j, d)
+        self.lower = [0.0] * count
+        for index in self.crossing_index.values():
+            self.lower[index] = CROSSING_SIDE
+        self._row_constraints()
+
+    def _row_constraints(self):
+        for row, elements in self.rows.items():
+            positioned = [e for e in elements if e.kind in ("c", "g")]
+            first = positioned[0] if positioned else None
+            if first is not None and first.kind == "c":
+                self.lower[first.index] = max(self.lower[first.index], SIDE_DIFF + DIFF_END)
+            for number, element in enumerate(elements):
+                if element.kind != "g":
+                    continue
+                device = element.stripe.devices[row]
+                before = elements[number - 1]
+                after = elements[number + 1]
+                for neighbour in (before, after):
+                    if neighbour.kind == "c":
+                        i, j = (neighbour, element) if neighbour is before else (element, neighbour)
+                        self.fixed.append((i.index, j.index, CONTACT_TO_GATE + device.l / 2))
+                # the next gate of the same diffusion, across a contact or not
+                if number + 2 < len(elements) and elements[number + 2].kind == "g" and after.kind in ("c", "u"):
+                    other = elements[number + 2]
+                    width = element.stripe.devices[row].w
+                    other_device = other.stripe.devices[row]
+                    gap = device.l / 2 + other_device.l / 2
+                    if width != other_device.w:
+                        narrow, wide = sorted((device, other_device), key=lambda d: d.w)
+                        gap = narrow.l / 2 + STEP_NARROW + STEP_WIDE + wide.l / 2
+                    elif after.kind == "u":
+                        gap += GATE_GAP
+                    else:
+                        gap = 0.0
+                    if gap:
+                        self.fixed.append((element.index, other.index, gap))
+            for number, element in enumerate(elements):
+                if element.kind == "b":
+                    self.fixed.append((elements[number - 1].index, elements[number + 1].index, BREAK))
+
+    def solve(self):
+        """Least positions and the right-hand extent, or None when the constraints conflict."""
+        edges = list(self.fixed)
+        lower = list(self.lower)
+        for stripe in self.stripes:
+            lower[stripe.index] = max(lower[stripe.index], SIDE_POLY + stripe.length / 2)
+        for component in self.components:
+            left, right = pad_extent(component)
+            first = component.stripes[0]
+            lower[first.index] = max(lower[first.index], SIDE_POLY - left)
+            for a, b in zip(component.stripes, component.stripes[1:]):
+                edges.append((a.index, b.index, 0.0))
+            if component.pad[0] == "inside":
+                edges.append((first.index, component.stripes[-1].index, 2 * channel.PAD_HALF - 2 * 0.075))
+        for a, b in zip(self.components, self.components[1:]):
+            _, right = pad_extent(a)
+            left, _ = pad_extent(b)
+            edges.append((a.stripes[-1].index, b.stripes[0].index, right - left + POLY_SPACE))
+
+        # li1 along the contact row: pads and crossings in one order
+        li1 = []
+        for number, component in enumerate(self.components):
+            for net, before in sorted(self.crossings.items(), key=lambda item: item[0]):
+                if before == number:
+                    li1.append(("x", net))
+            li1.append(("pad", component))
+        for net, before in sorted(self.crossings.items()):
+            if before >= len(self.components):
+                li1.append(("x", net))
+        for a, b in zip(li1, li1[1:]):
+            if a[0] == "pad" and b[0] == "pad":
+                continue
+            if a[0] == "x" and b[0] == "x":
+                edges.append((self.crossing_index[a[1]], self.crossing_index[b[1]], CROSSING_SPACE))
+            elif a[0] == "pad":
+                index, offset = pad_anchor(a[1], "right")
+                edges.append((index, self.crossing_index[b[1]], offset + CROSSING_SPACE))
+            else:
+                index, offset = pad_anchor(b[1], "left")
+                edges.append((self.crossing_index[a[1]], index, CROSSING_SPACE - offset))
+
+        x = list(lower)
+        for _ in range(self.count + 1):
+            changed = False
+            for i, j, d in edges:
+                if x[j] < x[i] + d - 1e-9:
+                    x[j] = x[i] + d
+                    changed = True
+            if not changed:
+                break
+        else:
+            return None
+        x = [kit.snap(value) for value in x]
+
+        extent = 0.0
+        for row, elements in self.rows.items():
+            for element in elements:
+                if element.kind == "c":
+                    extent = max(extent, x[element.index] + DIFF_END + SIDE_DIFF)
+        for component in self.components:
+            _, right = pad_extent(component)
+            extent = max(extent, x[component.stripes[-1].index] + right + SIDE_POLY)
+        for index in self.crossing_index.values():
+            extent = max(extent, x[index] + CROSSING_SIDE)
+        return x, extent
+
+    def place(self, x, extent, breaks):
+        site = kit.SITE.width
+        sites = math.ceil(extent / site - 1e-9)
+        width = kit.snap(sites * site)
+        shift = math.floor((width - extent) / 2 / kit.GRID + 1e-9) * kit.GRID
+        x = [kit.snap(value + shift) for value in x]
+        pads = []
+        for component in self.components:
+            option, number = component.pad
+            if option == "inside":
+                centre = (x[component.stripes[0].index] + x[component.stripes[-1].index]) / 2
+                centre = math.floor(centre / kit.GRID + 1e-9) * kit.GRID
+            else:
+                centre = x[component.stripes[number].index] + PAD_OFFSETS[option]
+            pads.append((component.net, kit.snap(centre)))
+        ports = [(p, self.schematic.directions[p]) for p in self.schematic.ports
+                 if p not in ("VPWR", "VGND", "VPB", "VNB")]
+        crossings = [(net, x[index]) for net, index in sorted(self.crossing_index.items())]
+        placement = Placement(self.schematic.name, sites, width, self.rows, self.components, x, pads,
+                              breaks=breaks, ports=ports, crossings=crossings)
+        placement.diffusion = {row: diffusion(row, self.rows[row], x) for row in ("p", "n")}
+        return placement
+
+
+def pad_anchor(component, side):
+    """(stripe variable, offset) bounding the pad's centre on one side; an inside pad is
+    bounded by the component's outer stripes."""
+    option, number = component.pad
+    if option == "inside":
+        stripe = component.stripes[-1] if side == "right" else component.stripes[0]
+        return stripe.index, 0.0
+    return component.stripes[number].index, PAD_OFFSETS[option]
+
+
+def diffusion(row, elements, x):
+    """Diffusion rectangles (x1, x2, width) of one row, a step wherever the width changes."""
+    rects = []
+    for number, element in enumerate(elements):
+        if element.kind != "g":
+            continue
+        device = element.stripe.devices[row]
+        centre = x[element.index]
+        bounds = []
+        for direction in (-1, 1):
+            neighbour = elements[number + direction]
+            beyond = elements[number + 2 * direction] if 0 <= number + 2 * direction < len(elements) else None
+            if neighbour.kind == "c" and (beyond is None or beyond.kind != "g"):
+                bounds.append(x[neighbour.index] + direction * DIFF_END)
+                continue
+            other = beyond.stripe.devices[row]
+            other_x = x[beyond.index]
+            if other.w == device.w:
+                edge = x[neighbour.index] if neighbour.kind == "c" else (centre + other_x) / 2
+            elif device.w < other.w:
+                edge = centre + direction * (device.l / 2 + STEP_NARROW)
+            else:
+                edge = other_x - direction * (other.l / 2 + STEP_NARROW)
+            bounds.append(kit.snap(edge))
+        rects.append((min(bounds), max(bounds), device.w))
+    return rects
+
+
+def candidates(schematic, pairs, breaks, limit, workers=1):
+    """Solved placements with the fewest sites, best first, at most limit of them.
+
+    For every ordering and every place of the li1 crossings among the pads,
+    pads are chosen by a beam search, component by component, keeping the
+    narrowest few assignments. Orderings are spread over worker processes.
+    """
+    tasks = [(schematic, ptrail, ntrail, order, breaks)
+             for ptrail, ntrail in pairs for order in band_orders(ptrail, ntrail)]
+    if workers > 1:
+        with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+            results = list(pool.map(_place_order, tasks, chunksize=1))
+    else:
+        results = [_place_order(task) for task in tasks]
+    found = [item for result in results for item in result]
+    if not found:
+        raise PlaceError(f"{schematic.name}: no placement satisfies the spacing rules")
+    found.sort(key=lambda item: item[0])
+    return [item[1] for item in found[:limit]]
+
+
+def _place_order(task):
+    schematic, ptrail, ntrail, order, breaks = task
+    found = []
+    problem = Problem(schematic, ptrail, ntrail, order)
+    positions = range(len(problem.components) + 1)
+    for spots in itertools.product(positions, repeat=len(problem.crossing_nets)):
+        problem.crossings = dict(zip(problem.crossing_nets, spots))
+        for assignment in pad_beam(problem):
+            for component, pad in zip(problem.components, assignment):
+                component.pad = pad
+            solved = problem.solve()
+            if solved is None:
+                continue
+            x, extent = solved
+            placement = problem.place(x, extent, breaks)
+            found.append(((placement.sites, len(problem.components), round(sum(x), 4)), placement))
+            problem = Problem(schematic, ptrail, ntrail, order)
+            problem.crossings = dict(zip(problem.crossing_nets, spots))
+    return found
+
+
+def pad_beam(problem):
+    beam = [[("centre", 0) if len(c.stripes) == 1 else ("inside", None) for c in problem.components]]
+    for position, component in enumerate(problem.components):
+        scored = []
+        for assignment in beam:
+            for option in pad_options(component):
+                trial = list(assignment)
+                trial[position] = option
+                for c, pad in zip(problem.components, trial):
+                    c.pad = pad
+                solved = problem.solve()
+                if solved is not None:
+                    scored.append((round(solved[1], 4), sum(solved[0]), trial))
+        scored.sort(key=lambda item: (item[0], item[1]))
+        beam = [item[2] for item in scored[:BEAM]]
+    return beam
+
+
+BEAM = 4

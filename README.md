@@ -20,14 +20,21 @@ The Makefile makes two venvs: `.venv` for our packages (gdstk, klayout, networkx
 | Step | Command | Writes |
 |---|---|---|
 | schematic | `python -m cells.netlists` (Hdl21) | `build/netlists/CELL.spice`, committed as `lib/CELL.spice` |
-| sticks | `python -m cellgen.stick lib/CELL.spice` | `build/sticks/CELL.stick`, committed in `cells/sticks/` |
+| sticks | `python -m cellgen.stick lib/CELL.spice` (ordering, placement, routing) | `build/sticks/CELL.stick`, committed in `cells/sticks/` |
 | drawing | `python -m cellgen.draw cells/sticks/CELL.stick` | `build/raw/CELL.gds` |
 | Magic | `cellgen/magic/import.tcl` | `lib/CELL.mag`, `lib/CELL.gds` (not committed) |
 | LEF | `python -m cellgen.lef lib/CELL.gds` | `build/views/CELL.lef`, committed as `lib/CELL.lef` |
 
 `make lib` writes only under `build/` and the uncommitted layouts in `lib/`. The layout is drawn from the committed stick file, so it is decided by committed text. `make views` is the developers' command that copies regenerated schematics, stick files and views into the committed folders. CI never runs it, so a stale committed file fails the tests (`tests/test_committed.py`) or signoff's `rebuilt` check.
 
-The row template, the kit's layer numbers and the rule values live in `attest_rows/kit.py`, which the generator imports. The cells and their template are described in `doc/cells.rst`, and the project's design-review table is `doc/design_review.rst`.
+The row template, the kit's layer numbers and the rule values live in `attest_rows/kit.py`, which the generator imports, and the channel's y positions and routing levels in `cellgen/channel.py`. The stick step searches in one process per core (`ROUTE_JOBS=N` caps it). The cells and their template are described in `doc/cells.rst`, and the project's design-review table is `doc/design_review.rst`.
+
+Two more targets serve the designer:
+
+| Command | Writes |
+|---|---|
+| `make compare` | `reports/kit_compare.txt`: each of our cells against its kit counterpart in ngspice at tt, on `signoff extract` netlists of both (committed) |
+| `make pictures` | `build/pictures/CELL.png`: our cells and their kit counterparts drawn by KLayout with the kit's layer properties |
 
 ## CI
 
