@@ -20,29 +20,26 @@ BAND = (ROW_Y - LICON_HALF - R["licon.poly_enc_one"], ROW_Y + LICON_HALF + R["li
 NPC = (ROW_Y - LICON_HALF - R["npc.poly_licon_enc"], ROW_Y + LICON_HALF + R["npc.poly_licon_enc"])
 PAD_HALF = LICON_HALF + R["licon.poly_enc"]                                # poly pad, 0.27 um wide
 
-# diffusion contacts: one licon each, li1 enclosing it by 0.08 above and below.
-# A signal contact keeps its li1 clear of the rail's li1, a rail contact runs into it.
-N_SIGNAL_LICON = 0.335
-N_RAIL_LICON = N_DIFF_BOTTOM + R["licon.diff_enc_one"]                    # 0.295
-P_SIGNAL_LICON = 2.385                                                     # licon top
-P_RAIL_LICON = P_DIFF_TOP - R["licon.diff_enc_one"]                        # 0.06 below the diffusion top
-
-# li1 routing levels (wire centres). n and p run through the contacts, nt over the
-# N diffusion above rail contacts, row along the poly contacts, pt and pm over the P diffusion.
+# li1 routing levels (wire centres). A diffusion contact's licon sits on one of
+# its row's levels: n or nt on the N side, p, pm or pt on the P side. nt keeps
+# 0.17 um from a pad's vertical li1, and pt too.
 LEVELS = {
-    "n": N_SIGNAL_LICON + LICON_HALF,
-    "nt": 0.80,
+    "n": 0.38,
+    "nt": 0.74,
     "row": ROW_Y,
-    "pt": 1.58,
-    "pm": 1.88,
-    "p": P_SIGNAL_LICON - LICON_HALF,
+    "pt": 1.63,
+    "pm": 1.98,
+    "p": 2.34,
 }
 LEVEL_NAMES = tuple(LEVELS)
+CONTACT_LEVELS = {"n": ("n", "nt"), "p": ("p", "pm", "pt")}
+RAIL_LEVEL = {"n": "n", "p": "p"}
 
 LI_HALF = R["li1.width"] / 2
 LI_SPACE = R["li1.space"]
 LI_ENC = R["li1.licon_enc_one"]
 LI_SIDE = LI_HALF                  # li1 keeps half its spacing from the cell side
+DIFF_ENC = R["licon.diff_enc_one"]
 # a met1 via on li1 lands this far from the rails at the least
 VIA_Y = (0.24 + R["met1.space"] + 0.115, 2.72 - 0.24 - R["met1.space"] - 0.115)
 
@@ -52,23 +49,48 @@ def rail_li1(width, height):
     return [("VGND", (0.0, -half, width, half)), ("VPWR", (0.0, height - half, width, height + half))]
 
 
-def contact_li1(row, x, net, height):
-    """li1 over a diffusion contact's licon, run into the rail for a rail contact."""
+def licon_range(row, width):
+    """Lowest and highest centre of a diffusion licon, 0.06 um inside the diffusion."""
+    margin = LICON_HALF + DIFF_ENC
     if row == "n":
-        if net == "VGND":
-            return (x - LI_HALF, 0.0, x + LI_HALF, N_RAIL_LICON + 2 * LICON_HALF + LI_ENC)
-        return (x - LI_HALF, N_SIGNAL_LICON - LI_ENC, x + LI_HALF, N_SIGNAL_LICON + 2 * LICON_HALF + LI_ENC)
-    if net == "VPWR":
-        return (x - LI_HALF, P_RAIL_LICON - 2 * LICON_HALF - LI_ENC, x + LI_HALF, height)
-    return (x - LI_HALF, P_SIGNAL_LICON - 2 * LICON_HALF - LI_ENC, x + LI_HALF, P_SIGNAL_LICON + LI_ENC)
+        return N_DIFF_BOTTOM + margin, N_DIFF_BOTTOM + width - margin
+    return P_DIFF_TOP - width + margin, P_DIFF_TOP - margin
 
 
-def contact_licon(row, x, net):
+def contact_shapes(row, x, net, y, direction, level, height):
+    """li1 of a diffusion contact: over the licon at y, up or down to its wire's level (or into
+    the rail), and the enclosure when the wires do not give it."""
+    licon = (x - LICON_HALF, y - LICON_HALF, x + LICON_HALF, y + LICON_HALF)
+    shapes = [licon]
+    if net == "VGND":
+        shapes.append((x - LI_HALF, 0.0, x + LI_HALF, y + LICON_HALF))
+    elif net == "VPWR":
+        shapes.append((x - LI_HALF, y - LICON_HALF, x + LI_HALF, height))
+    else:
+        wire_y = LEVELS[level]
+        shapes.append((x - LI_HALF, min(y, wire_y) - LI_HALF, x + LI_HALF, max(y, wire_y) + LI_HALF))
+    if direction != "-":
+        shapes.append(enclosures(licon)[direction])
+    return shapes
+
+
+def rail_column(row, x, height):
+    """li1 from a rail contact's licon, at its lowest, into its rail."""
+    y = LEVELS[RAIL_LEVEL[row]]
     if row == "n":
-        bottom = N_RAIL_LICON if net == "VGND" else N_SIGNAL_LICON
-        return (x - LICON_HALF, bottom, x + LICON_HALF, bottom + 2 * LICON_HALF)
-    top = P_RAIL_LICON if net == "VPWR" else P_SIGNAL_LICON
-    return (x - LICON_HALF, top - 2 * LICON_HALF, x + LICON_HALF, top)
+        return (x - LI_HALF, 0.0, x + LI_HALF, y + LICON_HALF)
+    return (x - LI_HALF, y - LICON_HALF, x + LI_HALF, height)
+
+
+def licon_at(x, level):
+    y = LEVELS[level]
+    return (x - LICON_HALF, y - LICON_HALF, x + LICON_HALF, y + LICON_HALF)
+
+
+def enclosures(licon):
+    """The two ways li1 can enclose a licon by 0.08 um: up and down ("v"), left and right ("h")."""
+    x1, y1, x2, y2 = licon
+    return {"v": (x1, y1 - LI_ENC, x2, y2 + LI_ENC), "h": (x1 - LI_ENC, y1, x2 + LI_ENC, y2)}
 
 
 def pad_licon(x):
@@ -76,10 +98,7 @@ def pad_licon(x):
 
 
 def pad_li1(x, direction):
-    """li1 over a poly licon, enclosing it by 0.08 up and down ("v") or left and right ("h")."""
-    if direction == "v":
-        return (x - LI_HALF, ROW_Y - LICON_HALF - LI_ENC, x + LI_HALF, ROW_Y + LICON_HALF + LI_ENC)
-    return (x - LICON_HALF - LI_ENC, ROW_Y - LI_HALF, x + LICON_HALF + LI_ENC, ROW_Y + LI_HALF)
+    return enclosures(pad_licon(x))[direction]
 
 
 def wire(a, b):
@@ -98,23 +117,6 @@ def distance(a, b):
 def clear(rect, net, shapes, space=LI_SPACE):
     """True when rect keeps the spacing to every shape of another net."""
     return all(other == net or distance(rect, shape) >= space - 1e-6 for other, shape in shapes)
-
-
-def encloses(outer, inner, margin=0.0):
-    return (outer[0] <= inner[0] - margin + 1e-6 and outer[1] <= inner[1] - margin + 1e-6
-            and outer[2] >= inner[2] + margin - 1e-6 and outer[3] >= inner[3] + margin - 1e-6)
-
-
-def enclosed_one_way(licon, rects):
-    """True when one rect covers the licon with 0.08 on two opposite sides (li.5)."""
-    for rect in rects:
-        if not encloses(rect, licon):
-            continue
-        if rect[0] <= licon[0] - LI_ENC + 1e-6 and rect[2] >= licon[2] + LI_ENC - 1e-6:
-            return True
-        if rect[1] <= licon[1] - LI_ENC + 1e-6 and rect[3] >= licon[3] + LI_ENC - 1e-6:
-            return True
-    return False
 
 
 # met1 inside the cell: every node is a via pad (mcon enclosed 0.06 along the wire, 0.03 across)

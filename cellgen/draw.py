@@ -29,8 +29,10 @@ def _label(cell, layer, text, x, y):
 def li1_shapes(stick):
     """Every li1 rectangle of the cell with its net, as the router saw them."""
     shapes = list(channel.rail_li1(stick.width, stick.height))
-    for row, x, net in stick.contacts:
-        shapes.append((net, channel.contact_li1(row, x, net, stick.height)))
+    for row, x, net, y, direction, level in stick.contacts:
+        if net in ("VPWR", "VGND"):
+            shapes.append((net, channel.rail_column(row, x, stick.height)))
+        shapes += [(net, rect) for rect in channel.contact_shapes(row, x, net, y, direction, level, stick.height)]
     for net, x, direction in stick.pads:
         shapes.append((net, channel.pad_licon(x)))
         if direction != "-":
@@ -38,6 +40,7 @@ def li1_shapes(stick):
     met1 = []
     for net, points in stick.paths:
         route.add_shapes(net, points, shapes, met1)
+        shapes += [(net, channel.wire(p[1:], p[1:])) for p in points if p[0] == "li1"]
     return shapes
 
 
@@ -71,8 +74,8 @@ def draw(stick):
             _rect(cell, "diff", x1, channel.N_DIFF_BOTTOM, x2, channel.N_DIFF_BOTTOM + w)
         else:
             _rect(cell, "diff", x1, channel.P_DIFF_TOP - w, x2, channel.P_DIFF_TOP)
-    for side, x, net in stick.contacts:
-        _rect(cell, "licon1", *channel.contact_licon(side, x, net))
+    for side, x, net, y, direction, level in stick.contacts:
+        _rect(cell, "licon1", x - LICON, y - LICON, x + LICON, y + LICON)
 
     # gate stripes, the poly along the contact row, and its licons
     for side, x, net, w, length in stick.gates:

@@ -15,27 +15,29 @@ def device_key(device):
     return (device.gate, *sorted((device.drain, device.source)), device.w, device.l)
 
 
-def trails(devices):
-    """Every ordering of one row's devices, each turned either way, with the fewest breaks.
+def trails(devices, extra=0):
+    """Every ordering of one row's devices, each turned either way, with at most extra
+    breaks more than the fewest.
 
-    A trail is a tuple of (device, left net, right net). Returns (breaks, trails);
-    an empty row gives (0, [()]).
+    A trail is a tuple of (device, left net, right net). Returns (fewest breaks,
+    [(breaks, trail)]); an empty row gives (0, [(0, ())]).
     """
     devices = sorted(devices, key=device_key)
     count = len(devices)
     best = {"breaks": math.inf, "trails": []}
     if not devices:
-        return 0, [()]
+        return 0, [(0, ())]
 
     def search(trail, used, breaks):
-        if breaks > best["breaks"]:
+        if breaks > best["breaks"] + extra:
             return
         if len(trail) == count:
             if breaks < best["breaks"]:
-                best.update(breaks=breaks, trails=[])
+                best["breaks"] = breaks
+                best["trails"] = [t for t in best["trails"] if t[0] <= breaks + extra]
             if len(best["trails"]) >= TRAIL_LIMIT:
                 raise OrderError(f"more than {TRAIL_LIMIT} orderings of one row")
-            best["trails"].append(tuple(trail))
+            best["trails"].append((breaks, tuple(trail)))
             return
         options = []
         for index, device in enumerate(devices):
@@ -56,25 +58,47 @@ def trails(devices):
     return best["breaks"], best["trails"]
 
 
+# extra breaks allowed when both rows then carry their gates in the same order
+EXTRA_BREAKS = 2
+PAIR_LIMIT = 40
+
+
 def row_pairs(devices):
-    """Pairs of (P trail, N trail) with the fewest breaks, most shared gate columns first.
+    """Pairs of (P trail, N trail), best first, and the fewest breaks of the two rows.
 
     The rows are placed each on its own x positions, so the k-th P gate and the
-    k-th N gate only share a stripe when their nets agree. Returns (pairs, breaks).
+    k-th N gate only share a stripe when their nets agree. Pairs with the fewest
+    breaks come first unless more breaks let every column share its stripe:
+    pairs are ranked by columns whose nets differ, then by breaks.
     """
     ps = [d for d in devices if d.kind == "p"]
     ns = [d for d in devices if d.kind == "n"]
-    pbreaks, ptrails = trails(ps)
-    nbreaks, ntrails = trails(ns)
+    pbreaks, ptrails = trails(ps, EXTRA_BREAKS)
+    nbreaks, ntrails = trails(ns, EXTRA_BREAKS)
 
     def gate_key(step):
         return (step[0].gate, step[1], step[2])
 
-    candidates = []
-    for ptrail in ptrails:
-        for ntrail in ntrails:
-            shared = sum(1 for p, n in zip(ptrail, ntrail) if p[0].gate == n[0].gate)
-            key = (tuple(map(gate_key, ptrail)), tuple(map(gate_key, ntrail)))
-            candidates.append(((-shared, key), (ptrail, ntrail)))
-    candidates.sort(key=lambda candidate: candidate[0])
-    return [candidate[1] for candidate in candidates], pbreaks + nbreaks
+    def sequence(trail):
+        return tuple(step[0].gate for step in trail)
+
+    by_sequence = {}
+    for breaks, trail in ntrails:
+        by_sequence.setdefault(sequence(trail), []).append((breaks, trail))
+
+    candidates = {}
+
+    def add(pb, ptrail, nb, ntrail):
+        splits = sum(1 for p, n in zip(ptrail, ntrail) if p[0].gate != n[0].gate) + abs(len(ptrail) - len(ntrail))
+        key = (tuple(map(gate_key, ptrail)), tuple(map(gate_key, ntrail)))
+        candidates[key] = ((splits, pb + nb, key), (ptrail, ntrail))
+
+    for pb, ptrail in ptrails:
+        for nb, ntrail in by_sequence.get(sequence(ptrail), []):
+            add(pb, ptrail, nb, ntrail)
+        if pb == pbreaks:
+            for nb, ntrail in ntrails:
+                if nb == nbreaks:
+                    add(pb, ptrail, nb, ntrail)
+    ranked = sorted(candidates.values(), key=lambda candidate: candidate[0])
+    return [candidate[1] for candidate in ranked[:PAIR_LIMIT]], pbreaks + nbreaks

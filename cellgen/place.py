@@ -103,6 +103,27 @@ class Placement:
         for component in self.components:
             yield from component.stripes
 
+    def driven_nets(self):
+        """Outputs, and inner nets that a stage drives onto gates: every arc through them
+        charges their wire."""
+        gates = {stripe.net for stripe in self.stripes()}
+        contacts = {net for _, _, net in self.contacts()}
+        outputs = {p for p, d in self.ports if d == "O"}
+        return outputs | ((gates & contacts) - set(RAILS.values()))
+
+    def contact_widths(self):
+        """(row, x) -> width of the narrower diffusion beside each contact."""
+        widths = {}
+        for row in ("p", "n"):
+            elements = self.rows[row]
+            for number, element in enumerate(elements):
+                if element.kind != "c":
+                    continue
+                beside = [elements[k].stripe.devices[row].w for k in (number - 1, number + 1)
+                          if 0 <= k < len(elements) and elements[k].kind == "g"]
+                widths[(row, self.x[element.index])] = min(beside)
+        return widths
+
 
 def needs_contact(schematic, row, net, uses):
     """A node between two gates needs no contact when only those two devices touch it."""

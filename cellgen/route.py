@@ -15,7 +15,7 @@ from attest_rows import kit
 from . import channel
 from .channel import LEVELS, LEVEL_NAMES
 
-ROUTE_ORDERS = 6
+ROUTE_ORDERS = 12
 HEIGHT = kit.SITE.height
 
 
@@ -30,15 +30,27 @@ class Router:
         self.fixed = list(channel.rail_li1(self.width, HEIGHT))
         self.met1_fixed = list(channel.rail_met1(self.width, HEIGHT))
         self.terminals = {}
+        self.contacts = []          # (row, x, net, alternative nodes)
+        self.widths = placement.contact_widths()
         for row, x, net in placement.contacts():
-            self.fixed.append((net, channel.contact_li1(row, x, net, HEIGHT)))
-            if net not in ("VPWR", "VGND"):
-                self.terminals.setdefault(net, []).append({("li1", x, "n" if row == "n" else "p")})
+            if net in ("VPWR", "VGND"):
+                self.fixed.append((net, channel.rail_column(row, x, HEIGHT)))
+                self.contacts.append((row, x, net, [("li1", x, channel.RAIL_LEVEL[row])]))
+                continue
+            nodes = [("li1", x, level) for level in channel.CONTACT_LEVELS[row]]
+            self.contacts.append((row, x, net, nodes))
+            self.terminals.setdefault(net, []).append(set(nodes))
         for net, x in placement.pads:
             if net in ("VPWR", "VGND"):
                 raise RouteError(f"{placement.name}: a gate tied to {net} is not drawn")
             self.fixed.append((net, channel.pad_licon(x)))
             self.terminals.setdefault(net, []).append({("li1", x, "row")})
+        # a net with one contact and nothing else keeps its licon on the first level
+        for net, groups in self.terminals.items():
+            if len(groups) == 1 and len(groups[0]) > 1:
+                first = min(groups[0], key=lambda n: LEVEL_NAMES.index(n[2]))
+                groups[0] = {first}
+                self.fixed.append((net, channel.licon_at(first[1], first[2])))
         self.xs = self._grid()
         self.met1_levels = [LEVEL_NAMES.index(name) for name in channel.M1_LEVELS]
         self.allow_met1 = False
@@ -150,8 +162,9 @@ class Router:
         Every pad's li1 encloses its licon one way, up and down first; the
         router tries the other way for one pad at a time, then for all.
         """
+        outputs = self.pl.driven_nets()
         nets = sorted((n for n in self.terminals if len(self.terminals[n]) > 1),
-                      key=lambda n: (-len(self.terminals[n]), n))
+                      key=lambda n: (n not in outputs, -len(self.terminals[n]), n))
         pads = list(self.pl.pads)
         modes = [["v"] * len(pads)]
         modes += [["h" if k == j else "v" for k in range(len(pads))] for j in range(len(pads))]
@@ -173,27 +186,41 @@ class Router:
                             break
                         paths[net] = [simplify(p) for p in routed]
                     else:
-                        pins = self._finish(paths, fixed)
-                        if pins is not None:
-                            score = route_score(paths)
+                        finished = self._finish(paths, fixed)
+                        if finished is not None:
+                            score = route_score(paths, outputs)
                             if best is None or score < best[0]:
-                                best = (score, paths, pins, mode)
+                                best = (score, paths, finished, mode)
                 if best is not None:
                     break
             if best is not None:
                 break
         if best is None:
             raise RouteError(f"{self.pl.name}: no routing found for {', '.join(nets)}")
-        self.paths, self.pins = best[1], best[2]
+        self.paths, (self.pins, self.contact_licons) = best[1], best[2]
         self.pad_li1 = [(net, x, d) for (net, x), d in zip(pads, best[3])]
         return self.paths
 
     def _finish(self, paths, fixed):
-        """Pin spots for one routing, or None when a layer fails the check or a pin has no spot."""
+        """Licon levels, enclosures and pin spots for one routing, or None when a layer fails
+        the check or a pin has no spot."""
         li1, met1 = list(fixed), list(self.met1_fixed)
         for net, net_paths in paths.items():
             for points in net_paths:
                 add_shapes(net, points, li1, met1)
+                for point in points:
+                    if point[0] == "li1":
+                        li1.append((net, channel.wire(point[1:], point[1:])))
+        contacts = []
+        for row, x, net, nodes in self.contacts:
+            used = {point for points in paths.get(net, []) for point in points}
+            level = ([n for n in nodes if n in used] or nodes[:1])[0][2]
+            placed = place_licon(row, x, net, self.widths[(row, x)], level, li1)
+            if placed is None:
+                return None
+            y, direction, shapes = placed
+            li1 += [(net, rect) for rect in shapes]
+            contacts.append((row, x, net, y, direction, level))
         if not li1_clean(li1) or not met1_clean(met1):
             return None
         pins = {}
@@ -202,7 +229,36 @@ class Router:
             if spot is None:
                 return None
             pins[port] = spot
-        return pins
+        return pins, contacts
+
+
+def place_licon(row, x, net, width, level, li1):
+    """(y, enclosure, li1 shapes) of a diffusion contact's licon: the position nearest its wire
+    that needs no added enclosure, else the nearest that takes one clear of other nets."""
+    low, high = channel.licon_range(row, width)
+    wire_y = channel.LEVELS[level]
+    steps = round((high - low) / kit.GRID)
+    ys = sorted((kit.snap(low + k * kit.GRID) for k in range(steps + 1)), key=lambda y: (abs(y - wire_y), y))
+    own = db.Region()
+    for other, rect in li1:
+        if other == net:
+            own.insert(_box(rect))
+    for direction in ("-", "v", "h"):
+        for y in ys:
+            shapes = channel.contact_shapes(row, x, net, y, direction, level, HEIGHT)
+            if not all(channel.clear(rect, net, li1) for rect in shapes):
+                continue
+            if direction == "-":
+                merged = own + db.Region([_box(rect) for rect in shapes])
+                licon = shapes[0]
+                if not any((db.Region(_box(r)) - merged).is_empty() for r in channel.enclosures(licon).values()):
+                    continue
+            return y, direction, shapes
+    return None
+
+
+def _box(rect):
+    return db.Box(*(round(value / DBU) for value in rect))
 
 
 VIA_COST = 0.5
@@ -233,17 +289,22 @@ def simplify(points):
     return kept
 
 
-def route_score(paths):
-    """(met1 length, total length) of a routing."""
+def route_score(paths, outputs=()):
+    """(met1 length, weighted length) of a routing. A driven net's wire counts OUTPUT_WEIGHT
+    times, because arcs of the cell charge it."""
     met1 = total = 0.0
-    for net_paths in paths.values():
+    for net, net_paths in paths.items():
+        weight = OUTPUT_WEIGHT if net in outputs else 1.0
         for points in net_paths:
             for (la, x1, l1), (lb, x2, l2) in zip(points, points[1:]):
                 length = abs(x2 - x1) + abs(LEVELS[l2] - LEVELS[l1])
-                total += length
+                total += weight * length
                 if la == lb == "met1":
                     met1 += length
     return (round(met1, 4), round(total, 4))
+
+
+OUTPUT_WEIGHT = 6.0
 
 
 def pin_spot(port, net_paths, pads, met1):

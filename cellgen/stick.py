@@ -15,6 +15,8 @@ from . import channel, order, place, route, spice
 
 # placements tried by the router, narrowest first
 ROUTE_TRIES = 60
+# li1 per um against diffusion per um2, roughly their capacitance to the substrate
+WIRE_WEIGHT = 0.05
 
 
 class StickError(ValueError):
@@ -22,7 +24,8 @@ class StickError(ValueError):
 
 
 def build(schematic):
-    """The narrowest placement that routes, then the shortest wiring among those of its width."""
+    """The narrowest placement that routes, in li1 alone if any does, then the one with the
+    least diffusion and wire."""
     for device in schematic.devices:
         top = channel.N_DIFF_TOP_MAX - channel.N_DIFF_BOTTOM if device.kind == "n" else \
             channel.P_DIFF_TOP - channel.P_DIFF_BOTTOM_MIN
@@ -44,15 +47,15 @@ def build(schematic):
         routed = [(result[0], number, result) for number, result in enumerate(results) if result[1] is None]
         failures += [result[1] for result in results if result[1] is not None]
         if routed:
-            _, number, (_, _, paths, pins, pad_li1) = min(routed, key=lambda item: (item[0], item[1]))
-            return tries[number], Routing(paths, pins, pad_li1)
+            _, number, (_, _, paths, pins, pad_li1, contacts) = min(routed, key=lambda item: (item[0], item[1]))
+            return tries[number], Routing(paths, pins, pad_li1, contacts)
     raise StickError(f"{schematic.name}: none of {len(placements)} placements routes; "
                      f"first: {failures[0] if failures else 'none tried'}")
 
 
 class Routing:
-    def __init__(self, paths, pins, pad_li1):
-        self.paths, self.pins, self.pad_li1 = paths, pins, pad_li1
+    def __init__(self, paths, pins, pad_li1, contacts):
+        self.paths, self.pins, self.pad_li1, self.contacts = paths, pins, pad_li1, contacts
 
 
 def _route(placement, met1):
@@ -60,9 +63,11 @@ def _route(placement, met1):
     try:
         router.route(met1=met1)
     except route.RouteError as error:
-        return None, str(error), None, None, None
-    score = (placement.sites, route.route_score(router.paths))
-    return score, None, router.paths, router.pins, router.pad_li1
+        return None, str(error), None, None, None, None
+    met1, length = route.route_score(router.paths, placement.driven_nets())
+    diffusion = sum((x2 - x1) * w for rects in placement.diffusion.values() for x1, x2, w in rects)
+    score = (placement.sites, met1, round(diffusion + WIRE_WEIGHT * length, 4))
+    return score, None, router.paths, router.pins, router.pad_li1, router.contact_licons
 
 
 def workers():
@@ -94,7 +99,7 @@ def write(schematic, source, out):
              f"cell {schematic.name} sites {pl.sites} width {_fmt(pl.width)} height {_fmt(kit.SITE.height)}",
              "ports " + " ".join(f"{p}:{schematic.directions[p]}" for p in schematic.ports),
              "levels " + " ".join(f"{k} {_fmt(v)}" for k, v in channel.LEVELS.items()),
-             f"breaks {pl.breaks}",
+             f"breaks {sum(e.kind == 'b' for row in pl.rows.values() for e in row)}",
              "",
              _sketch("p", pl.rows["p"]),
              _sketch("n", pl.rows["n"]),
@@ -102,10 +107,13 @@ def write(schematic, source, out):
     for row in ("p", "n"):
         for x1, x2, w in pl.diffusion[row]:
             lines.append(f"diff {row} {_fmt(x1)} {_fmt(x2)} w {w:g}")
+    licons = {(row, x): (y, enclosure, level) for row, x, net, y, enclosure, level in router.contacts}
     for row in ("p", "n"):
         for element in pl.rows[row]:
             if element.kind == "c":
-                lines.append(f"contact {row} {_fmt(pl.x[element.index])} {element.net}")
+                x = pl.x[element.index]
+                y, enclosure, level = licons[(row, x)]
+                lines.append(f"contact {row} {_fmt(x)} {element.net} {_fmt(y)} {enclosure} {level}")
             elif element.kind == "g":
                 device = element.stripe.devices[row]
                 lines.append(f"gate {row} {_fmt(pl.x[element.index])} {element.net} w {device.w:g} l {device.l:g}")
@@ -171,7 +179,12 @@ class Stick:
             _row(words[1])
             self.diff.append((words[1], float(words[2]), float(words[3]), float(_field(words, "w"))))
         elif key == "contact":
-            self.contacts.append((_row(words[1]), float(words[2]), words[3]))
+            row = _row(words[1])
+            if words[5] not in ("v", "h", "-"):
+                raise ValueError(f"contact enclosure '{words[5]}' is not v, h or -")
+            if words[6] not in channel.CONTACT_LEVELS[row]:
+                raise ValueError(f"no {row} contact wire at level {words[6]}")
+            self.contacts.append((row, float(words[2]), words[3], float(words[4]), words[5], words[6]))
         elif key == "gate":
             self.gates.append((_row(words[1]), float(words[2]), words[3],
                                float(_field(words, "w")), float(_field(words, "l"))))

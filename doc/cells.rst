@@ -85,6 +85,11 @@ The generator works in four stages, one module each.
      - ``cellgen/stick.py``
      - writes and reads ``cells/sticks/CELL.stick``
 
+Ordering takes the trails with the fewest breaks, and also trails with up to
+two more breaks in a row where both rows then carry their gates in the same
+order, so that every column can share one stripe. Pairs are ranked by the
+columns whose nets differ, then by breaks.
+
 Placement solves difference constraints by longest paths, so every position
 is the least that the rules allow. The spacings it keeps are:
 
@@ -113,9 +118,12 @@ is the least that the rules allow. The spacings it keeps are:
      - 0.34
      - li1 spacing beside the pad's vertical li1
 
-Routing runs on six levels. The li1 over a signal contact's licon runs from
-y 0.255 to 0.585 on the N side and from 2.135 to 2.465 on the P side, so it
-keeps 0.17 um from the rails' li1. A rail contact's li1 runs into its rail.
+Routing runs on six levels, spaced so that neighbouring levels keep the li1
+spacing. A diffusion contact may be reached on either level of its row, and
+its licon then sits anywhere in the diffusion (0.06 um inside it) where the
+li1 encloses it, as near its wire as it can. So a contact can be raised or
+lowered to let another net's wire pass under or over it, as the kit's
+mux2i_1 does.
 
 .. list-table::
    :header-rows: 1
@@ -124,28 +132,30 @@ keeps 0.17 um from the rails' li1. A rail contact's li1 runs into its rail.
      - y (um)
      - Use
    * - n
-     - 0.42
-     - N contacts, and wires between them
+     - 0.38
+     - N contacts, wires between them, and wires under raised N contacts
    * - nt
-     - 0.80
-     - over the N diffusion, above rail contacts and under pads whose li1 runs sideways
+     - 0.74
+     - over the N diffusion, 0.17 um below a pad's vertical li1
    * - row
      - 1.16
      - the poly contacts
    * - pt, pm
-     - 1.58, 1.88
-     - over the P diffusion, under rail contacts
+     - 1.63, 1.98
+     - over the P diffusion; pt keeps 0.17 um above a pad's li1
    * - p
-     - 2.30
-     - P contacts
+     - 2.34
+     - P contacts, and wires over lowered P contacts
 
 Every wire is checked against the exact li1 of other nets as it is laid, and
 the finished cell's li1 is checked once more as merged polygons (spacing with
 notches, width and area), after the gaps between pieces of one net have been
-filled. The router keeps the routing with the least met1, then the shortest.
-The search runs in one process per core, so ``make lib`` takes about
-20 s on 8 cores for at_mux2i_1 and most of that time goes to orderings that
-do not route.
+filled. Among the narrowest placements that route in li1, the generator
+keeps the one with the least diffusion plus wire, where the wire of the
+output and of inner nets that drive gates counts six times. met1 is offered
+only when no placement routes in li1. The search runs in one process per
+core, so the stick step takes about 20 s on 8 cores and about 1 min on 2 for
+at_mux2i_1. Most of that time goes to placements that do not route.
 
 ``make pictures`` draws each of our cells and its kit counterpart with
 KLayout and the kit's layer properties, at 200 pixels per um, into
@@ -171,25 +181,26 @@ Cells
      - 1.00
    * - at_mux2i_1
      - Y = !(S ? A1 : A0)
-     - 7
-     - 8.758
+     - 8
+     - 10.01
      - mux2i_1 (10.01)
-     - 0.875
+     - 1.00
 
 The areas are the figures ``at_einvp_1.area_um2`` and ``at_mux2i_1.area_um2``
 of ``signoff run signoff/at_sc.toml`` on the layouts that the commit adding
-this page draws. at_einvp_1 sizes its enable inverter at 0.42 um, as the kit
-does, because it drives one gate. at_mux2i_1 uses 0.65 um and 1.0 um
-throughout.
+this page draws. Neither cell has met1 besides its rails.
 
-at_mux2i_1 needs one met1 strap besides its rails. S and s_b are both wanted
-at either end of the cell, and Y crosses the contact row in between, so one
-of them cannot stay in li1. The strap carries s_b from the inverter at the
-right end to its gate at the left, about 1.9 um along the pt level. The kit
-avoids it with diffusion breaks whose internal nodes are joined in li1, and
-with contacts at two heights so that one li1 wire passes under another
-net's contact. Our generator draws neither yet, and
-``attest-rows:met1:at_mux2i_1`` stands in ``signoff/pending``.
+at_einvp_1 sizes its enable inverter at 0.42 um, as the kit does, because it
+drives one gate. Its TE inverter and the N enable gate share one poly piece
+with its pad at the left end, and Z crosses the contact row in li1 between
+the te_b and A pads.
+
+at_mux2i_1 uses 0.65 um and 1.0 um throughout. Y must reach both legs, so it
+crosses the contact row between them, and S and s_b are both wanted on
+either side of that crossing. The generator resolves it as the kit does: the
+P row takes two diffusion breaks so that both rows carry S, S, A1, A0, s_b in
+that order, Y's contacts are raised on the N side and lowered on the P side,
+and s_b runs under Y's N contact on the n level.
 
 Delay and supply charge
 -----------------------
@@ -212,32 +223,34 @@ report's header).
      - Ratio
    * - einvp_1 A to Z, fall / rise
      - 97.0 / 223.5
-     - 95.1 / 218.5
-     - 0.980 / 0.978
+     - 94.5 / 216.7
+     - 0.974 / 0.970
    * - einvp_1 TE to Z, rise / fall
      - 251.6 / 93.3
-     - 242.7 / 92.8
-     - 0.965 / 0.995
+     - 240.5 / 92.2
+     - 0.956 / 0.988
    * - mux2i_1 A0 to Y, fall / rise
      - 106.1 / 252.3
-     - 107.4 / 250.7
-     - 1.012 / 0.994
+     - 107.5 / 249.8
+     - 1.013 / 0.990
    * - mux2i_1 A1 to Y, fall / rise
      - 110.1 / 255.6
-     - 110.3 / 257.5
-     - 1.002 / 1.007
+     - 107.2 / 249.9
+     - 0.974 / 0.978
    * - mux2i_1 S to Y, fall / rise
      - 171.1 / 287.7
-     - 173.1 / 291.5
-     - 1.012 / 1.013
+     - 171.6 / 291.5
+     - 1.003 / 1.013
 
-at_einvp_1 is at or below the kit on every arc and in supply charge (21.85 fC
-against 22.32 fC for A, 31.02 fC against 32.55 fC for TE). at_mux2i_1 is up
-to 1.3% slower on five arcs and draws up to 1.0% more charge. Its Y wire runs
-round the A1 pad from the P contact at x = 1.15 to a crossing at x = 0.60 and
-back to the N contact at x = 1.57, and S reaches s_b through the met1 strap.
-Each arc above the kit's has its row in ``signoff/pending`` with its figure.
-Disable arcs (TE falling, Z to high impedance) are not measured.
+at_einvp_1 is at or below the kit on every arc and in supply charge (21.63 fC
+against 22.32 fC for A, 30.73 fC against 32.55 fC for TE). at_mux2i_1 is at
+or below on seven of ten arcs and on the charge of A0 and A1. Three arcs are
+0.3 to 1.3% slower and S draws 0.2% more charge. The node between the A0 and
+s_b pull-downs carries 0.51 um2 of diffusion against the kit's 0.34, because
+the P row's breaks hold the shared stripes apart, and s_b runs about 4.7 um
+of li1 from the inverter at the left end to its gate at the right. Each arc
+above the kit's has its row in ``signoff/pending`` with its figure. Disable
+arcs (TE falling, Z to high impedance) are not measured.
 
 Open points
 -----------

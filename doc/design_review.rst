@@ -252,8 +252,8 @@ read by one fresh reviewer of the same kind before it is built.
        the kit's cells at tt with 10 fF.
      - Done. The channel has one row of poly contacts, split gates are two
        stripes at their own x, and the cells use the kit's widths. On the
-       extracted netlists at_einvp_1 is 0.965 to 0.995 of the kit's delay
-       and at_mux2i_1 0.994 to 1.013 (``reports/kit_compare.txt``).
+       extracted netlists at_einvp_1 is 0.956 to 0.988 of the kit's delay
+       and at_mux2i_1 0.974 to 1.013 (``reports/kit_compare.txt``).
      - ``tests/test_kit_compare.py`` runs the bench in CI and compares it
        with the committed report. The arcs of at_mux2i_1 still above the
        kit's stand in ``signoff/pending`` under ``attest-rows:compare``.
@@ -298,8 +298,8 @@ read by one fresh reviewer of the same kind before it is built.
        own x positions, and the placement orders every stripe of both rows
        along the contact row, so pads share the row with the other row's
        stripes.
-     - The whole signoff run in CI: at_einvp_1 takes 5 sites (ratio 1.00)
-       and at_mux2i_1 7 sites (ratio 0.875), both clean in drc, lvs and
+     - The whole signoff run in CI: at_einvp_1 takes 5 sites and
+       at_mux2i_1 8 sites (both ratio 1.00), clean in drc, lvs and
        abutment.
    * - C-2
      - high
@@ -336,19 +336,22 @@ read by one fresh reviewer of the same kind before it is built.
      - The target stands, and an arc that stays above the kit's is a pending
        row with its figure.
      - ``reports/kit_compare.txt`` in CI: every arc of at_einvp_1 is at or
-       below the kit's. Five arcs of at_mux2i_1 are 0.2 to 1.3% above and
+       below the kit's. Three arcs of at_mux2i_1 are 0.3 to 1.3% above and
        stand in ``signoff/pending``.
    * - G-1
-     - medium
-     - In at_mux2i_1 with no diffusion break, S and s_b are both wanted at
-       either end of the cell and Y crosses the contact row in between, so
-       no li1-only routing exists. The router offers met1 only after li1
-       fails everywhere, and draws one strap for s_b.
-     - None yet. The kit's mux2i_1 uses diffusion breaks with internal nodes
-       joined in li1, and contacts at two heights so that one li1 wire
-       passes under another net's contact. Both need orderings with more
-       breaks and contacts that move, which the generator does not draw.
-     - Open. ``attest-rows:met1:at_mux2i_1`` stands in ``signoff/pending``.
+     - high
+     - In at_mux2i_1, Y crosses the contact row between the two legs, and S
+       and s_b are both wanted on either side of that crossing. With the
+       fewest diffusion breaks and every contact at one height there was no
+       li1-only routing, and a first version of the generator drew a met1
+       strap for s_b over 7 sites.
+     - Done. Ordering also takes trails with up to two more breaks where
+       both rows then carry their gates in one order, and a diffusion
+       contact may sit on either level of its row, so that a wire passes
+       under a raised contact or over a lowered one. at_mux2i_1 now routes
+       in li1 alone in 8 sites, as the kit's does.
+     - The whole signoff run in CI (drc, lvs, lef, abutment of at_mux2i_1),
+       and ``tests/test_stick.py``.
    * - G-2
      - low
      - ngspice stopped with "timestep too small" exactly at the stop time

@@ -122,8 +122,9 @@ def test_garbled_schematic_fails(tmp_path):
 
 @pytest.mark.parametrize("edit, message", [
     (("pin A", "pin A 2.055:middle"), "unknown level middle"),
-    (("path Z li1:1.995:p", "path Z met1:1.995:p"), "no met1 at level p"),
-    (("levels n 0.420", "levels n 0.425"), "level n at 0.425"),
+    (("contact n 1.995 Z 0.660 v nt", "contact n 1.995 Z 0.660 v row"), "no n contact wire at level row"),
+    (("contact n 1.995 Z 0.660 v nt", "contact n 1.995 Z 0.660 x nt"), "is not v, h or -"),
+    (("levels n 0.380", "levels n 0.385"), "level n at 0.385"),
     (("pad A 2.055 v", "pad A 2.055 x"), "is not v, h or -"),
 ])
 def test_garbled_stick_file_fails(tmp_path, edit, message):
@@ -137,8 +138,20 @@ def test_garbled_stick_file_fails(tmp_path, edit, message):
         stick.Stick(tmp_path / "missing.stick")
 
 
-def test_levels_clear_the_rails_and_pads():
-    # a signal contact's li1 keeps 0.17 um from the rail's li1, and pt clears a vertical pad
-    assert channel.contact_li1("n", 1.0, "Y", 2.72)[1] - 0.085 >= 0.17 - 1e-9
-    assert 2.635 - channel.contact_li1("p", 1.0, "Y", 2.72)[3] >= 0.17 - 1e-9
-    assert channel.wire((1.0, "pt"), (1.0, "pt"))[1] - channel.pad_li1(1.0, "v")[3] >= 0.17 - 1e-9
+@pytest.mark.parametrize("row, level", [("n", "n"), ("n", "nt"), ("p", "p"), ("p", "pt")])
+def test_contact_li1_clears_the_rails(row, level):
+    # a lone signal contact takes a licon position whose li1 keeps 0.17 um from the rail's li1
+    rails = [(net, rect) for net, rect in channel.rail_li1(2.3, 2.72)]
+    width = 0.65 if row == "n" else 1.0
+    y, direction, shapes = route.place_licon(row, 1.0, "Y", width, level, rails)
+    low, high = channel.licon_range(row, width)
+    assert low - 1e-9 <= y <= high + 1e-9
+    assert all(channel.clear(rect, "Y", rails) for rect in shapes)
+    assert route.li1_clean(rails + [("Y", rect) for rect in shapes])
+
+
+def test_levels_clear_the_pads():
+    # nt and pt keep 0.17 um from a pad's vertical li1
+    pad = channel.pad_li1(1.0, "v")
+    assert pad[1] - channel.wire((1.0, "nt"), (1.0, "nt"))[3] >= 0.17 - 1e-9
+    assert channel.wire((1.0, "pt"), (1.0, "pt"))[1] - pad[3] >= 0.17 - 1e-9
