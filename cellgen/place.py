@@ -78,7 +78,6 @@ class Placement:
     x: list
     pads: list                    # (net, x)
     diffusion: dict = field(default_factory=dict)   # row -> [(x1, x2, width)]
-    breaks: int = 0
     ports: list = field(default_factory=list)        # (port, direction) of the signal ports
     crossings: list = field(default_factory=list)    # (net, x) where li1 crosses the contact row
 
@@ -361,7 +360,7 @@ class Problem:
             extent = max(extent, x[index] + CROSSING_SIDE)
         return x, extent
 
-    def place(self, x, extent, breaks):
+    def place(self, x, extent):
         site = kit.SITE.width
         sites = math.ceil(extent / site - 1e-9)
         width = kit.snap(sites * site)
@@ -380,7 +379,7 @@ class Problem:
                  if p not in ("VPWR", "VGND", "VPB", "VNB")]
         crossings = [(net, x[index]) for net, index in sorted(self.crossing_index.items())]
         placement = Placement(self.schematic.name, sites, width, self.rows, self.components, x, pads,
-                              breaks=breaks, ports=ports, crossings=crossings)
+                              ports=ports, crossings=crossings)
         placement.diffusion = {row: diffusion(row, self.rows[row], x) for row in ("p", "n")}
         return placement
 
@@ -423,14 +422,14 @@ def diffusion(row, elements, x):
     return rects
 
 
-def candidates(schematic, pairs, breaks, limit, workers=1):
+def candidates(schematic, pairs, limit, workers=1):
     """Solved placements with the fewest sites, best first, at most limit of them.
 
     For every ordering and every place of the li1 crossings among the pads,
     pads are chosen by a beam search, component by component, keeping the
     narrowest few assignments. Orderings are spread over worker processes.
     """
-    tasks = [(schematic, ptrail, ntrail, order, breaks)
+    tasks = [(schematic, ptrail, ntrail, order)
              for ptrail, ntrail in pairs for order in band_orders(ptrail, ntrail)]
     if workers > 1:
         with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
@@ -445,7 +444,7 @@ def candidates(schematic, pairs, breaks, limit, workers=1):
 
 
 def _place_order(task):
-    schematic, ptrail, ntrail, order, breaks = task
+    schematic, ptrail, ntrail, order = task
     found = []
     problem = Problem(schematic, ptrail, ntrail, order)
     positions = range(len(problem.components) + 1)
@@ -458,7 +457,7 @@ def _place_order(task):
             if solved is None:
                 continue
             x, extent = solved
-            placement = problem.place(x, extent, breaks)
+            placement = problem.place(x, extent)
             found.append(((placement.sites, len(problem.components), round(sum(x), 4)), placement))
             problem = Problem(schematic, ptrail, ntrail, order)
             problem.crossings = dict(zip(problem.crossing_nets, spots))

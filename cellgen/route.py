@@ -45,12 +45,6 @@ class Router:
                 raise RouteError(f"{placement.name}: a gate tied to {net} is not drawn")
             self.fixed.append((net, channel.pad_licon(x)))
             self.terminals.setdefault(net, []).append({("li1", x, "row")})
-        # a net with one contact and nothing else keeps its licon on the first level
-        for net, groups in self.terminals.items():
-            if len(groups) == 1 and len(groups[0]) > 1:
-                first = min(groups[0], key=lambda n: LEVEL_NAMES.index(n[2]))
-                groups[0] = {first}
-                self.fixed.append((net, channel.licon_at(first[1], first[2])))
         self.xs = self._grid()
         self.met1_levels = [LEVEL_NAMES.index(name) for name in channel.M1_LEVELS]
         self.allow_met1 = False
@@ -171,28 +165,25 @@ class Router:
         modes.append(["h"] * len(pads))
         best = None
         self.allow_met1 = met1
-        for _ in (0,):
-            for mode in modes:
-                fixed = list(self.fixed) + [(net, channel.pad_li1(x, d)) for (net, x), d in zip(pads, mode)]
-                # a net that cannot route alone fails in every order
-                if not all(self._route_net(net, list(fixed), list(self.met1_fixed)) for net in nets):
-                    continue
-                for attempt in itertools.islice(itertools.permutations(nets), ROUTE_ORDERS):
-                    li1, met1 = list(fixed), list(self.met1_fixed)
-                    paths = {}
-                    for net in attempt:
-                        routed = self._route_net(net, li1, met1)
-                        if routed is None:
-                            break
-                        paths[net] = [simplify(p) for p in routed]
-                    else:
-                        finished = self._finish(paths, fixed)
-                        if finished is not None:
-                            score = route_score(paths, outputs)
-                            if best is None or score < best[0]:
-                                best = (score, paths, finished, mode)
-                if best is not None:
-                    break
+        for mode in modes:
+            fixed = list(self.fixed) + [(net, channel.pad_li1(x, d)) for (net, x), d in zip(pads, mode)]
+            # a net that cannot route alone fails in every order
+            if not all(self._route_net(net, list(fixed), list(self.met1_fixed)) for net in nets):
+                continue
+            for attempt in itertools.islice(itertools.permutations(nets), ROUTE_ORDERS):
+                li1_shapes, met1_shapes = list(fixed), list(self.met1_fixed)
+                paths = {}
+                for net in attempt:
+                    routed = self._route_net(net, li1_shapes, met1_shapes)
+                    if routed is None:
+                        break
+                    paths[net] = [simplify(p) for p in routed]
+                else:
+                    finished = self._finish(paths, fixed)
+                    if finished is not None:
+                        score = route_score(paths, outputs)
+                        if best is None or score < best[0]:
+                            best = (score, paths, finished, mode)
             if best is not None:
                 break
         if best is None:

@@ -33,8 +33,8 @@ def build(schematic):
             raise StickError(f"{schematic.name}: {device.name} is {device.w} um wide, "
                              f"one finger of the channel holds {top:.3f} um")
     try:
-        pairs, breaks = order.row_pairs(schematic.devices)
-        placements = place.candidates(schematic, pairs, breaks, ROUTE_TRIES, workers())
+        pairs, _ = order.row_pairs(schematic.devices)
+        placements = place.candidates(schematic, pairs, ROUTE_TRIES, workers())
     except (order.OrderError, place.PlaceError) as error:
         raise StickError(str(error)) from None
 

@@ -53,8 +53,8 @@ def test_unequal_rows_are_placed():
     cell = inverter_pair()
     devices = cell.devices + [Device("mp3", "B", "A", "VPWR", "VPB", P, 1.0, 0.15)]
     cell = schematic(devices, cell.ports)
-    pairs, breaks = order.row_pairs(devices)
-    placements = place.candidates(cell, pairs, breaks, 4)
+    pairs, _ = order.row_pairs(devices)
+    placements = place.candidates(cell, pairs, 4)
     assert placements
     gates = {row: [e for e in placements[0].rows[row] if e.kind == "g"] for row in "pn"}
     assert (len(gates["p"]), len(gates["n"])) == (3, 2)
@@ -66,8 +66,8 @@ def test_width_step_keeps_both_gates_legal(narrow_first):
     # (0.075 to the step from the narrow gate's edge, 0.25 of diffusion past the wide one's)
     widths = (0.42, 0.65) if narrow_first else (0.65, 0.42)
     cell = inverter_pair(*widths)
-    pairs, breaks = order.row_pairs(cell.devices)
-    placement = place.candidates(cell, pairs, breaks, 1)[0]
+    pairs, _ = order.row_pairs(cell.devices)
+    placement = place.candidates(cell, pairs, 1)[0]
     gates = [placement.x[e.index] for e in placement.rows["n"] if e.kind == "g"]
     assert gates[1] - gates[0] >= 0.475 - 1e-9
     steps = [rect for rect in placement.diffusion["n"]]
