@@ -40,9 +40,9 @@ Two more targets serve the designer:
 
 `.ci/run` builds the library from a clean clone, extracts it, runs `make test` and the whole `signoff run`, prints `signoff/pending`, and fails when the sign-off says FAIL.
 
-Both runs below were made on a clean clone of commit 7fa1ed0, with an empty HOME, one after the other on the same 8-core machine. Most of the time goes to installing the two venvs from the package index.
+Both runs below were made on a clean clone of commit 669d267, with an empty HOME, one after the other on the same 8-core machine. The cells step includes the stick step, which searches placements in one process per core, and the tests run the stick step twice more per cell and the comparison bench once.
 
-| Run | Install | Cells, extraction | Tests | Sign-off | Wall time |
-|---|---|---|---|---|---|
-| `bash .ci/run`, 8 cores | 86 s | 7 s | 26 s | 13 s | 2 min 12 s |
-| `taskset -c 0,1 bash .ci/run`, 2 cores | 80 s | 10 s | 35 s | 14 s | 2 min 19 s |
+| Run | Install | Cells | Extraction | Tests | Sign-off | Wall time |
+|---|---|---|---|---|---|---|
+| `bash .ci/run`, 8 cores | 64 s | 18 s | 3 s | 81 s | 12 s | 2 min 58 s |
+| `taskset -c 0,1 bash .ci/run`, 2 cores | 75 s | 56 s | 5 s | 239 s | 17 s | 6 min 27 s |
