@@ -45,4 +45,4 @@ Both runs below were made on a clean clone of commit 669d267, with an empty HOME
 | Run | Install | Cells | Extraction | Tests | Sign-off | Wall time |
 |---|---|---|---|---|---|---|
 | `bash .ci/run`, 8 cores | 64 s | 18 s | 3 s | 81 s | 12 s | 2 min 58 s |
-| `taskset -c 0,1 bash .ci/run`, 2 cores | 75 s | 56 s | 5 s | 239 s | 17 s | 6 min 27 s |
+| `taskset -c 0,1 bash .ci/run`, 2 cores | 75 s | 56 s | 5 s | 234 s | 17 s | 6 min 27 s |
