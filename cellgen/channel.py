@@ -20,9 +20,10 @@ BAND = (ROW_Y - LICON_HALF - R["licon.poly_enc_one"], ROW_Y + LICON_HALF + R["li
 NPC = (ROW_Y - LICON_HALF - R["npc.poly_licon_enc"], ROW_Y + LICON_HALF + R["npc.poly_licon_enc"])
 PAD_HALF = LICON_HALF + R["licon.poly_enc"]                                # poly pad, 0.27 um wide
 
-# li1 routing levels (wire centres). A diffusion contact's licon sits on one of
-# its row's levels: n or nt on the N side, p, pm or pt on the P side. nt keeps
-# 0.17 um from a pad's vertical li1, and pt too.
+# li1 routing levels (wire centres). A diffusion contact is reached on one of its
+# row's levels (n or nt on the N side, p, pm or pt on the P side), and its licon
+# sits in the diffusion near that level. nt and pt keep 0.17 um from a pad's
+# vertical li1.
 LEVELS = {
     "n": 0.38,
     "nt": 0.74,
@@ -80,11 +81,6 @@ def rail_column(row, x, height):
     if row == "n":
         return (x - LI_HALF, 0.0, x + LI_HALF, y + LICON_HALF)
     return (x - LI_HALF, y - LICON_HALF, x + LI_HALF, height)
-
-
-def licon_at(x, level):
-    y = LEVELS[level]
-    return (x - LICON_HALF, y - LICON_HALF, x + LICON_HALF, y + LICON_HALF)
 
 
 def enclosures(licon):

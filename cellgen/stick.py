@@ -74,7 +74,11 @@ def workers():
     """Routing runs one process per core, ROUTE_JOBS at most when set."""
     count = len(os.sched_getaffinity(0))
     limit = os.environ.get("ROUTE_JOBS")
-    return max(1, min(count, int(limit))) if limit else count
+    if not limit:
+        return count
+    if not limit.isdigit() or int(limit) < 1:
+        raise StickError(f"ROUTE_JOBS is '{limit}', not a whole number of processes")
+    return min(count, int(limit))
 
 
 def _fmt(value):

@@ -155,3 +155,10 @@ def test_levels_clear_the_pads():
     pad = channel.pad_li1(1.0, "v")
     assert pad[1] - channel.wire((1.0, "nt"), (1.0, "nt"))[3] >= 0.17 - 1e-9
     assert channel.wire((1.0, "pt"), (1.0, "pt"))[1] - pad[3] >= 0.17 - 1e-9
+
+
+@pytest.mark.parametrize("value", ["x", "0", "-2"])
+def test_bad_route_jobs_fails(monkeypatch, value):
+    monkeypatch.setenv("ROUTE_JOBS", value)
+    with pytest.raises(stick.StickError, match="not a whole number of processes"):
+        stick.workers()
