@@ -26,24 +26,6 @@ def _label(cell, layer, text, x, y):
     cell.add(gdstk.Label(text, (kit.snap(x), kit.snap(y)), layer=L[layer][0], texttype=L[layer][1]))
 
 
-def li1_shapes(stick):
-    """Every li1 rectangle of the cell with its net, as the router saw them."""
-    shapes = list(channel.rail_li1(stick.width, stick.height))
-    for row, x, net, y, direction, level in stick.contacts:
-        if net in ("VPWR", "VGND"):
-            shapes.append((net, channel.rail_column(row, x, stick.height)))
-        shapes += [(net, rect) for rect in channel.contact_shapes(row, x, net, y, direction, level, stick.height)]
-    for net, x, direction in stick.pads:
-        shapes.append((net, channel.pad_licon(x)))
-        if direction != "-":
-            shapes.append((net, channel.pad_li1(x, direction)))
-    met1 = []
-    for net, points in stick.paths:
-        route.add_shapes(net, points, shapes, met1)
-        shapes += [(net, channel.wire(p[1:], p[1:])) for p in points if p[0] == "li1"]
-    return shapes
-
-
 def draw(stick):
     cell = gdstk.Cell(stick.cell)
     width, height = stick.width, stick.height
@@ -91,7 +73,10 @@ def draw(stick):
         _rect(cell, "npc", 0, channel.NPC[0], width, channel.NPC[1])
 
     # li1, with the signal ports' li1 also on the pin purpose
-    for net, region in route.li1_regions(li1_shapes(stick)).items():
+    paths = {}
+    for net, points in stick.paths:
+        paths.setdefault(net, []).append(points)
+    for net, region in route.li1_regions(route.cell_li1(width, height, stick.contacts, stick.pads, paths)).items():
         layers = ["li1"]
         if net in stick.ports and stick.ports[net] != "B":
             layers.append("li1.pin")

@@ -89,9 +89,6 @@ class Placement:
             x2 = max(self.x[last.index] + last.length / 2, pad + channel.PAD_HALF)
             yield component.net, kit.snap(x1), kit.snap(x2)
 
-    def xs(self, element):
-        return self.x[element.index]
-
     def contacts(self):
         for row in ("p", "n"):
             for element in self.rows[row]:
@@ -278,10 +275,9 @@ class Problem:
                 # the next gate of the same diffusion, across a contact or not
                 if number + 2 < len(elements) and elements[number + 2].kind == "g" and after.kind in ("c", "u"):
                     other = elements[number + 2]
-                    width = element.stripe.devices[row].w
                     other_device = other.stripe.devices[row]
                     gap = device.l / 2 + other_device.l / 2
-                    if width != other_device.w:
+                    if device.w != other_device.w:
                         narrow, wide = sorted((device, other_device), key=lambda d: d.w)
                         gap = narrow.l / 2 + STEP_NARROW + STEP_WIDE + wide.l / 2
                     elif after.kind == "u":
@@ -307,7 +303,9 @@ class Problem:
             for a, b in zip(component.stripes, component.stripes[1:]):
                 edges.append((a.index, b.index, 0.0))
             if component.pad[0] == "inside":
-                edges.append((first.index, component.stripes[-1].index, 2 * channel.PAD_HALF - 2 * 0.075))
+                # the pad between the outer stripes sticks out past neither
+                last = component.stripes[-1]
+                edges.append((first.index, last.index, 2 * channel.PAD_HALF - first.length / 2 - last.length / 2))
         for a, b in zip(self.components, self.components[1:]):
             _, right = pad_extent(a)
             left, _ = pad_extent(b)
@@ -459,8 +457,6 @@ def _place_order(task):
             x, extent = solved
             placement = problem.place(x, extent)
             found.append(((placement.sites, len(problem.components), round(sum(x), 4)), placement))
-            problem = Problem(schematic, ptrail, ntrail, order)
-            problem.crossings = dict(zip(problem.crossing_nets, spots))
     return found
 
 

@@ -179,7 +179,7 @@ class Router:
                         break
                     paths[net] = [simplify(p) for p in routed]
                 else:
-                    finished = self._finish(paths, fixed)
+                    finished = self._finish(paths, fixed, mode)
                     if finished is not None:
                         score = route_score(paths, outputs)
                         if best is None or score < best[0]:
@@ -192,7 +192,7 @@ class Router:
         self.pad_li1 = [(net, x, d) for (net, x), d in zip(pads, best[3])]
         return self.paths
 
-    def _finish(self, paths, fixed):
+    def _finish(self, paths, fixed, mode):
         """Licon levels, enclosures and pin spots for one routing, or None when a layer fails
         the check or a pin has no spot."""
         li1, met1 = list(fixed), list(self.met1_fixed)
@@ -212,7 +212,10 @@ class Router:
             y, direction, shapes = placed
             li1 += [(net, rect) for rect in shapes]
             contacts.append((row, x, net, y, direction, level))
-        if not li1_clean(li1) or not met1_clean(met1):
+        # the check runs on the same shapes that the drawing step makes
+        pads = [(net, x, d) for (net, x), d in zip(self.pl.pads, mode)]
+        drawn = cell_li1(self.width, HEIGHT, contacts, pads, paths)
+        if not li1_clean(drawn) or not met1_clean(met1):
             return None
         pins = {}
         for port in [p for p, d in self.pl.ports if d != "B"]:
@@ -221,6 +224,25 @@ class Router:
                 return None
             pins[port] = spot
         return pins, contacts
+
+
+def cell_li1(width, height, contacts, pads, paths):
+    """Every li1 rectangle of a cell with its net: rails, contacts (row, x, net, y, enclosure,
+    level), pads (net, x, enclosure) and the routed paths."""
+    shapes = list(channel.rail_li1(width, height))
+    for row, x, net, y, direction, level in contacts:
+        if net in ("VPWR", "VGND"):
+            shapes.append((net, channel.rail_column(row, x, height)))
+        shapes += [(net, rect) for rect in channel.contact_shapes(row, x, net, y, direction, level, height)]
+    for net, x, direction in pads:
+        shapes.append((net, channel.pad_licon(x)))
+        if direction != "-":
+            shapes.append((net, channel.pad_li1(x, direction)))
+    for net, net_paths in paths.items():
+        for points in net_paths:
+            add_shapes(net, points, shapes, [])
+            shapes += [(net, channel.wire(p[1:], p[1:])) for p in points if p[0] == "li1"]
+    return shapes
 
 
 def place_licon(row, x, net, width, level, li1):
