@@ -1,6 +1,7 @@
 # attest-rows: build the at_ cell library, check it and test it.
 #   make signoff   build every cell from source and run the sign-off
 #   make test      run the tests
+#   make check     attest-rows grid and lef on our cells
 #   make views     (developers) copy regenerated schematics, sticks and views into the committed folders
 #   make compare   our cells against the kit's in ngspice, into reports/kit_compare.txt
 #   make pictures  PNGs of our cells beside the kit's, into build/pictures
@@ -17,7 +18,7 @@ PYTHON := .venv/bin/python
 HDL21_PYTHON := .venv-hdl21/bin/python
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all lib venv netlists sticks layout views extract test signoff compare pictures clean
+.PHONY: all lib venv netlists sticks layout views extract check test signoff compare pictures clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -73,7 +74,12 @@ extract: lib
 test: lib
 	$(PYTHON) -m pytest -q tests
 
-signoff: extract
+# the checker on our own library: both must exit 0
+check: lib
+	.venv/bin/attest-rows grid lib
+	.venv/bin/attest-rows lef lib
+
+signoff: extract check
 	signoff run signoff/at_sc.toml
 
 # our cells against the kit's in ngspice at tt, on the current layouts

@@ -31,6 +31,33 @@ LAYERS = {
     "psdm": (94, 20),
     "hvtp": (78, 44),
     "areaid.sc": (81, 4),
+    "pwell": (64, 44),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2.label": (69, 5),
+    "met2.pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3.label": (70, 5),
+    "met3.pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4.label": (71, 5),
+    "met4.pin": (71, 16),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "met5.label": (72, 5),
+    "met5.pin": (72, 16),
+}
+
+# the interconnect from li1 up, as (conductor, cut to the next conductor)
+METALS = ("li1", "met1", "met2", "met3", "met4", "met5")
+CUTS = {"li1": "mcon", "met1": "via", "met2": "via2", "met3": "via3", "met4": "via4"}
+
+# supply pins of the kit's cells and the LEF USE each must have
+SUPPLIES = {
+    "VPWR": "POWER", "VPB": "POWER", "KAPWR": "POWER", "LOWLVPWR": "POWER", "VPWRIN": "POWER",
+    "VGND": "GROUND", "VNB": "GROUND",
 }
 
 # design rules the generator draws to (periphery rules of the kit)

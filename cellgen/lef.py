@@ -3,18 +3,17 @@
 import argparse
 import os
 import pathlib
-import re
 import sys
 import tempfile
 
 import klayout.db as db
 
 from attest_rows import kit
+from attest_rows.schematic import SchematicError, read as read_subckts
 
 POWER = ("VPWR", "VPB")
 GROUND = ("VGND", "VNB")
 RAILS = ("VPWR", "VGND")
-DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 
 # label layer, and the layer whose shape under the label becomes the port.
 # Signal pins take the whole li1 drawing under the label, because Magic keeps only
@@ -35,39 +34,23 @@ class LefError(Exception):
 def read_schematic(path, cell):
     """Return [(port, direction)] in port order from the .subckt and its *.PININFO."""
     try:
-        text = pathlib.Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise LefError(f"cannot read schematic {path}: {error}") from None
-
-    # join continuation lines
-    lines = re.sub(r"\n\+", " ", text).splitlines()
-
-    pininfo = {}
-    found = False
-    for line in lines:
-        words = line.split()
-        if words and words[0].upper() == "*.PININFO":
-            found = True
-            for word in words[1:]:
-                name, _, kind = word.rpartition(":")
-                if not name or kind.upper() not in DIRECTIONS:
-                    raise LefError(f"{path}: bad *.PININFO entry '{word}'")
-                pininfo[name] = DIRECTIONS[kind.upper()]
-    if not found:
+        subckts = read_subckts(path)
+    except SchematicError as error:
+        raise LefError(str(error)) from None
+    found = [subckt for name, subckt in subckts.items() if name.lower() == cell.lower()]
+    if len(found) != 1:
+        raise LefError(f"{path}: expected one .subckt {cell}, found {len(found)}")
+    subckt = found[0]
+    if not subckt.pininfo:
         raise LefError(f"{path}: no *.PININFO line")
 
-    subckt = [line.split() for line in lines if re.match(rf"\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)]
-    if len(subckt) != 1:
-        raise LefError(f"{path}: expected one .subckt {cell}, found {len(subckt)}")
-    ports = [word for word in subckt[0][2:] if "=" not in word]
-
-    missing = [port for port in ports if port not in pininfo]
+    missing = [port for port in subckt.ports if port not in subckt.directions]
     if missing:
         raise LefError(f"{path}: missing from *.PININFO: {', '.join(missing)}")
-    extra = sorted(set(pininfo) - set(ports))
+    extra = sorted(set(subckt.directions) - set(subckt.ports))
     if extra:
         raise LefError(f"{path}: *.PININFO names that are not ports of {cell}: {', '.join(extra)}")
-    return [(port, pininfo[port]) for port in ports]
+    return [(port, subckt.directions[port]) for port in subckt.ports]
 
 
 def read_layout(path, cell):

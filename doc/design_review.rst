@@ -92,8 +92,9 @@ read by one fresh reviewer of the same kind before it is built.
        not be caught.
      - The off-grid vertex is planted in the built GDS, after Magic. The
        other damaged cases survive Magic (checked for the nwell notch).
-     - Not built yet. The grid issue (3) adds the grid fault entry and its
-       damaged case.
+     - The ``off_grid_vertex`` fault in ``signoff/at_sc.toml``, caught by
+       ``attest-rows grid lib/at_einvp_1`` in the whole signoff run, and
+       ``tests/test_checker.py`` (1 and 4 nm flagged, 5 and 10 nm not).
    * - DR-8
      - medium
      - The pending list refuses rows under which nothing fails, and a locked
@@ -119,7 +120,8 @@ read by one fresh reviewer of the same kind before it is built.
      - The cell LEF is found by glob and the technology LEF comes from
        ``--tech-lef`` (sky130_fd_sc_hd's by default). The report names the
        one used.
-     - Not built yet. The checker issue (3) adds a test on the hdll folder.
+     - ``tests/test_kit_reports.py`` reads the hdll folder to the end with
+       sky130_fd_sc_hd's technology LEF, and its report names that LEF.
    * - DR-11
      - medium
      - The LEF and Liberty writers wrote straight into the committed
@@ -159,7 +161,9 @@ read by one fresh reviewer of the same kind before it is built.
        10 of the 15 minutes that the plan gave the whole signoff run.
      - Each fault's build remakes only the damaged cell, and the signoff
        budget is taken from a timed whole run.
-     - Not built yet. The faults come with the checker issues (3 and 8).
+     - The two checker faults of issue 3 remake only at_einvp_1 in the copy,
+       and took 5 s together in the faults check of the whole signoff run.
+       The wells and pins faults come with issue 8.
    * - DR-15
      - medium
      - Found while writing the plan. The kit's combined models have no bin
@@ -359,3 +363,20 @@ read by one fresh reviewer of the same kind before it is built.
        (kit einvp_1 at a 2 ps step).
      - The comparison bench runs half a step past its last measurement.
      - ``tests/test_kit_compare.py`` runs the bench in CI.
+   * - G-3
+     - medium
+     - The kit's CDL gives every supply as an input (``VPWR:I``) while its
+       LEF says INOUT, so a lef check that held each pin to the schematic's
+       direction would flag every supply pin of both kit libraries.
+     - ``attest-rows lef`` holds signal pins to the schematic and supply
+       pins (VPWR, VGND, VPB, VNB, KAPWR, LOWLVPWR, VPWRIN) to INOUT.
+     - ``tests/test_kit_reports.py``: the committed hd and hdll reports,
+       whose 17 direction findings are labelled true by reading each LEF.
+   * - G-4
+     - medium
+     - On this machine sky130_fd_sc_hdll lies at ``$PDK_ROOT/sky130_fd_sc_hdll``
+       and not under ``sky130A/libs.ref``, with ``gds/``, ``lef/`` and
+       ``cdl/`` but no ``techlef/`` or ``spice/``.
+     - The checker takes any folder of the kit's shape, and falls back to
+       sky130_fd_sc_hd's technology LEF with a note (DR-10).
+     - ``tests/test_kit_reports.py`` reads the hdll folder to the end.

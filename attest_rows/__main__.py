@@ -1,0 +1,5 @@
+import sys
+
+from attest_rows.cli import main
+
+sys.exit(main())

@@ -15,6 +15,18 @@ The project needs these tools on the machine: GNU make, Python 3.10 or later, Ma
 
 The Makefile makes two venvs: `.venv` for our packages (gdstk, klayout, networkx, numpy, pytest) and `.venv-hdl21` for the netlists (hdl21 and sky130-hdl21 7.0.0). If Hdl21 stops being served, the netlists can be written as plain Python with the same device names.
 
+## The checker
+
+`attest-rows` checks a SKY130 cell library, ours or the kit's, before it reaches OpenROAD. `make venv` installs it in `.venv/bin`.
+
+```
+attest-rows grid lib/                                          # every vertex and LEF coordinate on the grid
+attest-rows lef lib/at_einvp_1                                 # one cell's LEF against its GDS and schematic
+attest-rows lef $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd     # a kit library
+```
+
+Each finding is one line with the check, the rule, the cell, the layer, the shape and its coordinates in um. The exit status is 0 when every check ran and found nothing, 1 on findings, and 2 when a check could not run or an input could not be read, and the checks that did not run are listed at the end. `--json FILE` writes the same findings. `grid` and `lef` are built. `abut`, `wells`, `pins` and `report` exit 2 with "not implemented yet" until their issues land. `make check` runs `grid` and `lef` on our cells, and `make signoff` runs it before the sign-off. The rules, the library shapes and the findings on sky130_fd_sc_hd and sky130_fd_sc_hdll are in `doc/checker.rst`, and the labelled kit findings in `reports/grid_*.txt` and `reports/lef_*.txt`.
+
 ## How a cell is made
 
 | Step | Command | Writes |
