@@ -165,7 +165,7 @@ def check_layout(cell, layout, top):
                 bound = off.bbox()
                 cell.add("lef.pin_metal", shape.layer, f"PIN {pin.name} {shape.kind}", where,
                          f"not over {shape.layer} between {box(bound.left * dbu, bound.bottom * dbu, bound.right * dbu, bound.top * dbu)}")
-            touched = nets.touching(shape.layer, probe.bbox())
+            touched = nets.touching(shape.layer, probe)
             names = set().union(*(nets.names.get(net, set()) for net in touched)) if touched else set()
             if touched and pin.name not in names:
                 found = ", ".join(sorted(names)) if names else "no label"

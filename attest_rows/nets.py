@@ -58,11 +58,11 @@ class Nets:
                         if polygon.bbox().contains(point) and polygon.inside(point):
                             self.names.setdefault(self.net[(metal, index)], set()).add(text)
 
-    def touching(self, metal, box):
-        """Nets of the polygons on metal that overlap box (a db.Box) with some area."""
-        probe = db.Region(box)
+    def touching(self, metal, probe):
+        """Nets of the polygons on metal that overlap the region probe with some area."""
+        bound = probe.bbox()
         found = set()
         for index, polygon in enumerate(self.polygons[metal]):
-            if polygon.bbox().overlaps(box) and not (db.Region(polygon) & probe).is_empty():
+            if polygon.bbox().overlaps(bound) and not (db.Region(polygon) & probe).is_empty():
                 found.add(self.net[(metal, index)])
         return found

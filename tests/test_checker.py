@@ -366,3 +366,10 @@ def test_kit_folder_without_its_gds(capsys, tmp_path):
     status, findings, skipped = check(capsys, "grid", folder)
     assert status == 2 and rules(findings) == ["grid.lef"]
     assert skipped == [f"not run: grid library: 0 GDS files under {folder / 'gds'}, expected one"]
+
+
+def test_polygon_pin_reads_as_its_rectangle(capsys, lib):
+    edit(lib / "at_einvp_1.lef", "RECT 1.970 0.995 2.140 1.325 ;",
+         "POLYGON 1.970 0.995 2.140 0.995 2.140 1.325 1.970 1.325 ;")
+    assert check(capsys, "lef", lib / "at_einvp_1") == (0, [], [])
+    assert check(capsys, "grid", lib / "at_einvp_1") == (0, [], [])
