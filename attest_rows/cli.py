@@ -58,7 +58,7 @@ def main(argv=None):
         run.skip(args.command, str(args.library), f"not implemented yet ({LATER[args.command]})")
     else:
         try:
-            library = libraries.load(libraries.discover(args.library, args.tech_lef))
+            library = libraries.discover(args.library, args.tech_lef)
         except libraries.LibraryError as error:
             run.skip(args.command, str(args.library), str(error))
         else:

@@ -32,7 +32,7 @@ class Library:
     gds_error: str = ""
     schematic_error: str = ""
 
-    # filled by load()
+    # what was read
     macros: dict = field(default_factory=dict)
     macro_errors: dict = field(default_factory=dict)  # cell to message
     lef_errors: dict = field(default_factory=dict)    # file to message
@@ -122,6 +122,12 @@ def discover(path, tech_lef=None):
             raise LibraryError(f"{path} has no cell {cell}")
         library.cells = [cell]
 
+    # our LEFs are one per cell, so only the cells checked are read
+    if library.shape == "ours":
+        library.lef_files = [lef for lef in library.lef_files if lef.stem in library.cells]
+        for lef in library.lef_files:
+            read_lef(library, lef)
+    explain_missing_macros(library)
     choose_tech_lef(library, tech_lef)
     return library
 
@@ -222,12 +228,8 @@ def choose_tech_lef(library, given):
     library.tech = tech
 
 
-def load(library):
-    """Read the cell LEF of our shape (the kit's is read during discovery), and give
-    every cell without a macro the reason."""
-    if library.shape == "ours":
-        for lef in library.lef_files:
-            read_lef(library, lef)
+def explain_missing_macros(library):
+    """Give every cell without a macro the reason."""
     for cell in library.cells:
         if cell in library.macros or cell in library.macro_errors:
             continue
@@ -238,4 +240,3 @@ def load(library):
             library.macro_errors[cell] = f"no LEF file {lef}"
         else:
             library.macro_errors[cell] = f"no MACRO {cell} in {', '.join(map(str, library.lef_files))}"
-    return library

@@ -373,3 +373,9 @@ def test_polygon_pin_reads_as_its_rectangle(capsys, lib):
          "POLYGON 1.970 0.995 2.140 0.995 2.140 1.325 1.970 1.325 ;")
     assert check(capsys, "lef", lib / "at_einvp_1") == (0, [], [])
     assert check(capsys, "grid", lib / "at_einvp_1") == (0, [], [])
+
+
+def test_one_cell_ignores_the_other_cells_lef(capsys, lib):
+    (lib / "at_mux2i_1.lef").write_bytes(os.urandom(256))
+    assert check(capsys, "grid", lib / "at_einvp_1") == (0, [], [])
+    assert check(capsys, "lef", lib / "at_einvp_1") == (0, [], [])
