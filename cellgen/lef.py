@@ -9,6 +9,7 @@ import tempfile
 import klayout.db as db
 
 from attest_rows import kit
+from attest_rows.nets import region, texts
 from attest_rows.schematic import SchematicError, read as read_subckts
 
 POWER = ("VPWR", "VPB")
@@ -67,15 +68,6 @@ def read_layout(path, cell):
     return layout, top
 
 
-def region(layout, top, name):
-    return db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS[name]))).merged()
-
-
-def labels(layout, top, name):
-    texts = db.Texts(top.begin_shapes_rec(layout.layer(*kit.LAYERS[name])))
-    return [(text.string, text.position()) for text in texts.each()]
-
-
 def rectangles(shapes, layer, dbu):
     """Cut merged shapes into sorted rectangles in um, checking the grid."""
     boxes = []
@@ -115,7 +107,7 @@ def pin_shapes(layout, top, ports):
     for layer, (label_layer, shape_layer) in PIN_LAYERS.items():
         pins = region(layout, top, shape_layer)
         number, datatype = kit.LAYERS[shape_layer]
-        for text, point in labels(layout, top, label_layer):
+        for text, point in texts(layout, top, label_layer):
             where = f"label {text} on {label_layer} at ({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f})"
             if text not in names:
                 raise LefError(f"{where} is not a port of the schematic")
