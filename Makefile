@@ -5,8 +5,12 @@
 #   make views     (developers) copy regenerated schematics, sticks and views into the committed folders
 #   make compare   our cells against the kit's in ngspice, into reports/kit_compare.txt
 #   make pictures  PNGs of our cells beside the kit's, into build/pictures
+#   make rows      place a small block with at_mux4_2 in ORFS (build/rows) and check that it keeps to even rows
 
 CELLS := at_einvp_1 at_mux2i_1
+DOUBLE_CELLS :=
+# schematics are written for these too, ahead of their layouts
+NETLIST_CELLS := $(CELLS) at_mux4_2
 KIT_CELLS := $(CELLS:at_%=sky130_fd_sc_hd__%)
 GENERATOR := cellgen/order.py cellgen/place.py cellgen/route.py cellgen/channel.py cellgen/stick.py cellgen/spice.py attest_rows/kit.py
 ifndef PDK_ROOT
@@ -18,7 +22,7 @@ PYTHON := .venv/bin/python
 HDL21_PYTHON := .venv-hdl21/bin/python
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all lib venv netlists sticks layout views extract check test signoff compare pictures clean
+.PHONY: all lib venv netlists sticks layout views extract check test signoff compare pictures rows clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -41,7 +45,7 @@ venv: .venv/stamp .venv-hdl21/stamp
 lib: netlists sticks layout $(CELLS:%=build/views/%.lef)
 
 netlists: .venv-hdl21/stamp
-	$(HDL21_PYTHON) -m cells.netlists --out build/netlists $(CELLS)
+	$(HDL21_PYTHON) -m cells.netlists --out build/netlists $(NETLIST_CELLS)
 
 sticks: $(CELLS:%=build/sticks/%.stick)
 
@@ -55,7 +59,7 @@ build/raw/%.gds: cells/sticks/%.stick cellgen/draw.py $(GENERATOR) .venv/stamp
 	$(PYTHON) -m cellgen.draw $< --out build/raw
 
 lib/%.gds: build/raw/%.gds cellgen/magic/import.tcl
-	CELL=$* RAW=build/raw OUT=lib magic -dnull -noconsole -rcfile $(MAGICRC) cellgen/magic/import.tcl > build/magic_$*.log 2>&1 || (cat build/magic_$*.log; exit 1)
+	CELL=$* SITE=$(if $(filter $*,$(DOUBLE_CELLS)),unithddbl,unithd) RAW=build/raw OUT=lib magic -dnull -noconsole -rcfile $(MAGICRC) cellgen/magic/import.tcl > build/magic_$*.log 2>&1 || (cat build/magic_$*.log; exit 1)
 	test -s $@
 
 build/views/%.lef: lib/%.gds lib/%.spice cellgen/lef.py .venv/stamp
@@ -63,7 +67,7 @@ build/views/%.lef: lib/%.gds lib/%.spice cellgen/lef.py .venv/stamp
 
 # developers only: CI never copies into committed folders, so a stale committed file fails there
 views: netlists sticks $(CELLS:%=build/views/%.lef)
-	cp $(CELLS:%=build/netlists/%.spice) lib/
+	cp $(NETLIST_CELLS:%=build/netlists/%.spice) lib/
 	cp $(CELLS:%=build/sticks/%.stick) cells/sticks/
 	cp $(CELLS:%=build/views/%.lef) lib/
 
@@ -71,7 +75,7 @@ views: netlists sticks $(CELLS:%=build/views/%.lef)
 extract: lib
 	signoff extract signoff/at_sc.toml $(CELLS) $(KIT_CELLS)
 
-test: lib
+test: lib rows
 	$(PYTHON) -m pytest -q tests
 
 # the checker on our own library: both must exit 0
@@ -89,6 +93,32 @@ compare: extract
 # our cells beside their kit counterparts, at one scale
 pictures: layout .venv/stamp
 	$(PYTHON) -m cellgen.pictures $(CELLS:%=lib/%.gds) --kit $(KIT_CELLS) --out build/pictures
+
+# floorplan, taps, power grid, global and detailed placement, then the even-row check
+ROWS := $(CURDIR)/build/rows
+ROWS_DB := $(ROWS)/results/sky130hd/rows/base/3_5_place_dp.odb
+NUM_CORES ?= $(shell nproc)
+
+# until at_mux4_2 routes, the rows run places the generator's double-height test cell
+DBL := build/dbl
+
+$(DBL)/dbl_buf.lef: tests/cases/dbl_buf.spice $(GENERATOR) cellgen/draw.py cellgen/lef.py cellgen/magic/import.tcl .venv/stamp
+	mkdir -p $(DBL)/raw $(DBL)/lib
+	$(PYTHON) -m cellgen.stick $< --out $(DBL)
+	$(PYTHON) -m cellgen.draw $(DBL)/dbl_buf.stick --out $(DBL)/raw
+	CELL=dbl_buf SITE=unithddbl RAW=$(DBL)/raw OUT=$(DBL)/lib magic -dnull -noconsole -rcfile $(MAGICRC) cellgen/magic/import.tcl > $(DBL)/magic.log 2>&1 || (cat $(DBL)/magic.log; exit 1)
+	$(PYTHON) -m cellgen.lef $(DBL)/lib/dbl_buf.gds --schematic $< --out $@
+
+rows: $(CELLS:%=lib/%.lef) $(DBL)/dbl_buf.lef
+	@test -n "$(FLOW_HOME)" || { echo "rows: FLOW_HOME is not set: it names the OpenROAD flow scripts"; exit 1; }
+	rm -rf $(ROWS)
+	mkdir -p $(ROWS)
+	cp -r $(FLOW_HOME)/platforms/sky130hd $(ROWS)/platform
+	$(MAKE) --no-print-directory -C $(ROWS) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/rows/config.mk \
+	  WORK_HOME=$(ROWS) PLATFORM_DIR=$(ROWS)/platform NUM_CORES=$(NUM_CORES) \
+	  $(ROWS_DB) > $(ROWS)/flow.log 2>&1 || { tail -40 $(ROWS)/flow.log; exit 1; }
+	@grep -h -E "DPL-0400|multi-height|Placement violations" $(ROWS)/logs/sky130hd/rows/base/3_5_place_dp.log || true
+	python3 block/rows/check_rows.py $(ROWS_DB)
 
 clean:
 	rm -rf build $(CELLS:%=lib/%.gds) $(CELLS:%=lib/%.mag)

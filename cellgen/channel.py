@@ -40,14 +40,41 @@ LI_HALF = R["li1.width"] / 2
 LI_SPACE = R["li1.space"]
 LI_ENC = R["li1.licon_enc_one"]
 LI_SIDE = LI_HALF                  # li1 keeps half its spacing from the cell side
+CROSSING_GAP = LI_HALF + LI_SPACE  # half the gap that a crossing wire cuts in the rail's li1
 DIFF_ENC = R["licon.diff_enc_one"]
 # a met1 via on li1 lands this far from the rails at the least
 VIA_Y = (0.24 + R["met1.space"] + 0.115, 2.72 - 0.24 - R["met1.space"] - 0.115)
 
 
-def rail_li1(width, height):
+def rail_li1(width, height, crossings=()):
+    """li1 under both rails. An li1 wire crossing the top rail at x cuts it there, keeping
+    the li1 spacing on both sides."""
     half = kit.ROW["rail.li1_half"]
-    return [("VGND", (0.0, -half, width, half)), ("VPWR", (0.0, height - half, width, height + half))]
+    shapes = [("VGND", (0.0, -half, width, half))]
+    start = 0.0
+    for x in sorted(crossings):
+        if x - CROSSING_GAP > start:
+            shapes.append(("VPWR", (start, height - half, kit.snap(x - CROSSING_GAP), height + half)))
+        start = kit.snap(x + CROSSING_GAP)
+    if start < width:
+        shapes.append(("VPWR", (start, height - half, width, height + half)))
+    return shapes
+
+
+def crossing_li1(x, height):
+    """An li1 wire from the p level through the top rail of a half into the other half."""
+    return (x - LI_HALF, LEVELS["p"] - LI_HALF, x + LI_HALF, height)
+
+
+def rail_mcons(width, height, crossings=()):
+    """x of the top rail's mcons: one in every site whose mcon lies on the rail's li1."""
+    pieces = [rect for net, rect in rail_li1(width, height, crossings) if net == "VPWR"]
+    centres = []
+    for site in range(round(width / kit.SITE.width)):
+        x = kit.snap((site + 0.5) * kit.SITE.width)
+        if any(x1 <= x - LICON_HALF + 1e-9 and x + LICON_HALF <= x2 + 1e-9 for x1, _, x2, _ in pieces):
+            centres.append(x)
+    return centres
 
 
 def licon_range(row, width):
@@ -127,10 +154,22 @@ def rail_met1(width, height):
             ("VPWR", (0.0, height - RAIL_M1_HALF, width, height + RAIL_M1_HALF))]
 
 
+M1_WIRE_HALF = R["met1.width"] / 2
+
+
 def met1_wire(a, b):
+    """met1 of the least width between two nodes; vias get met1_pad."""
     (x1, l1), (x2, l2) = a, b
     y1, y2 = LEVELS[l1], LEVELS[l2]
-    return (min(x1, x2) - M1_HALF[0], min(y1, y2) - M1_HALF[1], max(x1, x2) + M1_HALF[0], max(y1, y2) + M1_HALF[1])
+    half = M1_WIRE_HALF
+    return (min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def met1_pad(point):
+    """met1 over an mcon at a node, enclosing it 0.06 um along x and 0.03 um along y."""
+    x, level = point
+    y = LEVELS[level]
+    return (x - M1_HALF[0], y - M1_HALF[1], x + M1_HALF[0], y + M1_HALF[1])
 
 
 def mcon(x, level):

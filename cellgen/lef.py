@@ -93,15 +93,19 @@ def cell_size(layout, top, dbu):
     width, height = box.width() * dbu, box.height() * dbu
     steps = round(width / kit.GRID)
     site_steps = round(kit.SITE.width / kit.GRID)
-    if round(height / kit.GRID) != round(kit.SITE.height / kit.GRID):
-        raise LefError(f"{top.name} is {height:.3f} um high, the {kit.SITE.name} site is {kit.SITE.height:.3f}")
+    sites = [site for site in (kit.SITE, kit.SITE_DOUBLE) if round(height / kit.GRID) == round(site.height / kit.GRID)]
+    if not sites:
+        raise LefError(f"{top.name} is {height:.3f} um high, the {kit.SITE.name} site is {kit.SITE.height:.3f} "
+                       f"and the {kit.SITE_DOUBLE.name} site {kit.SITE_DOUBLE.height:.3f}")
     if not kit.on_grid(width) or steps % site_steps:
         raise LefError(f"{top.name} is {width:.3f} um wide, not a whole number of {kit.SITE.width:.3f} um sites")
-    return width, height
+    return width, height, sites[0]
 
 
 def pin_shapes(layout, top, ports):
-    """Return {port: Region} on each port's own LEF layer, checking every label."""
+    """Return {port: [Region]} on each port's own LEF layer, checking every label. A port
+    labelled on shapes that do not touch (the two VGND rails of a double-height cell)
+    has one Region for each, which become the PORTs of its PIN."""
     names = {port for port, _ in ports}
     shapes = {}
     for layer, (label_layer, shape_layer) in PIN_LAYERS.items():
@@ -121,7 +125,12 @@ def pin_shapes(layout, top, ports):
     if missing:
         wanted = ", ".join(f"{port} on {PIN_LAYERS[PORT_LAYER.get(port, 'li1')][0]}" for port in sorted(missing))
         raise LefError(f"no label for {wanted}")
-    return {port: pin.merged() for port, pin in shapes.items()}
+    pieces = {}
+    for port, pin in shapes.items():
+        merged = pin.merged()
+        pieces[port] = [db.Region(polygon) for polygon in merged.each()]
+        pieces[port].sort(key=lambda piece: (piece.bbox().bottom, piece.bbox().left))
+    return pieces
 
 
 def format_rects(rects, indent):
@@ -132,7 +141,7 @@ def macro(gds, schematic, cell):
     layout, top = read_layout(gds, cell)
     ports = read_schematic(schematic, cell)
     dbu = layout.dbu
-    width, height = cell_size(layout, top, dbu)
+    width, height, site = cell_size(layout, top, dbu)
     shapes = pin_shapes(layout, top, ports)
 
     lines = [
@@ -147,7 +156,7 @@ def macro(gds, schematic, cell):
         "  ORIGIN 0.000 0.000 ;",
         f"  SIZE {width:.3f} BY {height:.3f} ;",
         "  SYMMETRY X Y ;",
-        f"  SITE {kit.SITE.name} ;",
+        f"  SITE {site.name} ;",
     ]
     for port, direction in ports:
         use = "POWER" if port in POWER else "GROUND" if port in GROUND else "SIGNAL"
@@ -155,9 +164,11 @@ def macro(gds, schematic, cell):
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if port in RAILS:
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", f"      LAYER {layer} ;"]
-        lines += format_rects(rectangles(shapes[port], layer, dbu), "        ")
-        lines += ["    END", f"  END {port}"]
+        for piece in shapes[port]:
+            lines += ["    PORT", f"      LAYER {layer} ;"]
+            lines += format_rects(rectangles(piece, layer, dbu), "        ")
+            lines.append("    END")
+        lines.append(f"  END {port}")
 
     # obstructions: drawing not covered by the pins on that layer
     obstructions = []
@@ -165,7 +176,8 @@ def macro(gds, schematic, cell):
         covered = db.Region()
         for port, pin in shapes.items():
             if PORT_LAYER.get(port, "li1") == layer:
-                covered += pin
+                for piece in pin:
+                    covered += piece
         rects = rectangles(region(layout, top, layer) - covered, layer, dbu)
         if rects:
             obstructions += [f"      LAYER {layer} ;"] + format_rects(rects, "        ")

@@ -73,6 +73,8 @@ def row_pairs(devices):
     """
     ps = [d for d in devices if d.kind == "p"]
     ns = [d for d in devices if d.kind == "n"]
+    if transmission_gates(ps, ns):
+        return mirrored_pairs(ps, ns)
     pbreaks, ptrails = trails(ps, EXTRA_BREAKS)
     nbreaks, ntrails = trails(ns, EXTRA_BREAKS)
 
@@ -102,3 +104,54 @@ def row_pairs(devices):
                     add(pb, ptrail, nb, ntrail)
     ranked = sorted(candidates.values(), key=lambda candidate: candidate[0])
     return [candidate[1] for candidate in ranked[:PAIR_LIMIT]], pbreaks + nbreaks
+
+
+RAIL_OF = {"VPWR": "VGND", "VGND": "VPWR"}
+
+
+def transmission_gates(ps, ns):
+    """(P, N) devices that join the same two nets, neither of them a rail."""
+    found = []
+    for p in ps:
+        nets = {p.drain, p.source}
+        if nets & set(RAIL_OF):
+            continue
+        found += [(p, n) for n in ns if {n.drain, n.source} == nets]
+    return found
+
+
+def partner(p, ns, used):
+    """The N device that stands under P in a column: its transmission-gate half, else the
+    device with the same gate and the same nets, VPWR taken for VGND."""
+    nets = {p.drain, p.source}
+    dual = {RAIL_OF.get(net, net) for net in nets}
+    for n in sorted(ns, key=device_key):
+        if id(n) not in used and {n.drain, n.source} == nets and not nets & set(RAIL_OF):
+            return n
+    for n in sorted(ns, key=device_key):
+        if id(n) not in used and n.gate == p.gate and {n.drain, n.source} == dual:
+            return n
+    return None
+
+
+def mirrored_pairs(ps, ns):
+    """Pairs whose N trail repeats the P trail column by column, so that each transmission
+    gate keeps its P and N halves in one column and their nets line up."""
+    pbreaks, ptrails = trails(ps)
+    found = []
+    for breaks, ptrail in ptrails:
+        used, ntrail = set(), []
+        for device, left, right in ptrail:
+            n = partner(device, ns, used)
+            if n is None:
+                break
+            used.add(id(n))
+            ntrail.append((n, RAIL_OF.get(left, left), RAIL_OF.get(right, right)))
+        else:
+            if len(used) == len(ns):
+                splits = sum(1 for p, n in zip(ptrail, ntrail) if p[0].gate != n[0].gate)
+                found.append(((splits, breaks), (ptrail, tuple(ntrail))))
+    if not found:
+        raise OrderError("no N row repeats a P row of the transmission gates column by column")
+    found.sort(key=lambda item: item[0])
+    return [pair for _, pair in found[:PAIR_LIMIT]], 2 * pbreaks

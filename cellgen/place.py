@@ -242,7 +242,9 @@ class Problem:
             for element in self.rows[row]:
                 if element.kind == "c" and element.net not in RAILS.values():
                     sides.setdefault(element.net, set()).add(row)
-        padded = {c.net for c in self.components}
+        # in a half of a double-height cell every such net gets its own place, because the
+        # rows are crowded with walls of li1 between P and N contacts
+        padded = set() if schematic.half else {c.net for c in self.components}
         self.crossing_nets = sorted(n for n, s in sides.items() if len(s) == 2 and n not in padded)
         self.crossing_index = {}
         for net in self.crossing_nets:
@@ -290,6 +292,50 @@ class Problem:
                 if element.kind == "b":
                     self.fixed.append((elements[number - 1].index, elements[number + 1].index, BREAK))
 
+    def _pad_edges(self):
+        """A contact of a crossing net keeps the crossing spacing from the pads of the components
+        on either side of it, so that the pads can still be reached past its li1."""
+        component_of = {id(stripe): number for number, c in enumerate(self.components) for stripe in c.stripes}
+        edges = []
+        for elements in self.rows.values():
+            gates = [(k, component_of[id(e.stripe)]) for k, e in enumerate(elements) if e.kind == "g"]
+            for k, element in enumerate(elements):
+                if element.kind != "c" or element.net not in self.crossing_index:
+                    continue
+                left = max((c for j, c in gates if j < k), default=None)
+                right = min((c for j, c in gates if j > k), default=None)
+                if left is not None and left != right and self.components[left].pad[0] != "inside" \
+                        and self.components[left].net != element.net:
+                    stripe, offset = pad_anchor(self.components[left], "right")
+                    edges.append((stripe, element.index, offset + CROSSING_SPACE))
+                if right is not None and left != right and self.components[right].pad[0] != "inside" \
+                        and self.components[right].net != element.net:
+                    stripe, offset = pad_anchor(self.components[right], "left")
+                    edges.append((element.index, stripe, CROSSING_SPACE - offset))
+        return edges
+
+    def _wall_edges(self):
+        """Two crossing nets whose contacts stand in one order in both rows keep their li1 apart
+        on each side of the contact row: every contact and the crossing of the first stay
+        left of every contact and the crossing of the second."""
+        points = {net: {"p": [], "n": []} for net in self.crossing_nets}
+        for row, elements in self.rows.items():
+            for element in elements:
+                if element.kind == "c" and element.net in points:
+                    points[element.net][row].append(element)
+        edges = []
+        for a in self.crossing_nets:
+            for b in self.crossing_nets:
+                # contact variables are numbered left to right within a row
+                if a == b or not all(max(e.index for e in points[a][row]) < min(e.index for e in points[b][row])
+                                     for row in ("p", "n")):
+                    continue
+                for row in ("p", "n"):
+                    left = [e.index for e in points[a][row]] + [self.crossing_index[a]]
+                    right = [e.index for e in points[b][row]] + [self.crossing_index[b]]
+                    edges += [(i, j, CROSSING_SPACE) for i in left for j in right]
+        return edges
+
     def solve(self):
         """Least positions and the right-hand extent, or None when the constraints conflict."""
         edges = list(self.fixed)
@@ -333,6 +379,9 @@ class Problem:
                 index, offset = pad_anchor(b[1], "left")
                 edges.append((self.crossing_index[a[1]], index, CROSSING_SPACE - offset))
 
+        if self.schematic.half:
+            edges += self._wall_edges() + self._pad_edges()
+
         x = list(lower)
         for _ in range(self.count + 1):
             changed = False
@@ -358,9 +407,10 @@ class Problem:
             extent = max(extent, x[index] + CROSSING_SIDE)
         return x, extent
 
-    def place(self, x, extent):
+    def place(self, x, extent, sites=None):
+        """The placement centred in the fewest sites, or in the given number of sites."""
         site = kit.SITE.width
-        sites = math.ceil(extent / site - 1e-9)
+        sites = sites or math.ceil(extent / site - 1e-9)
         width = kit.snap(sites * site)
         shift = math.floor((width - extent) / 2 / kit.GRID + 1e-9) * kit.GRID
         x = [kit.snap(value + shift) for value in x]
@@ -420,15 +470,19 @@ def diffusion(row, elements, x):
     return rects
 
 
-def candidates(schematic, pairs, limit, workers=1):
+def candidates(schematic, pairs, limit, workers=1, sites=None):
     """Solved placements with the fewest sites, best first, at most limit of them.
 
     For every ordering and every place of the li1 crossings among the pads,
     pads are chosen by a beam search, component by component, keeping the
     narrowest few assignments. Orderings are spread over worker processes.
+    With sites given, only placements that fit are kept, each centred in
+    exactly that many sites (the halves of a double-height cell share a width).
     """
-    tasks = [(schematic, ptrail, ntrail, order)
+    tasks = [(schematic, ptrail, ntrail, order, sites)
              for ptrail, ntrail in pairs for order in band_orders(ptrail, ntrail)]
+    if len(tasks) > ORDER_LIMIT:
+        tasks = fewest_components(tasks)
     if workers > 1:
         with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
             results = list(pool.map(_place_order, tasks, chunksize=1))
@@ -436,18 +490,34 @@ def candidates(schematic, pairs, limit, workers=1):
         results = [_place_order(task) for task in tasks]
     found = [item for result in results for item in result]
     if not found:
-        raise PlaceError(f"{schematic.name}: no placement satisfies the spacing rules")
+        fit = f" in {sites} sites" if sites else ""
+        raise PlaceError(f"{schematic.name}: no placement satisfies the spacing rules{fit}")
     found.sort(key=lambda item: item[0])
     return [item[1] for item in found[:limit]]
 
 
+# past this many stripe orders, each pair keeps only those with the fewest poly components
+ORDER_LIMIT = 60
+
+
+def fewest_components(tasks):
+    counts = [len(make_stripes(task[3])[2]) for task in tasks]
+    least = {}
+    for task, count in zip(tasks, counts):
+        key = id(task[1]), id(task[2])
+        least[key] = min(least.get(key, count), count)
+    return [task for task, count in zip(tasks, counts) if count == least[(id(task[1]), id(task[2]))]]
+
+
 def _place_order(task):
-    schematic, ptrail, ntrail, order = task
+    schematic, ptrail, ntrail, order, sites = task
     found = []
     problem = Problem(schematic, ptrail, ntrail, order)
-    positions = range(len(problem.components) + 1)
-    for spots in itertools.product(positions, repeat=len(problem.crossing_nets)):
+    sides = contact_order(problem)
+    for spots in itertools.product(*crossing_spots(problem)):
         problem.crossings = dict(zip(problem.crossing_nets, spots))
+        if not planar(problem.crossings, sides):
+            continue
         for assignment in pad_beam(problem):
             for component, pad in zip(problem.components, assignment):
                 component.pad = pad
@@ -455,9 +525,65 @@ def _place_order(task):
             if solved is None:
                 continue
             x, extent = solved
-            placement = problem.place(x, extent)
+            if sites is not None and extent > sites * kit.SITE.width + 1e-9:
+                continue
+            placement = problem.place(x, extent, sites)
             found.append(((placement.sites, len(problem.components), round(sum(x), 4)), placement))
     return found
+
+
+# every place of every crossing is tried up to this many combinations
+SPOT_LIMIT = 100
+
+
+def crossing_spots(problem):
+    """The places along the contact row (number of components before it) where each crossing
+    net may cross. Beyond SPOT_LIMIT combinations a net crosses only next to one of its own
+    contacts, which keeps a row of many crossings, such as a transmission-gate level,
+    within reach."""
+    everywhere = range(len(problem.components) + 1)
+    if len(everywhere) ** len(problem.crossing_nets) <= SPOT_LIMIT:
+        return [everywhere] * len(problem.crossing_nets)
+    component_of = {id(stripe): number for number, c in enumerate(problem.components) for stripe in c.stripes}
+    near = {net: set() for net in problem.crossing_nets}
+    for elements in problem.rows.values():
+        gates = [(k, component_of[id(e.stripe)]) for k, e in enumerate(elements) if e.kind == "g"]
+        for k, element in enumerate(elements):
+            if element.kind != "c" or element.net not in near:
+                continue
+            left = max((c for j, c in gates if j < k), default=-1)
+            right = min((c for j, c in gates if j > k), default=len(problem.components))
+            if left == right:
+                near[element.net].update((left, left + 1))
+            else:
+                near[element.net].update(range(left + 1, right + 1))
+    return [sorted(near[net]) for net in problem.crossing_nets]
+
+
+def contact_order(problem):
+    """For each crossing net, the element positions of its contacts in each row."""
+    found = {net: {"p": [], "n": []} for net in problem.crossing_nets}
+    for row, elements in problem.rows.items():
+        for k, element in enumerate(elements):
+            if element.kind == "c" and element.net in found:
+                found[element.net][row].append(k)
+    return found
+
+
+def planar(crossings, sides):
+    """False when two nets whose contacts stand in one order in both rows cross the contact
+    row in the other order, so that their li1 would have to cross. Nets at one place cross
+    in name order."""
+    nets = sorted(crossings)
+    for index, a in enumerate(nets):
+        for b in nets[index + 1:]:
+            before = all(max(sides[a][row]) < min(sides[b][row]) for row in ("p", "n"))
+            after = all(max(sides[b][row]) < min(sides[a][row]) for row in ("p", "n"))
+            if before and crossings[a] > crossings[b]:
+                return False
+            if after and crossings[a] <= crossings[b]:
+                return False
+    return True
 
 
 def pad_beam(problem):

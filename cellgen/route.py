@@ -16,7 +16,12 @@ from . import channel
 from .channel import LEVELS, LEVEL_NAMES
 
 ROUTE_ORDERS = 12
+# further orders, each with the net that last failed moved to the front
+PROMOTIONS = 24
+# rounds that keep a failed contact's licon clear (halves of a double-height cell)
+LEARN_ROUNDS = 4
 HEIGHT = kit.SITE.height
+ROW_LEVEL = LEVEL_NAMES.index("row")
 
 
 class RouteError(ValueError):
@@ -24,11 +29,21 @@ class RouteError(ValueError):
 
 
 class Router:
-    def __init__(self, placement):
+    """li1 routing of one single-height cell or of one half of a double-height cell.
+
+    A half gets crossings: {net: x values where the net may cross the top rail, or
+    None for anywhere}. Such a net is routed to one of them on the p level, and its
+    crossing wire cuts the top rail's li1 there.
+    """
+
+    def __init__(self, placement, crossings=None):
         self.pl = placement
         self.width = placement.width
+        self.crossings = dict(crossings or {})
         self.fixed = list(channel.rail_li1(self.width, HEIGHT))
+        self.rail_top = self.fixed[1][1]
         self.met1_fixed = list(channel.rail_met1(self.width, HEIGHT))
+        self.reserved = []          # met1 kept free for the block's via onto a pin, never drawn
         self.terminals = {}
         self.contacts = []          # (row, x, net, alternative nodes)
         self.widths = placement.contact_widths()
@@ -46,6 +61,32 @@ class Router:
             self.fixed.append((net, channel.pad_licon(x)))
             self.terminals.setdefault(net, []).append({("li1", x, "row")})
         self.xs = self._grid()
+        self.stubs = {}
+        for row, x, net, nodes in self.contacts:
+            if net not in ("VPWR", "VGND"):
+                for point in nodes:
+                    self.stubs[self._node(point)] = contact_stub(row, x, self.widths[(row, x)], point[2])
+        self.planned = {}
+        self.walls = {}
+        for net, x in placement.crossings:
+            self.planned.setdefault(net, set()).add(x)
+            if self.crossings:
+                self.walls[net] = (x - channel.LI_HALF, LEVELS["nt"] - channel.LI_HALF,
+                                   x + channel.LI_HALF, LEVELS["pt"] + channel.LI_HALF)
+            # in a half, a signal pin keeps room for a met1 via where it crosses the contact row
+            if self.crossings and dict(placement.ports).get(net) in ("I", "O"):
+                self.reserved.append((net, channel.met1_pad((x, "row"))))
+        for net, x in placement.pads:
+            if net in self.planned:
+                self.planned[net].add(x)
+        self.crossing_nodes = {}
+        for net, xs in sorted(self.crossings.items()):
+            if net not in self.terminals:
+                raise RouteError(f"{placement.name}: {net} crosses the rail but has nothing to reach in this half")
+            options = [x for x in (self.xs if xs is None else xs) if self._crossing_fits(net, x)]
+            points = {("li1", x, "p") for x in options}
+            self.crossing_nodes[net] = {self._node(point) for point in points}
+            self.terminals[net].append(points)
         self.met1_levels = [LEVEL_NAMES.index(name) for name in channel.M1_LEVELS]
         self.allow_met1 = False
 
@@ -62,17 +103,57 @@ class Router:
         hug = channel.LI_SPACE + channel.LI_HALF
         for _, rect in self.fixed:
             values.update((rect[0] - hug, rect[2] + hug))
+        for xs in self.crossings.values():
+            values.update(xs or ())
         low, high = channel.LI_SIDE + channel.LI_HALF, self.width - channel.LI_SIDE - channel.LI_HALF
         return sorted({kit.snap(v) for v in values if low - 1e-9 <= v <= high + 1e-9})
+
+    def _stub_clear(self, net, node, li1_others):
+        """A contact reached at a level outside its diffusion needs li1 down or up to its licon."""
+        stub = self.stubs.get(node)
+        return stub is None or channel.clear(stub, net, li1_others)
+
+    def _row_allowed(self, net, point):
+        """In a half, a net that the placement gave a place to cross the contact row crosses there."""
+        if not self.crossings or point[2] != "row" or net not in self.planned:
+            return True
+        return point[1] in self.planned[net]
+
+    def _span(self, net):
+        """x extent of a net's contacts and pads, its rail crossing left out."""
+        groups = self.terminals[net][:-1] if net in self.crossings else self.terminals[net]
+        xs = [point[1] for group in groups for point in group]
+        return round(max(xs) - min(xs), 4)
+
+    def _crossing_fits(self, net, x):
+        """The crossing wire clears every fixed shape but the rail it cuts, and leaves the rail's
+        end pieces long enough for the li1 area rule."""
+        # the neighbour's rail li1 runs to the side
+        if x not in self.xs or not channel.CROSSING_GAP <= x <= self.width - channel.CROSSING_GAP:
+            return False
+        others = [(n, r) for n, r in self.fixed if r is not self.rail_top]
+        if not channel.clear(channel.crossing_li1(x, HEIGHT), net, others):
+            return False
+        least = kit.RULES["li1.min_area"] / kit.RULES["li1.width"]
+        pieces = [r for n, r in channel.rail_li1(self.width, HEIGHT, [x]) if n == "VPWR"]
+        return all(r[2] - r[0] >= least - 1e-9 for r in pieces)
+
+    def _crossing_clear(self, net, node, li1_others):
+        if node not in self.crossing_nodes.get(net, ()):
+            return True
+        others = [(n, r) for n, r in li1_others if r is not self.rail_top]
+        return channel.clear(channel.crossing_li1(self.xs[node[1]], HEIGHT), net, others)
 
     # a node is (layer 0 li1 or 1 met1, x index, level index)
     def _neighbours(self, node):
         layer, index, level = node
         levels = range(len(LEVEL_NAMES)) if layer == 0 else self.met1_levels
-        if index > 0:
-            yield (layer, index - 1, level)
-        if index + 1 < len(self.xs):
-            yield (layer, index + 1, level)
+        # met1 never runs along the contact row, where it would cover other nets' pads
+        if layer == 0 or level != ROW_LEVEL:
+            if index > 0:
+                yield (layer, index - 1, level)
+            if index + 1 < len(self.xs):
+                yield (layer, index + 1, level)
         for step in (-1, 1):
             if level + step in levels:
                 yield (layer, index, level + step)
@@ -96,10 +177,11 @@ class Router:
             if key not in allowed:
                 pa, pb = self._point(a), self._point(b)
                 if pa[0] != pb[0]:
-                    rect = channel.met1_wire(pa[1:], pa[1:])
+                    rect = channel.met1_pad(pa[1:])
                     allowed[key] = channel.clear(rect, net, met1_others, channel.M1_SPACE)
                 elif pa[0] == "li1":
-                    allowed[key] = channel.clear(channel.wire(pa[1:], pb[1:]), net, li1_others)
+                    allowed[key] = channel.clear(channel.wire(pa[1:], pb[1:]), net, li1_others) and \
+                        all(self._row_allowed(net, p) for p in (pa, pb))
                 else:
                     rect = channel.met1_wire(pa[1:], pb[1:])
                     allowed[key] = channel.clear(rect, net, met1_others, channel.M1_SPACE)
@@ -112,8 +194,11 @@ class Router:
             cost, node, parent = heapq.heappop(queue)
             if node in came:
                 continue
+            if parent is None and not self._stub_clear(net, node, li1_others):
+                continue
             came[node] = parent
-            if node in targets:
+            if node in targets and self._crossing_clear(net, node, li1_others) and \
+                    self._stub_clear(net, node, li1_others):
                 path = [node]
                 while came[path[-1]] is not None:
                     path.append(came[path[-1]])
@@ -132,10 +217,12 @@ class Router:
         return None
 
     def _route_net(self, net, li1, met1):
+        """The net's paths and the x where it crosses the rail (None when it does not), or None."""
         groups = [{self._node(p) for p in group} for group in self.terminals[net]]
         tree = set(groups[0])
         pending = groups[1:]
         paths = []
+        crossing = None
         while pending:
             targets = set().union(*pending)
             found = self._path(net, tree, targets, li1, met1)
@@ -144,11 +231,20 @@ class Router:
             _, path = found
             group = next(g for g in pending if path[-1] in g)
             pending.remove(group)
+            if not paths:
+                # the first terminal is left at one level only
+                tree -= groups[0] - {path[0]}
             tree.update(path)
             points = [self._point(n) for n in path]
             paths.append(points)
             add_shapes(net, points, li1, met1)
-        return paths
+            for end in (path[0], path[-1]):
+                if end in self.stubs:
+                    li1.append((net, self.stubs[end]))
+            if path[-1] in self.crossing_nodes.get(net, ()):
+                crossing = points[-1][1]
+                li1.append((net, channel.crossing_li1(crossing, HEIGHT)))
+        return paths, crossing
 
     def route(self, met1=False):
         """The shortest routing whose layers pass the final check, in li1 alone unless met1 is offered.
@@ -165,57 +261,112 @@ class Router:
         modes.append(["h"] * len(pads))
         best = None
         self.allow_met1 = met1
-        for mode in modes:
-            fixed = list(self.fixed) + [(net, channel.pad_li1(x, d)) for (net, x), d in zip(pads, mode)]
-            # a net that cannot route alone fails in every order
-            if not all(self._route_net(net, list(fixed), list(self.met1_fixed)) for net in nets):
-                continue
-            for attempt in itertools.islice(itertools.permutations(nets), ROUTE_ORDERS):
-                li1_shapes, met1_shapes = list(fixed), list(self.met1_fixed)
-                paths = {}
-                for net in attempt:
-                    routed = self._route_net(net, li1_shapes, met1_shapes)
-                    if routed is None:
-                        break
-                    paths[net] = [simplify(p) for p in routed]
-                else:
-                    finished = self._finish(paths, fixed, mode)
-                    if finished is not None:
-                        score = route_score(paths, outputs)
-                        if best is None or score < best[0]:
-                            best = (score, paths, finished, mode)
-            if best is not None:
+        self.blocked = []
+        for _ in range(LEARN_ROUNDS + 1):
+            learned = len(self.blocked)
+            for mode in modes:
+                fixed = list(self.fixed) + [(net, channel.pad_li1(x, d)) for (net, x), d in zip(pads, mode)]
+                # a net that cannot route alone fails in every order
+                if not all(self._route_net(net, list(fixed), self.met1_fixed + self.reserved) for net in nets):
+                    continue
+                attempts = list(itertools.islice(itertools.permutations(nets), ROUTE_ORDERS))
+                # then the shortest nets first, which leaves the long ones met1 to hop over them
+                shortest = tuple(sorted(nets, key=lambda n: (self._span(n), n)))
+                tried = set(attempts) | {shortest}
+                later = [shortest]
+                promoted = 0
+                while attempts:
+                    attempt = attempts.pop(0)
+                    li1_shapes, met1_shapes = list(fixed), self.met1_fixed + self.reserved
+                    # in a half, li1 keeps clear of the walls that nets not yet routed will need
+                    walls = dict(self.walls)
+                    li1_shapes += walls.items()
+                    paths, crossed = {}, {}
+                    for net in attempt:
+                        if net in walls:
+                            li1_shapes.remove((net, walls.pop(net)))
+                        routed = self._route_net(net, li1_shapes, met1_shapes)
+                        if routed is None:
+                            # once the plain orders are spent, the net that failed goes first
+                            again = (net,) + tuple(n for n in attempt if n != net)
+                            if best is None and promoted < PROMOTIONS and again not in tried:
+                                tried.add(again)
+                                later.append(again)
+                                promoted += 1
+                            break
+                        paths[net] = [simplify(p) for p in routed[0]]
+                        if routed[1] is not None:
+                            crossed[net] = routed[1]
+                    else:
+                        finished = self._finish(paths, fixed, mode, crossed)
+                        if finished is not None:
+                            score = route_score(paths, outputs)
+                            if best is None or score < best[0]:
+                                best = (score, paths, finished, mode, crossed)
+                    if not attempts and best is None and later:
+                        attempts, later = later, []
+                if best is not None:
+                    break
+            if best is not None or len(self.blocked) == learned:
                 break
+            # a contact whose licon found no room is kept clear in the next round
+            self.fixed += self.blocked[learned:]
         if best is None:
             raise RouteError(f"{self.pl.name}: no routing found for {', '.join(nets)}")
         self.paths, (self.pins, self.contact_licons) = best[1], best[2]
         self.pad_li1 = [(net, x, d) for (net, x), d in zip(pads, best[3])]
+        self.crossed = best[4]
         return self.paths
 
-    def _finish(self, paths, fixed, mode):
+    def _licons(self, paths, li1):
+        """Each contact's licon, in contact order; a contact that finds no room is placed
+        first on the next try, since the enclosures of its neighbours may be what blocks it."""
+        order = list(self.contacts)
+        for _ in range(len(order)):
+            shapes, contacts = list(li1), []
+            for contact in order:
+                row, x, net, nodes = contact
+                used = {point for points in paths.get(net, []) for point in points}
+                level = ([n for n in nodes if n in used] or nodes[:1])[0][2]
+                placed = place_licon(row, x, net, self.widths[(row, x)], level, shapes)
+                if placed is None:
+                    break
+                y, direction, rects = placed
+                shapes += [(net, rect) for rect in rects]
+                contacts.append((row, x, net, y, direction, level))
+            else:
+                li1[:] = shapes
+                return sorted(contacts, key=lambda c: [k for k, o in enumerate(self.contacts) if o[:3] == c[:3]])
+            if not self.crossings or order[0] is contact:
+                break
+            order.remove(contact)
+            order.insert(0, contact)
+        stub = (net, contact_stub(row, x, self.widths[(row, x)], level, enclosed=True))
+        if self.crossings and stub not in self.blocked:
+            self.blocked.append(stub)
+        return None
+
+    def _finish(self, paths, fixed, mode, crossed):
         """Licon levels, enclosures and pin spots for one routing, or None when a layer fails
-        the check or a pin has no spot."""
+        the check, a piece of the cut rail holding a VPWR contact has no mcon, or a pin has
+        no spot."""
         li1, met1 = list(fixed), list(self.met1_fixed)
+        li1 += [(net, channel.crossing_li1(x, HEIGHT)) for net, x in crossed.items()]
         for net, net_paths in paths.items():
             for points in net_paths:
                 add_shapes(net, points, li1, met1)
                 for point in points:
                     if point[0] == "li1":
                         li1.append((net, channel.wire(point[1:], point[1:])))
-        contacts = []
-        for row, x, net, nodes in self.contacts:
-            used = {point for points in paths.get(net, []) for point in points}
-            level = ([n for n in nodes if n in used] or nodes[:1])[0][2]
-            placed = place_licon(row, x, net, self.widths[(row, x)], level, li1)
-            if placed is None:
-                return None
-            y, direction, shapes = placed
-            li1 += [(net, rect) for rect in shapes]
-            contacts.append((row, x, net, y, direction, level))
+        contacts = self._licons(paths, li1)
+        if contacts is None:
+            return None
         # the check runs on the same shapes that the drawing step makes
         pads = [(net, x, d) for (net, x), d in zip(self.pl.pads, mode)]
-        drawn = cell_li1(self.width, HEIGHT, contacts, pads, paths)
+        drawn = cell_li1(self.width, HEIGHT, contacts, pads, paths, sorted(crossed.items()))
         if not li1_clean(drawn) or not met1_clean(met1):
+            return None
+        if crossed and not rail_fed(self.width, contacts, sorted(crossed.values())):
             return None
         pins = {}
         for port in [p for p, d in self.pl.ports if d != "B"]:
@@ -226,10 +377,35 @@ class Router:
         return pins, contacts
 
 
-def cell_li1(width, height, contacts, pads, paths):
+def contact_stub(row, x, width, level, enclosed=False):
+    """The li1 that a contact reached at level needs at the least: from the level to the
+    nearest place of its licon, with its licon enclosed up and down when asked."""
+    low, high = channel.licon_range(row, width)
+    y = LEVELS[level]
+    nearest = min(max(y, low), high)
+    reach = channel.LI_HALF + (channel.LI_ENC if enclosed else 0.0)
+    return (x - channel.LI_HALF, min(y, nearest) - reach, x + channel.LI_HALF, max(y, nearest) + reach)
+
+
+def rail_fed(width, contacts, crossings):
+    """Every piece of the cut top rail that a VPWR contact reaches holds an mcon."""
+    pieces = [rect for net, rect in channel.rail_li1(width, HEIGHT, crossings) if net == "VPWR"]
+    mcons = channel.rail_mcons(width, HEIGHT, crossings)
+    for row, x, net, *_ in contacts:
+        if net != "VPWR":
+            continue
+        piece = next((r for r in pieces if r[0] <= x <= r[2]), None)
+        if piece is None or not any(piece[0] <= m <= piece[2] for m in mcons):
+            return False
+    return True
+
+
+def cell_li1(width, height, contacts, pads, paths, crossings=()):
     """Every li1 rectangle of a cell with its net: rails, contacts (row, x, net, y, enclosure,
-    level), pads (net, x, enclosure) and the routed paths."""
-    shapes = list(channel.rail_li1(width, height))
+    level), pads (net, x, enclosure), the routed paths and the wires (net, x) that cross
+    the top rail."""
+    shapes = list(channel.rail_li1(width, height, [x for _, x in crossings]))
+    shapes += [(net, channel.crossing_li1(x, height)) for net, x in crossings]
     for row, x, net, y, direction, level in contacts:
         if net in ("VPWR", "VGND"):
             shapes.append((net, channel.rail_column(row, x, height)))
@@ -281,6 +457,7 @@ MET1_COST = 4.0
 def add_shapes(net, points, li1, met1):
     for a, b in zip(points, points[1:]):
         if a[0] != b[0]:
+            met1.append((net, channel.met1_pad(a[1:])))
             continue
         if a[0] == "li1":
             li1.append((net, channel.wire(a[1:], b[1:])))
@@ -334,7 +511,7 @@ def pin_spot(port, net_paths, pads, met1):
                           if levels[0] <= y <= levels[1] and low <= y <= high]
             elif low <= levels[0] <= high:
                 spots += [(x1, l1), (x2, l2)]
-    spots = [s for s in spots if channel.clear(channel.met1_wire(s, s), port, met1, channel.M1_SPACE)]
+    spots = [s for s in spots if channel.clear(channel.met1_pad(s), port, met1, channel.M1_SPACE)]
     if not spots:
         return None
     return min(spots, key=lambda p: (abs(LEVELS[p[1]] - channel.ROW_Y), p[0]))
@@ -345,7 +522,11 @@ DBU = 0.001
 
 def li1_regions(shapes):
     """Merged li1 of each net, with notches and gaps under the spacing filled in."""
-    space = round(channel.LI_SPACE / DBU)
+    return net_regions(shapes, channel.LI_SPACE)
+
+
+def net_regions(shapes, spacing):
+    space = round(spacing / DBU)
     regions = {}
     for net, (x1, y1, x2, y2) in shapes:
         regions.setdefault(net, db.Region()).insert(
@@ -363,10 +544,10 @@ def li1_regions(shapes):
 
 
 def met1_clean(shapes):
-    """Merged met1 keeps 0.14 um spacing and the least area."""
+    """Merged met1, with the gaps of one net filled, keeps 0.14 um spacing and the least area."""
     region = db.Region()
-    for _, (x1, y1, x2, y2) in shapes:
-        region.insert(db.Box(round(x1 / DBU), round(y1 / DBU), round(x2 / DBU), round(y2 / DBU)))
+    for net_region in net_regions(shapes, channel.M1_SPACE).values():
+        region += net_region
     region.merge()
     if not region.space_check(round(channel.M1_SPACE / DBU), False, db.Metrics.Euclidian).is_empty():
         return False

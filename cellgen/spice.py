@@ -28,6 +28,8 @@ class Schematic:
     ports: list
     directions: dict
     devices: list
+    upper: frozenset = frozenset()   # device names of a double-height cell's upper half
+    half: str = ""                   # "lower" or "upper" for the schematic of one half
 
 
 class SpiceError(ValueError):
@@ -52,6 +54,7 @@ def read(path):
     name = ports = None
     directions = {}
     devices = []
+    upper = []
     for number, raw in enumerate(path.read_text().splitlines(), 1):
         where = f"{path}:{number}"
         line = raw.strip()
@@ -63,6 +66,9 @@ def read(path):
                 if code not in ("I", "O", "B"):
                     raise SpiceError(f"{where}: PININFO item '{item}' is not NAME:I, NAME:O or NAME:B")
                 directions[pin] = code
+            continue
+        if line.upper().startswith("*.UPPER"):
+            upper += line.split()[1:]
             continue
         if line.startswith("*"):
             continue
@@ -98,4 +104,7 @@ def read(path):
         raise SpiceError(f"{path}: {name} has no devices")
     if set(directions) != set(ports):
         raise SpiceError(f"{path}: *.PININFO names {sorted(directions)} but the ports are {sorted(ports)}")
-    return Schematic(name, ports, directions, devices)
+    unknown = sorted(set(upper) - {device.name for device in devices})
+    if unknown:
+        raise SpiceError(f"{path}: *.UPPER names devices that {name} does not have: {', '.join(unknown)}")
+    return Schematic(name, ports, directions, devices, frozenset(upper))

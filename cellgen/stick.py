@@ -23,15 +23,19 @@ class StickError(ValueError):
     pass
 
 
-def build(schematic):
-    """The narrowest placement that routes, in li1 alone if any does, then the one with the
-    least diffusion and wire."""
+def check_widths(schematic):
     for device in schematic.devices:
         top = channel.N_DIFF_TOP_MAX - channel.N_DIFF_BOTTOM if device.kind == "n" else \
             channel.P_DIFF_TOP - channel.P_DIFF_BOTTOM_MIN
         if device.w > top + 1e-9:
             raise StickError(f"{schematic.name}: {device.name} is {device.w} um wide, "
                              f"one finger of the channel holds {top:.3f} um")
+
+
+def build(schematic):
+    """The narrowest placement that routes, in li1 alone if any does, then the one with the
+    least diffusion and wire."""
+    check_widths(schematic)
     try:
         pairs, _ = order.row_pairs(schematic.devices)
         placements = place.candidates(schematic, pairs, ROUTE_TRIES, workers())
@@ -47,27 +51,126 @@ def build(schematic):
         routed = [(result[0], number, result) for number, result in enumerate(results) if result[1] is None]
         failures += [result[1] for result in results if result[1] is not None]
         if routed:
-            _, number, (_, _, paths, pins, pad_li1, contacts) = min(routed, key=lambda item: (item[0], item[1]))
+            _, number, (_, _, paths, pins, pad_li1, contacts, _) = min(routed, key=lambda item: (item[0], item[1]))
             return tries[number], Routing(paths, pins, pad_li1, contacts)
     raise StickError(f"{schematic.name}: none of {len(placements)} placements routes; "
                      f"first: {failures[0] if failures else 'none tried'}")
 
 
 class Routing:
-    def __init__(self, paths, pins, pad_li1, contacts):
+    def __init__(self, paths, pins, pad_li1, contacts, crossed=None):
         self.paths, self.pins, self.pad_li1, self.contacts = paths, pins, pad_li1, contacts
+        self.crossed = crossed or {}
 
 
-def _route(placement, met1):
-    router = route.Router(placement)
+def _route(placement, met1, crossings=None):
     try:
+        router = route.Router(placement, crossings)
         router.route(met1=met1)
     except route.RouteError as error:
-        return None, str(error), None, None, None, None
+        return None, str(error), None, None, None, None, None
     met1, length = route.route_score(router.paths, placement.driven_nets())
     diffusion = sum((x2 - x1) * w for rects in placement.diffusion.values() for x1, x2, w in rects)
     score = (placement.sites, met1, round(diffusion + WIRE_WEIGHT * length, 4))
-    return score, None, router.paths, router.pins, router.pad_li1, router.contact_licons
+    return score, None, router.paths, router.pins, router.pad_li1, router.contact_licons, router.crossed
+
+
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+# widths tried past the least one, and the lower half's crossing places offered to the upper half
+WIDER_TRIES = 2
+CROSSING_TRIES = 6
+# placements of each half that are routed
+HALF_TRIES = 16
+
+
+def split(schematic):
+    """The halves of a double-height cell, each a schematic of its own whose ports include
+    the nets that cross the middle rail, and those nets."""
+    halves = {"lower": [d for d in schematic.devices if d.name not in schematic.upper],
+              "upper": [d for d in schematic.devices if d.name in schematic.upper]}
+    if not all(halves.values()):
+        raise StickError(f"{schematic.name}: a double-height cell needs devices in both halves")
+    nets = {name: {n for d in devices for n in (d.drain, d.gate, d.source)} for name, devices in halves.items()}
+    crossing = sorted((nets["lower"] & nets["upper"]) - set(SUPPLIES))
+    both = [n for n in crossing if n in schematic.ports]
+    if both:
+        raise StickError(f"{schematic.name}: port {', '.join(both)} is used in both halves; "
+                         "keep each signal port in one half")
+    result = {}
+    for name, devices in halves.items():
+        ports = [p for p in schematic.ports if p in nets[name] or p in SUPPLIES] + crossing
+        directions = {p: schematic.directions.get(p, "B") for p in ports}
+        result[name] = spice.Schematic(f"{schematic.name}.{name}", ports, directions, devices, half=name)
+    return result, crossing
+
+
+def _route_all(placements, met1, crossings):
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers()) as pool:
+        results = list(pool.map(_route, placements, [met1] * len(placements), [crossings] * len(placements)))
+    routed = sorted(((result[0], number) for number, result in enumerate(results) if result[1] is None))
+    failures = [result[1] for result in results if result[1] is not None]
+    return [(number, results[number]) for _, number in routed], failures
+
+
+def build_double(schematic):
+    """Both halves in the fewest common sites, crossing the middle rail at the same places.
+
+    Each half is routed with its crossing nets free to cross anywhere. When no pair of
+    routings agrees on the places, the places of the half with fewer routings are offered
+    to the other half, best first.
+    """
+    halves, crossing = split(schematic)
+    pairs = {}
+    least = 0
+    try:
+        for name, half in halves.items():
+            check_widths(half)
+            pairs[name], _ = order.row_pairs(half.devices)
+            least = max(least, place.candidates(half, pairs[name], 1, workers())[0].sites)
+    except (order.OrderError, place.PlaceError) as error:
+        raise StickError(str(error)) from None
+
+    failures = []
+    for sites in range(least, least + WIDER_TRIES + 1):
+        try:
+            placed = {name: place.candidates(half, pairs[name], HALF_TRIES, workers(), sites)
+                      for name, half in halves.items()}
+        except place.PlaceError as error:
+            failures.append(str(error))
+            continue
+        for met1 in (False, True):
+            free = {}
+            for name in halves:
+                free[name], failed = _route_all(placed[name], met1, dict.fromkeys(crossing))
+                failures += failed
+            agreed = [(round(lower[1][0][1] + upper[1][0][1], 4), round(lower[1][0][2] + upper[1][0][2], 4),
+                       lower[0], upper[0])
+                      for lower in free["lower"] for upper in free["upper"] if lower[1][6] == upper[1][6]]
+            if agreed:
+                _, _, lower, upper = min(agreed)
+                found = {}
+                for name, number in (("lower", lower), ("upper", upper)):
+                    result = dict(free[name])[number]
+                    found[name] = (placed[name][number], Routing(*result[2:]))
+                return found, dict(found["lower"][1].crossed)
+            for first in sorted(halves, key=lambda name: (len(free[name]), name)):
+                other = "upper" if first == "lower" else "lower"
+                tried = set()
+                for number, result in free[first]:
+                    places = tuple(sorted(result[6].items()))
+                    if places in tried:
+                        continue
+                    tried.add(places)
+                    if len(tried) > CROSSING_TRIES:
+                        break
+                    routed, failed = _route_all(placed[other], met1, {net: [x] for net, x in places})
+                    failures += failed
+                    if routed:
+                        found = {first: (placed[first][number], Routing(*result[2:])),
+                                 other: (placed[other][routed[0][0]], Routing(*routed[0][1][2:]))}
+                        return found, dict(places)
+    raise StickError(f"{schematic.name}: no routing of both halves in {least} to {least + WIDER_TRIES} sites; "
+                     f"first: {failures[0] if failures else 'none tried'}")
 
 
 def workers():
@@ -98,12 +201,31 @@ def _sketch(row, elements):
 
 
 def write(schematic, source, out):
-    pl, router = build(schematic)
+    """A single-height cell, or a double-height one (a schematic with an upper half) as
+    its crossings and two half sections, each in the half's own coordinates."""
+    if schematic.upper:
+        halves, crossed = build_double(schematic)
+        pl = halves["lower"][0]
+        height = kit.SITE_DOUBLE.height
+    else:
+        halves = {"lower": build(schematic)}
+        pl = halves["lower"][0]
+        height = kit.SITE.height
     lines = [f"# {schematic.name}: written by cellgen.stick from {source}, do not edit",
-             f"cell {schematic.name} sites {pl.sites} width {_fmt(pl.width)} height {_fmt(kit.SITE.height)}",
+             f"cell {schematic.name} sites {pl.sites} width {_fmt(pl.width)} height {_fmt(height)}",
              "ports " + " ".join(f"{p}:{schematic.directions[p]}" for p in schematic.ports),
-             "levels " + " ".join(f"{k} {_fmt(v)}" for k, v in channel.LEVELS.items()),
-             f"breaks {sum(e.kind == 'b' for row in pl.rows.values() for e in row)}",
+             "levels " + " ".join(f"{k} {_fmt(v)}" for k, v in channel.LEVELS.items())]
+    if schematic.upper:
+        lines += [f"cross {net} {_fmt(x)}" for net, x in sorted(crossed.items())]
+        for name in ("lower", "upper"):
+            lines += ["", f"half {name}"] + _body(*halves[name])
+    else:
+        lines += _body(*halves["lower"])
+    out.write("\n".join(lines) + "\n")
+
+
+def _body(pl, router):
+    lines = [f"breaks {sum(e.kind == 'b' for row in pl.rows.values() for e in row)}",
              "",
              _sketch("p", pl.rows["p"]),
              _sketch("n", pl.rows["n"]),
@@ -133,11 +255,19 @@ def write(schematic, source, out):
     for port in sorted(router.pins):
         x, level = router.pins[port]
         lines.append(f"pin {port} {_fmt(x)}:{level}")
-    out.write("\n".join(lines) + "\n")
+    return lines
 
 
 class StickFormatError(ValueError):
     pass
+
+
+class Half:
+    """The drawing of one single-height row: a whole cell, or one half of a double-height one."""
+
+    def __init__(self, name):
+        self.name = name
+        self.diff, self.contacts, self.gates, self.poly, self.pads, self.paths, self.pins = [], [], [], [], [], [], []
 
 
 class Stick:
@@ -149,7 +279,9 @@ class Stick:
             raise StickFormatError(f"{self.path}: no such stick file")
         self.cell = self.width = self.ports = None
         self.levels = {}
-        self.diff, self.contacts, self.gates, self.poly, self.pads, self.paths, self.pins = [], [], [], [], [], [], []
+        self.crossings = {}
+        self.halves = {"lower": Half("lower")}
+        self.half = self.halves["lower"]
         for number, raw in enumerate(self.path.read_text().splitlines(), 1):
             words = raw.split()
             if not words or raw.startswith("#"):
@@ -166,6 +298,14 @@ class Stick:
         for name, value in self.levels.items():
             if abs(value - channel.LEVELS[name]) > 1e-6:
                 raise StickFormatError(f"{self.path}: level {name} at {value}, the channel has it at {channel.LEVELS[name]:.3f}")
+        double = abs(self.height - kit.SITE_DOUBLE.height) < 1e-6
+        if not double and abs(self.height - kit.SITE.height) > 1e-6:
+            raise StickFormatError(f"{self.path}: height {self.height} is neither {kit.SITE.height} nor {kit.SITE_DOUBLE.height}")
+        if double != (set(self.halves) == {"lower", "upper"}):
+            raise StickFormatError(f"{self.path}: a {self.height} um cell needs "
+                                   f"{'both half sections' if double else 'no half sections'}")
+        if self.crossings and not double:
+            raise StickFormatError(f"{self.path}: a single-height cell has no rail crossings")
 
     def _line(self, words):
         key = words[0]
@@ -179,25 +319,31 @@ class Stick:
             self.ports = dict(item.split(":") for item in words[1:])
         elif key == "levels":
             self.levels = {k: float(v) for k, v in zip(words[1::2], words[2::2])}
+        elif key == "cross":
+            self.crossings[words[1]] = float(words[2])
+        elif key == "half":
+            if words[1] not in ("lower", "upper"):
+                raise ValueError(f"half '{words[1]}' is not lower or upper")
+            self.half = self.halves.setdefault(words[1], Half(words[1]))
         elif key == "diff":
             _row(words[1])
-            self.diff.append((words[1], float(words[2]), float(words[3]), float(_field(words, "w"))))
+            self.half.diff.append((words[1], float(words[2]), float(words[3]), float(_field(words, "w"))))
         elif key == "contact":
             row = _row(words[1])
             if words[5] not in ("v", "h", "-"):
                 raise ValueError(f"contact enclosure '{words[5]}' is not v, h or -")
             if words[6] not in channel.CONTACT_LEVELS[row]:
                 raise ValueError(f"no {row} contact wire at level {words[6]}")
-            self.contacts.append((row, float(words[2]), words[3], float(words[4]), words[5], words[6]))
+            self.half.contacts.append((row, float(words[2]), words[3], float(words[4]), words[5], words[6]))
         elif key == "gate":
-            self.gates.append((_row(words[1]), float(words[2]), words[3],
+            self.half.gates.append((_row(words[1]), float(words[2]), words[3],
                                float(_field(words, "w")), float(_field(words, "l"))))
         elif key == "poly":
-            self.poly.append((words[1], float(words[2]), float(words[3])))
+            self.half.poly.append((words[1], float(words[2]), float(words[3])))
         elif key == "pad":
             if words[3] not in ("v", "h", "-"):
                 raise ValueError(f"pad enclosure '{words[3]}' is not v, h or -")
-            self.pads.append((words[1], float(words[2]), words[3]))
+            self.half.pads.append((words[1], float(words[2]), words[3]))
         elif key == "path":
             points = []
             for item in words[2:]:
@@ -207,12 +353,12 @@ class Stick:
                 if layer == "met1" and level not in channel.M1_LEVELS:
                     raise ValueError(f"no met1 at level {level}")
                 points.append((layer, float(x), level))
-            self.paths.append((words[1], points))
+            self.half.paths.append((words[1], points))
         elif key == "pin":
             x, level = words[2].split(":")
             if level not in channel.LEVELS:
                 raise ValueError(f"unknown level {level}")
-            self.pins.append((words[1], float(x), level))
+            self.half.pins.append((words[1], float(x), level))
         elif key in ("breaks", "p", "n"):
             pass
         else:

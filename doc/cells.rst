@@ -252,6 +252,55 @@ of li1 from the inverter at the left end to its gate at the right. Each arc
 above the kit's has its row in ``signoff/pending`` with its figure. Disable
 arcs (TE falling, Z to high impedance) are not measured.
 
+Double-height cells
+-------------------
+
+A double-height cell is two single-height halves on the ``unithddbl`` site
+(0.46 x 5.44 um). The lower half is drawn as a single-height cell and the
+upper half is mirrored about y = 2.72, so the rails are VGND, VPWR and VGND,
+the P diffusions of both halves face each other under one nwell (y 1.305 to
+4.135), and the N diffusions sit next to the outer rails. The schematic
+names the devices of the upper half on a ``*.UPPER`` line, written by
+``cells/netlists`` from the cell's table entry, and every signal port must
+stay in one half.
+
+The stick step routes each half as a cell of its own. A net that both halves
+use crosses the middle rail in li1, at the same x in both halves: its wire
+runs up from the ``p`` level through a gap in the rail's li1, while the met1
+rail stays whole. The gap keeps the li1 spacing on both sides (0.51 um in
+all), the crossing keeps 0.255 um from each side because the neighbour's
+rail li1 runs to the side, the pieces of the rail keep the li1 area rule,
+and every piece that a VPWR contact reaches keeps at least one mcon. Both
+halves are routed with their crossing nets free to cross anywhere. When no
+two routings agree on the places, the places of the half with fewer routings
+are offered to the other half. The stick file holds a ``cross NET X`` line
+for each crossing and one ``half`` section for each half, in its own
+coordinates.
+
+A transmission gate keeps its P and N halves in one column: the ordering
+repeats the P row in the N row, gate by gate, so that the gate's two nets
+line up (in at_mux4_2 each input's P and N contacts are then one above the
+other). Such a row is crowded with li1 walls from P to N contacts, so inside
+a half the placement gives every net with contacts in both rows its own
+place on the contact row, keeps the walls of two nets and the pads beside a
+wall 0.34 um apart, and the router keeps li1 off the walls of nets not yet
+routed and sends the select lines over them in met1. The LEF of a
+double-height cell has SITE ``unithddbl`` and VGND as one pin with two
+ports, one for each outer rail.
+
+``tests/test_double.py`` builds ``dbl_buf``, a buffer whose two inverters sit
+in the two halves, through the stick step, the drawing, Magic and the LEF
+writer, and ``make rows`` places it (``doc/rows.rst``).
+
+at_mux4_2 is X = A[S1 S0]: a tree of transmission gates on A0 to A3 (the S0
+level in the lower half with its inverter, the S1 level in the upper half
+with its inverter) and two inverters for drive 2 (``cells/netlists/mux.py``).
+The lower half routes in 12 sites, with S0 and its complement on met1. The
+upper half does not route yet at 12 to 14 sites, so the cell has no layout.
+Its rows stay in ``signoff/pending``. 12 sites would be 30.03 um2, 1.33 times
+the kit's mux4_2 (22.52 um2), against the 10 sites that the review of the
+plan estimated (C-2).
+
 Open points
 -----------
 

@@ -110,8 +110,11 @@ read by one fresh reviewer of the same kind before it is built.
      - The block keeps detailed-placement optimisation unless it fails, and
        then sets ``ENABLE_DPO = 0`` with that reason. A script fails the flow
        when a double-height cell starts on an odd row.
-     - Not built yet. The mux4 issue (4) and the block issue (7) add the
-       placement and block runs.
+     - ``make rows``, which ``make test`` runs in CI (``doc/rows.rst``): 8
+       double-height instances of the generator's test cell dbl_buf, no
+       DPL-0400, none on an odd row; ``tests/test_rows.py`` shows that the
+       script flags a planted odd-row instance. The block issue (7) adds the
+       block run.
    * - DR-10
      - medium
      - The kit's sky130_fd_sc_hdll folder has no ``techlef/`` and its merged
@@ -312,7 +315,8 @@ read by one fresh reviewer of the same kind before it is built.
        kit's area.
      - C-1's offset first, then crossings in li1 through a gap in the rail's
        li1 or in poly with a pad in each half, counted before drawing.
-     - Not built yet. The mux4 issue (4) adds the area against 22.52 um2.
+     - Open. The rail crossing is built in li1 (``tests/test_double.py``), but
+       at_mux4_2 has no layout yet (G-5), so its area is not measured.
    * - C-3
      - medium
      - At a 0.36 um uncontacted pitch a gate with its own pad leaves 0.15 um
@@ -380,3 +384,31 @@ read by one fresh reviewer of the same kind before it is built.
      - The checker takes any folder of the kit's shape, and falls back to
        sky130_fd_sc_hd's technology LEF with a note (DR-10).
      - ``tests/test_kit_reports.py`` reads the hdll folder to the end.
+   * - G-5
+     - high
+     - at_mux4_2's transmission gates put an li1 wall from P to N contact at
+       every input and at lo and hi, and the select lines must reach pads on
+       both sides of those walls. Paired by gate, the rows reversed A0 and A1
+       (their li1 would cross), and a placement that spaced only the contact
+       row let one wall's contact stand 0.27 um from another net's pad, where
+       no wire reaches the pad.
+     - Partly done. The ordering repeats the P row in the N row for
+       transmission gates, the placement keeps walls and the pads beside them
+       0.34 um apart inside a half, and the router keeps li1 off unrouted
+       walls and takes the select lines over them in met1. The lower half
+       routes in 12 sites. The upper half (S1 level, its inverter and the two
+       output inverters) does not route yet, so the cell stays in
+       ``signoff/pending``.
+     - Open: issue 4. ``tests/test_double.py`` covers the pairing and the
+       rail crossing.
+   * - G-6
+     - high
+     - A route that leaves one contact at two levels (p and pt) with another
+       net passing between them drew the contact's li1 at one level only, and
+       Magic extracted lo and hi as two nets each (signoff's lvs on a first
+       at_mux4_2 drawing).
+     - Done. Once a net's first path leaves a contact, the contact's other
+       levels are no longer sources of that net.
+     - The LVS of every routed cell in the whole signoff run;
+       ``tests/test_committed.py`` holds the two single-height cells to their
+       committed stick files.

@@ -21,12 +21,16 @@ def test_stick_file_is_regenerated_unchanged(cell, tmp_path):
     assert (tmp_path / "new.stick").read_text() == committed, f"cells/sticks/{cell}.stick is stale: run make views"
 
 
+# at_mux4_2's schematic is committed ahead of its layout
+NETLISTS = BUILT_CELLS + ["at_mux4_2"]
+
+
 def test_schematics_are_regenerated_unchanged(tmp_path):
     python = ROOT / ".venv-hdl21" / "bin" / "python"
     assert python.exists(), "the Hdl21 venv is missing: run make venv"
     env = dict(os.environ, PYTHONPATH=str(ROOT))
-    subprocess.run([str(python), "-m", "cells.netlists", "--out", str(tmp_path), *BUILT_CELLS],
+    subprocess.run([str(python), "-m", "cells.netlists", "--out", str(tmp_path), *NETLISTS],
                    cwd=ROOT, env=env, check=True, capture_output=True)
-    for cell in BUILT_CELLS:
+    for cell in NETLISTS:
         fresh = (tmp_path / f"{cell}.spice").read_text()
         assert fresh == (ROOT / "lib" / f"{cell}.spice").read_text(), f"lib/{cell}.spice is stale: run make views"

@@ -1,5 +1,5 @@
 # Read the generator's GDS of one cell and write lib/CELL.mag and lib/CELL.gds.
-# Run as: CELL=at_einvp_1 RAW=build/raw OUT=lib magic -dnull -noconsole -rcfile <kit magicrc> import.tcl
+# Run as: CELL=at_einvp_1 SITE=unithd RAW=build/raw OUT=lib magic -dnull -noconsole -rcfile <kit magicrc> import.tcl
 
 set cell $::env(CELL)
 set raw $::env(RAW)
@@ -12,7 +12,7 @@ gds read $raw/$cell.gds
 load $cell
 select top cell
 property LEFclass CORE
-property LEFsite unithd
+property LEFsite $::env(SITE)
 # save in the output folder so the cell keeps its plain name
 cd $out
 save $cell

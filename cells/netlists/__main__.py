@@ -24,9 +24,9 @@ def main(argv=None):
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name in names:
-        module, ports = CELLS[name]
+        module, ports, *upper = CELLS[name]
         with open(out / f"{name}.spice", "w") as f:
-            write_spice(module, ports.split(), f)
+            write_spice(module, ports.split(), f, *upper)
         print(f"wrote {out / name}.spice")
 
 

@@ -24,22 +24,28 @@ def _um(value):
     return format(Decimal(str(value)).normalize(), "f")
 
 
-def write_spice(module, ports, out):
+def write_spice(module, ports, out, upper=()):
     """Write one flat subcircuit with the kit's device names and w, l in um.
 
     Hdl21's own netlister adds parameter expressions (ad, as, pd, ...) that the
-    layout does not have, so we write the instances ourselves.
+    layout does not have, so we write the instances ourselves. A double-height
+    cell names the devices of its upper half on a *.UPPER line.
     """
     sky130.compile(module)
     missing = set(ports) ^ set(module.ports)
     if missing:
         raise ValueError(f"{module.name}: port list differs from the module in {sorted(missing)}")
+    strangers = sorted(set(upper) - set(module.instances))
+    if strangers:
+        raise ValueError(f"{module.name}: upper half names unknown devices {strangers}")
 
     codes = {h.PortDir.INPUT: "I", h.PortDir.OUTPUT: "O", h.PortDir.INOUT: "B", h.PortDir.NONE: "B"}
     pininfo = " ".join(f"{p}:{codes[module.ports[p].direction]}" for p in ports)
     lines = [f"* {module.name}: written by cells/netlists from its Hdl21 module, do not edit",
-             f"*.PININFO {pininfo}",
-             f".subckt {module.name} {' '.join(ports)}"]
+             f"*.PININFO {pininfo}"]
+    if upper:
+        lines.append("*.UPPER " + " ".join(f"X{name}" for name in sorted(upper, key=_device_order)))
+    lines += [f".subckt {module.name} {' '.join(ports)}"]
     for name in sorted(module.instances, key=_device_order):
         inst = module.instances[name]
         conns = {k: v.name for k, v in inst.conns.items()}

@@ -2,7 +2,7 @@
 
 import hdl21 as h
 
-from .devices import nfet, pfet
+from .devices import WN, WP, nfet, pfet
 
 
 @h.module
@@ -31,4 +31,54 @@ class at_mux2i_1:
     mn4 = nfet()(d=Y, g=A1, s=n1, b=VNB)
 
 
-CELLS = {"at_mux2i_1": (at_mux2i_1, "A0 A1 S VGND VNB VPB VPWR Y")}
+# transmission gates at the channel's full widths, so that li1 can pass over or under their
+# contacts in the crowded tree
+TG_N = WN
+TG_P = WP
+
+
+def tgate(a, b, on, off, body_n, body_p):
+    """N and P halves of a transmission gate between a and b, conducting while on is high."""
+    return nfet(w=TG_N)(d=b, g=on, s=a, b=body_n), pfet(w=TG_P)(d=b, g=off, s=a, b=body_p)
+
+
+@h.module
+class at_mux4_2:
+    """X = A[S1 S0]: a transmission-gate tree on A0..A3, then two inverters for drive 2.
+
+    The lower half holds the S0 level and its inverter, the upper half the S1 level,
+    its inverter and the output stage, so only lo and hi cross the middle rail.
+    """
+
+    A0, A1, A2, A3, S0, S1 = h.Inputs(6)
+    X = h.Output()
+    VGND, VNB, VPB, VPWR = h.Ports(4)
+    s0_b, s1_b, lo, hi, xb, y = h.Signals(6)
+
+    # lower half: S0 inverter and the first level
+    mp0 = pfet()(d=s0_b, g=S0, s=VPWR, b=VPB)
+    mn0 = nfet()(d=s0_b, g=S0, s=VGND, b=VNB)
+    mn1, mp1 = tgate(A0, lo, s0_b, S0, VNB, VPB)
+    mn2, mp2 = tgate(A1, lo, S0, s0_b, VNB, VPB)
+    mn3, mp3 = tgate(A2, hi, s0_b, S0, VNB, VPB)
+    mn4, mp4 = tgate(A3, hi, S0, s0_b, VNB, VPB)
+
+    # upper half: S1 inverter, the second level and the output stage
+    mp5 = pfet()(d=s1_b, g=S1, s=VPWR, b=VPB)
+    mn5 = nfet()(d=s1_b, g=S1, s=VGND, b=VNB)
+    mn6, mp6 = tgate(lo, xb, s1_b, S1, VNB, VPB)
+    mn7, mp7 = tgate(hi, xb, S1, s1_b, VNB, VPB)
+    mp8 = pfet()(d=y, g=xb, s=VPWR, b=VPB)
+    mn8 = nfet()(d=y, g=xb, s=VGND, b=VNB)
+    mp9 = pfet()(d=X, g=y, s=VPWR, b=VPB)
+    mn9 = nfet()(d=X, g=y, s=VGND, b=VNB)
+    mp10 = pfet()(d=X, g=y, s=VPWR, b=VPB)
+    mn10 = nfet()(d=X, g=y, s=VGND, b=VNB)
+
+
+MUX4_UPPER = ("mp5", "mn5", "mp6", "mn6", "mp7", "mn7", "mp8", "mn8", "mp9", "mn9", "mp10", "mn10")
+
+CELLS = {
+    "at_mux2i_1": (at_mux2i_1, "A0 A1 S VGND VNB VPB VPWR Y"),
+    "at_mux4_2": (at_mux4_2, "A0 A1 A2 A3 S0 S1 VGND VNB VPB VPWR X", MUX4_UPPER),
+}

@@ -1,0 +1,5 @@
+current_design rows
+
+create_clock -name clk -period 10.0 [get_ports clk]
+set_input_delay 2.0 -clock clk [all_inputs -no_clocks]
+set_output_delay 2.0 -clock clk [all_outputs]

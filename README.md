@@ -11,7 +11,7 @@ make signoff    # venvs, every cell from source, extraction, and the whole sign-
 make test       # the tests (pytest)
 ```
 
-The project needs these tools on the machine: GNU make, Python 3.10 or later, Magic, Netgen, ngspice, the sky130A kit under `$PDK_ROOT`, which must be set, and `signoff`, the sign-off command. `signoff run signoff/at_sc.toml` ends with one verdict line. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the list of what is not built or not met yet.
+The project needs these tools on the machine: GNU make, Python 3.10 or later, Magic, Netgen, ngspice, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT` (both must be set), and `signoff`, the sign-off command. `signoff run signoff/at_sc.toml` ends with one verdict line. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the list of what is not built or not met yet.
 
 The Makefile makes two venvs: `.venv` for our packages (gdstk, klayout, networkx, numpy, pytest) and `.venv-hdl21` for the netlists (hdl21 and sky130-hdl21 7.0.0). If Hdl21 stops being served, the netlists can be written as plain Python with the same device names.
 
@@ -41,12 +41,13 @@ Each finding is one line with the check, the rule, the cell, the layer, the shap
 
 The row template, the kit's layer numbers and the rule values live in `attest_rows/kit.py`, which the generator imports, and the channel's y positions and routing levels in `cellgen/channel.py`. The stick step searches in one process per core (`ROUTE_JOBS=N` caps it). The cells and their template are described in `doc/cells.rst`, and the project's design-review table is `doc/design_review.rst`.
 
-Two more targets serve the designer:
+Three more targets serve the designer:
 
 | Command | Writes |
 |---|---|
 | `make compare` | `reports/kit_compare.txt`: each of our cells against its kit counterpart in ngspice at tt, on `signoff extract` netlists of both (committed) |
 | `make pictures` | `build/pictures/CELL.png`: our cells and their kit counterparts drawn by KLayout with the kit's layer properties |
+| `make rows` | `build/rows/`: a small block with double-height cells placed by ORFS through detailed placement, and the check that none starts on an odd row (`doc/rows.rst`); `make test` runs it first |
 
 ## CI
 
