@@ -7,10 +7,9 @@
 #   make pictures  PNGs of our cells beside the kit's, into build/pictures
 #   make rows      place a small block with at_mux4_2 in ORFS (build/rows) and check that it keeps to even rows
 
-CELLS := at_einvp_1 at_mux2i_1
-DOUBLE_CELLS :=
-# schematics are written for these too, ahead of their layouts
-NETLIST_CELLS := $(CELLS) at_mux4_2
+CELLS := at_einvp_1 at_mux2i_1 at_mux4_2
+DOUBLE_CELLS := at_mux4_2
+DBL := build/dbl
 KIT_CELLS := $(CELLS:at_%=sky130_fd_sc_hd__%)
 GENERATOR := cellgen/order.py cellgen/place.py cellgen/route.py cellgen/channel.py cellgen/stick.py cellgen/spice.py attest_rows/kit.py
 ifndef PDK_ROOT
@@ -45,7 +44,7 @@ venv: .venv/stamp .venv-hdl21/stamp
 lib: netlists sticks layout $(CELLS:%=build/views/%.lef)
 
 netlists: .venv-hdl21/stamp
-	$(HDL21_PYTHON) -m cells.netlists --out build/netlists $(NETLIST_CELLS)
+	$(HDL21_PYTHON) -m cells.netlists --out build/netlists $(CELLS)
 
 sticks: $(CELLS:%=build/sticks/%.stick)
 
@@ -67,7 +66,7 @@ build/views/%.lef: lib/%.gds lib/%.spice cellgen/lef.py .venv/stamp
 
 # developers only: CI never copies into committed folders, so a stale committed file fails there
 views: netlists sticks $(CELLS:%=build/views/%.lef)
-	cp $(NETLIST_CELLS:%=build/netlists/%.spice) lib/
+	cp $(CELLS:%=build/netlists/%.spice) lib/
 	cp $(CELLS:%=build/sticks/%.stick) cells/sticks/
 	cp $(CELLS:%=build/views/%.lef) lib/
 
@@ -75,7 +74,7 @@ views: netlists sticks $(CELLS:%=build/views/%.lef)
 extract: lib
 	signoff extract signoff/at_sc.toml $(CELLS) $(KIT_CELLS)
 
-test: lib rows
+test: lib rows $(DBL)/dbl_buf.lef
 	$(PYTHON) -m pytest -q tests
 
 # the checker on our own library: both must exit 0
@@ -99,8 +98,7 @@ ROWS := $(CURDIR)/build/rows
 ROWS_DB := $(ROWS)/results/sky130hd/rows/base/3_5_place_dp.odb
 NUM_CORES ?= $(shell nproc)
 
-# until at_mux4_2 routes, the rows run places the generator's double-height test cell
-DBL := build/dbl
+# the generator's double-height test cell (tests/test_double.py)
 
 $(DBL)/dbl_buf.lef: tests/cases/dbl_buf.spice $(GENERATOR) cellgen/draw.py cellgen/lef.py cellgen/magic/import.tcl .venv/stamp
 	mkdir -p $(DBL)/raw $(DBL)/lib
@@ -109,7 +107,7 @@ $(DBL)/dbl_buf.lef: tests/cases/dbl_buf.spice $(GENERATOR) cellgen/draw.py cellg
 	CELL=dbl_buf SITE=unithddbl RAW=$(DBL)/raw OUT=$(DBL)/lib magic -dnull -noconsole -rcfile $(MAGICRC) cellgen/magic/import.tcl > $(DBL)/magic.log 2>&1 || (cat $(DBL)/magic.log; exit 1)
 	$(PYTHON) -m cellgen.lef $(DBL)/lib/dbl_buf.gds --schematic $< --out $@
 
-rows: $(CELLS:%=lib/%.lef) $(DBL)/dbl_buf.lef
+rows: $(CELLS:%=lib/%.lef)
 	@test -n "$(FLOW_HOME)" || { echo "rows: FLOW_HOME is not set: it names the OpenROAD flow scripts"; exit 1; }
 	rm -rf $(ROWS)
 	mkdir -p $(ROWS)

@@ -35,6 +35,8 @@ CROSSING_SIDE = channel.LI_SIDE + channel.LI_HALF
 # pad offsets from the stripe it hangs on: beside it, over it, or clear past it
 PAD_OFFSETS = {"beyond_left": -0.27, "far_left": -0.21, "left": -0.06, "centre": 0.0,
                "right": 0.06, "far_right": 0.21, "beyond_right": 0.27}
+MIRRORED_PADS = {"beyond_left": "beyond_right", "far_left": "far_right", "left": "right", "centre": "centre",
+                 "right": "left", "far_right": "far_left", "beyond_right": "beyond_left"}
 
 
 class PlaceError(ValueError):
@@ -106,6 +108,28 @@ class Placement:
         contacts = {net for _, _, net in self.contacts()}
         outputs = {p for p, d in self.ports if d == "O"}
         return outputs | ((gates & contacts) - set(RAILS.values()))
+
+    def key(self):
+        """What the router sees of the placement: two placements that differ only in where
+        a gate stands between its contacts route alike."""
+        return tuple(self.contacts()), tuple(self.pads), tuple(self.crossings)
+
+    def mirrored(self):
+        """The placement turned left to right, which every rule of the row allows."""
+        x = [kit.snap(self.width - value) for value in self.x]
+        rows = {row: elements[::-1] for row, elements in self.rows.items()}
+        components = []
+        for component in self.components[::-1]:
+            option, number = component.pad
+            if option != "inside":
+                option, number = MIRRORED_PADS[option], len(component.stripes) - 1 - number
+            components.append(Component(component.net, component.stripes[::-1], (option, number)))
+        pads = [(net, kit.snap(self.width - value)) for net, value in self.pads[::-1]]
+        crossings = sorted((net, kit.snap(self.width - value)) for net, value in self.crossings)
+        placement = Placement(self.name, self.sites, self.width, rows, components, x, pads,
+                              ports=self.ports, crossings=crossings)
+        placement.diffusion = {row: diffusion(row, rows[row], x) for row in ("p", "n")}
+        return placement
 
     def contact_widths(self):
         """(row, x) -> width of the narrower diffusion beside each contact."""
@@ -471,7 +495,8 @@ def diffusion(row, elements, x):
 
 
 def candidates(schematic, pairs, limit, workers=1, sites=None):
-    """Solved placements with the fewest sites, best first, at most limit of them.
+    """Solved placements with the fewest sites, best first, at most limit of them (all when
+    limit is None).
 
     For every ordering and every place of the li1 crossings among the pads,
     pads are chosen by a beam search, component by component, keeping the

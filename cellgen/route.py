@@ -261,13 +261,13 @@ class Router:
         modes.append(["h"] * len(pads))
         best = None
         self.allow_met1 = met1
-        self.blocked = []
+        self.blocked, self.keepout = [], []
         for _ in range(LEARN_ROUNDS + 1):
             learned = len(self.blocked)
             for mode in modes:
                 fixed = list(self.fixed) + [(net, channel.pad_li1(x, d)) for (net, x), d in zip(pads, mode)]
                 # a net that cannot route alone fails in every order
-                if not all(self._route_net(net, list(fixed), self.met1_fixed + self.reserved) for net in nets):
+                if not all(self._route_net(net, fixed + self.keepout, self.met1_fixed + self.reserved) for net in nets):
                     continue
                 attempts = list(itertools.islice(itertools.permutations(nets), ROUTE_ORDERS))
                 # then the shortest nets first, which leaves the long ones met1 to hop over them
@@ -277,7 +277,7 @@ class Router:
                 promoted = 0
                 while attempts:
                     attempt = attempts.pop(0)
-                    li1_shapes, met1_shapes = list(fixed), self.met1_fixed + self.reserved
+                    li1_shapes, met1_shapes = fixed + self.keepout, self.met1_fixed + self.reserved
                     # in a half, li1 keeps clear of the walls that nets not yet routed will need
                     walls = dict(self.walls)
                     li1_shapes += walls.items()
@@ -309,8 +309,9 @@ class Router:
                     break
             if best is not None or len(self.blocked) == learned:
                 break
-            # a contact whose licon found no room is kept clear in the next round
-            self.fixed += self.blocked[learned:]
+            # a contact whose licon found no room is kept clear of other nets in the next
+            # round; the keep-out is never drawn, so it gives its own licon no enclosure
+            self.keepout = list(self.blocked)
         if best is None:
             raise RouteError(f"{self.pl.name}: no routing found for {', '.join(nets)}")
         self.paths, (self.pins, self.contact_licons) = best[1], best[2]

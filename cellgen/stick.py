@@ -76,10 +76,10 @@ def _route(placement, met1, crossings=None):
 
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
-# widths tried past the least one, and the lower half's crossing places offered to the upper half
+# widths tried past the least one, and the places of one half's crossings offered to the other half
 WIDER_TRIES = 2
 CROSSING_TRIES = 6
-# placements of each half that are routed
+# placements of each half that are routed, mirror images included
 HALF_TRIES = 16
 
 
@@ -104,12 +104,42 @@ def split(schematic):
     return result, crossing
 
 
-def _route_all(placements, met1, crossings):
+def half_tries(placements):
+    """The placements of a half to route, best first, each followed by its mirror image.
+
+    The router does not treat a placement and its mirror image alike, so both are worth
+    a try. Placements that the router sees alike are routed once.
+    """
+    found, seen = [], set()
+    for placement in placements:
+        for candidate in (placement, placement.mirrored()):
+            if candidate.key() not in seen:
+                seen.add(candidate.key())
+                found.append(candidate)
+    return found[:HALF_TRIES]
+
+
+def _route_all(tries, met1, first=False):
+    """Routings of (placement, crossings) tries as (number, result), best first, and the failures.
+
+    With first, the tries are routed one pool's width at a time, up to the first batch
+    that holds a routing.
+    """
+    step = workers() if first else max(len(tries), 1)
+    routed, failures = [], []
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers()) as pool:
-        results = list(pool.map(_route, placements, [met1] * len(placements), [crossings] * len(placements)))
-    routed = sorted(((result[0], number) for number, result in enumerate(results) if result[1] is None))
-    failures = [result[1] for result in results if result[1] is not None]
-    return [(number, results[number]) for _, number in routed], failures
+        for start in range(0, len(tries), step):
+            batch = tries[start:start + step]
+            results = pool.map(_route, [t[0] for t in batch], [met1] * len(batch), [t[1] for t in batch])
+            for number, result in enumerate(results, start):
+                if result[1] is None:
+                    routed.append((result[0], number, result))
+                else:
+                    failures.append(result[1])
+            if routed and first:
+                break
+    routed.sort(key=lambda item: (item[0], item[1]))
+    return [(number, result) for _, number, result in routed], failures
 
 
 def build_double(schematic):
@@ -117,7 +147,8 @@ def build_double(schematic):
 
     Each half is routed with its crossing nets free to cross anywhere. When no pair of
     routings agrees on the places, the places of the half with fewer routings are offered
-    to the other half, best first.
+    to the other half, best first, and the first placements of the other half that
+    take them are kept.
     """
     halves, crossing = split(schematic)
     pairs = {}
@@ -133,16 +164,20 @@ def build_double(schematic):
     failures = []
     for sites in range(least, least + WIDER_TRIES + 1):
         try:
-            placed = {name: place.candidates(half, pairs[name], HALF_TRIES, workers(), sites)
+            placed = {name: half_tries(place.candidates(half, pairs[name], None, workers(), sites))
                       for name, half in halves.items()}
         except place.PlaceError as error:
             failures.append(str(error))
             continue
         for met1 in (False, True):
-            free = {}
-            for name in halves:
-                free[name], failed = _route_all(placed[name], met1, dict.fromkeys(crossing))
-                failures += failed
+            # both halves in one pool, so that neither waits on the other's slowest placement
+            tries = [(name, number) for name in halves for number in range(len(placed[name]))]
+            routed, failed = _route_all([(placed[name][number], dict.fromkeys(crossing)) for name, number in tries], met1)
+            failures += failed
+            free = {name: [] for name in halves}
+            for index, result in routed:
+                name, number = tries[index]
+                free[name].append((number, result))
             agreed = [(round(lower[1][0][1] + upper[1][0][1], 4), round(lower[1][0][2] + upper[1][0][2], 4),
                        lower[0], upper[0])
                       for lower in free["lower"] for upper in free["upper"] if lower[1][6] == upper[1][6]]
@@ -163,7 +198,8 @@ def build_double(schematic):
                     tried.add(places)
                     if len(tried) > CROSSING_TRIES:
                         break
-                    routed, failed = _route_all(placed[other], met1, {net: [x] for net, x in places})
+                    offered = {net: [x] for net, x in places}
+                    routed, failed = _route_all([(p, offered) for p in placed[other]], met1, first=True)
                     failures += failed
                     if routed:
                         found = {first: (placed[first][number], Routing(*result[2:])),

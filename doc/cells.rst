@@ -185,6 +185,12 @@ Cells
      - 10.01
      - mux2i_1 (10.01)
      - 1.00
+   * - at_mux4_2
+     - X = A[S1 S0], double height
+     - 13
+     - 32.53
+     - mux4_2 (22.52)
+     - 1.44
 
 The areas are the figures ``at_einvp_1.area_um2`` and ``at_mux2i_1.area_um2``
 of ``signoff run signoff/at_sc.toml`` on the layouts that the commit adding
@@ -288,18 +294,28 @@ routed and sends the select lines over them in met1. The LEF of a
 double-height cell has SITE ``unithddbl`` and VGND as one pin with two
 ports, one for each outer rail.
 
-``tests/test_double.py`` builds ``dbl_buf``, a buffer whose two inverters sit
-in the two halves, through the stick step, the drawing, Magic and the LEF
-writer, and ``make rows`` places it (``doc/rows.rst``).
+The router does not treat a placement and its mirror image alike, so each
+half routes both. ``tests/test_double.py`` builds ``dbl_buf``, a buffer whose
+two inverters sit in the two halves, through the stick step, the drawing,
+Magic and the LEF writer.
 
 at_mux4_2 is X = A[S1 S0]: a tree of transmission gates on A0 to A3 (the S0
 level in the lower half with its inverter, the S1 level in the upper half
-with its inverter) and two inverters for drive 2 (``cells/netlists/mux.py``).
-The lower half routes in 12 sites, with S0 and its complement on met1. The
-upper half does not route yet at 12 to 14 sites, so the cell has no layout.
-Its rows stay in ``signoff/pending``. 12 sites would be 30.03 um2, 1.33 times
-the kit's mux4_2 (22.52 um2), against the 10 sites that the review of the
-plan estimated (C-2).
+with its inverter) and two inverters for drive 2 (``cells/netlists/mux.py``),
+every device at 0.65 um N and 1.0 um P. The inputs A0 to A3 are the
+transmission gates' diffusion, so their capacitance depends on S0 and S1.
+lo and hi cross the middle rail. The select lines S0, S1, their complements
+and xb reach their pads over the walls in met1, at the nt, pt and pm levels.
+The stick step takes about 11 minutes on 6 processes for this cell, most of
+it in the router.
+
+The cell is 13 sites, 32.53 um2, 1.44 times the kit's mux4_2 (22.52 um2),
+against the 10 sites that the review of the plan estimated (C-2). The lower
+half routes in 12 sites, the upper half from 13. The area stands in
+``signoff/pending`` against the aim of the kit's area or less. These are the
+figures ``at_mux4_2.area_um2`` and ``area_ratio_at_mux4_2`` of
+``signoff run signoff/at_sc.toml`` on the layout of the commit that adds the
+cell, where it is clean in drc, lvs, pex, lef, original and abutment.
 
 Open points
 -----------

@@ -111,10 +111,9 @@ read by one fresh reviewer of the same kind before it is built.
        then sets ``ENABLE_DPO = 0`` with that reason. A script fails the flow
        when a double-height cell starts on an odd row.
      - ``make rows``, which ``make test`` runs in CI (``doc/rows.rst``): 8
-       double-height instances of the generator's test cell dbl_buf, no
-       DPL-0400, none on an odd row; ``tests/test_rows.py`` shows that the
-       script flags a planted odd-row instance. The block issue (7) adds the
-       block run.
+       at_mux4_2 among kit cells, no DPL-0400, none on an odd row.
+       ``tests/test_rows.py`` shows that the script flags a planted odd-row
+       instance. The block issue (7) adds the block run.
    * - DR-10
      - medium
      - The kit's sky130_fd_sc_hdll folder has no ``techlef/`` and its merged
@@ -315,8 +314,9 @@ read by one fresh reviewer of the same kind before it is built.
        kit's area.
      - C-1's offset first, then crossings in li1 through a gap in the rail's
        li1 or in poly with a pad in each half, counted before drawing.
-     - Open. The rail crossing is built in li1 (``tests/test_double.py``), but
-       at_mux4_2 has no layout yet (G-5), so its area is not measured.
+     - Open. The rail crossing is built in li1 (``tests/test_double.py``).
+       at_mux4_2 came to 13 sites (32.53 um2, 1.44 times the kit's) in the
+       whole signoff run, and its area stands in ``signoff/pending`` (G-5).
    * - C-3
      - medium
      - At a 0.36 um uncontacted pitch a gate with its own pad leaves 0.15 um
@@ -392,23 +392,26 @@ read by one fresh reviewer of the same kind before it is built.
        (their li1 would cross), and a placement that spaced only the contact
        row let one wall's contact stand 0.27 um from another net's pad, where
        no wire reaches the pad.
-     - Partly done. The ordering repeats the P row in the N row for
-       transmission gates, the placement keeps walls and the pads beside them
-       0.34 um apart inside a half, and the router keeps li1 off unrouted
-       walls and takes the select lines over them in met1. The lower half
-       routes in 12 sites. The upper half (S1 level, its inverter and the two
-       output inverters) does not route yet, so the cell stays in
-       ``signoff/pending``.
-     - Open: issue 4. ``tests/test_double.py`` covers the pairing and the
-       rail crossing.
+     - The ordering repeats the P row in the N row for transmission gates,
+       the placement keeps walls and the pads beside them 0.34 um apart inside
+       a half, the router keeps li1 off unrouted walls and takes the select
+       lines over them in met1, and each half is routed in its mirror image
+       too. The lower half routes in 12 sites and the upper half from 13, so
+       the cell is 13 sites, against the kit's 9 sites of double height.
+     - The whole signoff run in CI (drc, lvs, pex, lef, original and
+       abutment of at_mux4_2). The area is open in ``signoff/pending``.
+       ``tests/test_double.py`` covers the pairing and the rail crossing.
    * - G-6
      - high
      - A route that leaves one contact at two levels (p and pt) with another
        net passing between them drew the contact's li1 at one level only, and
        Magic extracted lo and hi as two nets each (signoff's lvs on a first
-       at_mux4_2 drawing).
+       at_mux4_2 drawing). A second drawing failed li.5 at 6 licons, because
+       a licon that had found no room was kept clear with a shape of its own
+       net, which then counted as its enclosure but was never drawn.
      - Done. Once a net's first path leaves a contact, the contact's other
-       levels are no longer sources of that net.
-     - The LVS of every routed cell in the whole signoff run;
+       levels are no longer sources of that net, and a licon kept clear is
+       kept clear of other nets only.
+     - signoff's lvs and drc of at_mux4_2 in the whole signoff run;
        ``tests/test_committed.py`` holds the two single-height cells to their
        committed stick files.

@@ -18,18 +18,13 @@ The block
 ---------
 
 The netlist is ``block/rows/rows.v``. Each of eight data bits runs through a
-buffer into a four-stage shift register, the last stage goes through one
-double-height cell, and its output is inverted and NANDed with the last
-stage to make ``dout``. Pairs of those outputs go through at_mux2i_1 and
+buffer into a four-stage shift register, one at_mux4_2 picks one of the four
+stages, and its output is inverted and NANDed with the last stage to make
+``dout``. Pairs of those outputs go through at_mux2i_1 and
 at_einvp_1 to ``zout``.
 
-at_mux4_2 has no layout yet, because the stick step does not route the upper
-half of its transmission-gate tree (``signoff/pending``). Until it does, the
-double-height cell of the run is ``dbl_buf``, a buffer whose two inverters
-sit in the two halves (``tests/cases/dbl_buf.spice``). The Makefile builds it
-with our generator and Magic into ``build/dbl/`` and writes its LEF with our
-LEF writer, as it will build at_mux4_2. It is 3 sites wide, SITE
-``unithddbl``, with VGND as two ports.
+The double-height cell is at_mux4_2 from ``lib/at_mux4_2.lef``, 13 sites
+wide, SITE ``unithddbl``, with VGND as two ports.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +36,7 @@ LEF writer, as it will build at_mux4_2. It is 3 sites wide, SITE
      - 32
      - single
    * - sky130_fd_sc_hd__buf_2
-     - 10
+     - 12
      - single
    * - sky130_fd_sc_hd__inv_2
      - 8
@@ -49,7 +44,7 @@ LEF writer, as it will build at_mux4_2. It is 3 sites wide, SITE
    * - sky130_fd_sc_hd__nand2_1
      - 8
      - single
-   * - dbl_buf
+   * - at_mux4_2
      - 8
      - double
    * - at_mux2i_1
@@ -129,8 +124,8 @@ not skip, when ``build/rows/`` has no placed database.
 The run
 -------
 
-``make rows NUM_CORES=4`` on 2026-12-20, on an 8-core machine, with dbl_buf
-as the double-height cell: 8 double-height instances checked, 0 findings,
-15 row edges confirming the rail rule, no DPL-0400 and no placement
-violations. It took 28 s of wall time, of which each OpenROAD step takes
-about 1 s. The eight instances landed on even rows only.
+``make rows NUM_CORES=8`` on 2026-12-20, on an 8-core machine, with the
+13-site at_mux4_2: 15 unithd and 7 unithddbl rows of 95 sites, 61%
+utilisation, 8 double-height instances checked, 0 findings, 16 row edges
+confirming the rail rule, no DPL-0400 and no placement violations. It takes
+about half a minute, of which each OpenROAD step takes about 1 s.

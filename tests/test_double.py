@@ -152,3 +152,16 @@ def test_garbled_double_stick_fails(tmp_path, written, edit, message):
     path.write_text(text.replace(edit[0], edit[1], 1))
     with pytest.raises(stick.StickFormatError, match=message):
         stick.Stick(path)
+
+
+def test_mirror_image_of_a_placement():
+    schematic = spice.read(CASE)
+    halves, _ = stick.split(schematic)
+    pairs, _ = order.row_pairs(halves["upper"].devices)
+    placement = stick.place.candidates(halves["upper"], pairs, 1, 1)[0]
+    mirrored = placement.mirrored()
+    assert sorted(x for _, x, _ in mirrored.contacts()) == \
+        sorted(kit.snap(placement.width - x) for _, x, _ in placement.contacts())
+    assert mirrored.mirrored().key() == placement.key()
+    tries = stick.half_tries([placement])
+    assert [t.key() for t in tries] == [placement.key(), mirrored.key()]

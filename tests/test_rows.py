@@ -40,16 +40,16 @@ def test_placed_run_passes():
 
 
 def test_odd_row_is_flagged(tmp_path):
-    status, lines = check(edit(placed(), tmp_path / "odd.odb", "move", "dbl0", "2720"))
+    status, lines = check(edit(placed(), tmp_path / "odd.odb", "move", "mux0", "2720"))
     assert status == 1, lines
-    assert flagged(lines) == ["dbl0"], lines
+    assert flagged(lines) == ["mux0"], lines
     assert "odd row" in lines[0]
 
 
 def test_off_boundary_is_flagged(tmp_path):
-    status, lines = check(edit(placed(), tmp_path / "off.odb", "move", "dbl0", "5"))
+    status, lines = check(edit(placed(), tmp_path / "off.odb", "move", "mux0", "5"))
     assert status == 1, lines
-    assert flagged(lines) == ["dbl0"], lines
+    assert flagged(lines) == ["mux0"], lines
     assert "not on a row boundary" in lines[0]
 
 
@@ -69,6 +69,6 @@ def test_unreadable_database_cannot_pass(tmp_path, damage):
 
 
 def test_no_double_height_instance_cannot_pass(tmp_path):
-    status, lines = check(edit(placed(), tmp_path / "none.odb", "drop", "dbl_buf"))
+    status, lines = check(edit(placed(), tmp_path / "none.odb", "drop", "at_mux4_2"))
     assert status == 2, lines
     assert "no double-height instance" in lines[-1]

@@ -6,7 +6,7 @@ export SYNTH_NETLIST_FILES = $(DESIGN_DIR)/rows.v
 export SDC_FILE = $(DESIGN_DIR)/rows.sdc
 
 export ADDITIONAL_LEFS = $(DESIGN_DIR)/../../lib/at_einvp_1.lef $(DESIGN_DIR)/../../lib/at_mux2i_1.lef \
-                        $(DESIGN_DIR)/../../build/dbl/dbl_buf.lef
+                        $(DESIGN_DIR)/../../lib/at_mux4_2.lef
 export ADDITIONAL_SITES = unithddbl
 
 # floorplan and placement

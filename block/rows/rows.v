@@ -1,13 +1,14 @@
-// Rows placement run: a four-stage shift register per bit, a double-height dbl_buf per bit, then at_mux2i_1 and at_einvp_1
+// Rows placement run: a four-stage shift register per bit, an at_mux4_2 per bit, then at_mux2i_1 and at_einvp_1
 module rows (
   input clk,
   input [7:0] din,
+  input [1:0] sel,
   input pick,
   input en,
   output [7:0] dout,
   output [3:0] zout
 );
-  wire pick_b, en_b;
+  wire s0, s1, pick_b, en_b;
   wire d0, q0_0, q0_1, q0_2, q0_3, m0, mn0;
   wire d1, q1_0, q1_1, q1_2, q1_3, m1, mn1;
   wire d2, q2_0, q2_1, q2_2, q2_3, m2, mn2;
@@ -18,6 +19,8 @@ module rows (
   wire d7, q7_0, q7_1, q7_2, q7_3, m7, mn7;
   wire y0, y1, y2, y3;
 
+  sky130_fd_sc_hd__buf_2 sel0_buf (.A(sel[0]), .X(s0));
+  sky130_fd_sc_hd__buf_2 sel1_buf (.A(sel[1]), .X(s1));
   sky130_fd_sc_hd__buf_2 pick_buf (.A(pick), .X(pick_b));
   sky130_fd_sc_hd__buf_2 en_buf (.A(en), .X(en_b));
 
@@ -26,7 +29,7 @@ module rows (
   sky130_fd_sc_hd__dfxtp_1 stage0_1 (.CLK(clk), .D(q0_0), .Q(q0_1));
   sky130_fd_sc_hd__dfxtp_1 stage0_2 (.CLK(clk), .D(q0_1), .Q(q0_2));
   sky130_fd_sc_hd__dfxtp_1 stage0_3 (.CLK(clk), .D(q0_2), .Q(q0_3));
-  dbl_buf dbl0 (.A(q0_3), .X(m0));
+  at_mux4_2 mux0 (.A0(q0_0), .A1(q0_1), .A2(q0_2), .A3(q0_3), .S0(s0), .S1(s1), .X(m0));
   sky130_fd_sc_hd__inv_2 out0_inv (.A(m0), .Y(mn0));
   sky130_fd_sc_hd__nand2_1 out0_nand (.A(mn0), .B(q0_3), .Y(dout[0]));
 
@@ -35,7 +38,7 @@ module rows (
   sky130_fd_sc_hd__dfxtp_1 stage1_1 (.CLK(clk), .D(q1_0), .Q(q1_1));
   sky130_fd_sc_hd__dfxtp_1 stage1_2 (.CLK(clk), .D(q1_1), .Q(q1_2));
   sky130_fd_sc_hd__dfxtp_1 stage1_3 (.CLK(clk), .D(q1_2), .Q(q1_3));
-  dbl_buf dbl1 (.A(q1_3), .X(m1));
+  at_mux4_2 mux1 (.A0(q1_0), .A1(q1_1), .A2(q1_2), .A3(q1_3), .S0(s0), .S1(s1), .X(m1));
   sky130_fd_sc_hd__inv_2 out1_inv (.A(m1), .Y(mn1));
   sky130_fd_sc_hd__nand2_1 out1_nand (.A(mn1), .B(q1_3), .Y(dout[1]));
 
@@ -44,7 +47,7 @@ module rows (
   sky130_fd_sc_hd__dfxtp_1 stage2_1 (.CLK(clk), .D(q2_0), .Q(q2_1));
   sky130_fd_sc_hd__dfxtp_1 stage2_2 (.CLK(clk), .D(q2_1), .Q(q2_2));
   sky130_fd_sc_hd__dfxtp_1 stage2_3 (.CLK(clk), .D(q2_2), .Q(q2_3));
-  dbl_buf dbl2 (.A(q2_3), .X(m2));
+  at_mux4_2 mux2 (.A0(q2_0), .A1(q2_1), .A2(q2_2), .A3(q2_3), .S0(s0), .S1(s1), .X(m2));
   sky130_fd_sc_hd__inv_2 out2_inv (.A(m2), .Y(mn2));
   sky130_fd_sc_hd__nand2_1 out2_nand (.A(mn2), .B(q2_3), .Y(dout[2]));
 
@@ -53,7 +56,7 @@ module rows (
   sky130_fd_sc_hd__dfxtp_1 stage3_1 (.CLK(clk), .D(q3_0), .Q(q3_1));
   sky130_fd_sc_hd__dfxtp_1 stage3_2 (.CLK(clk), .D(q3_1), .Q(q3_2));
   sky130_fd_sc_hd__dfxtp_1 stage3_3 (.CLK(clk), .D(q3_2), .Q(q3_3));
-  dbl_buf dbl3 (.A(q3_3), .X(m3));
+  at_mux4_2 mux3 (.A0(q3_0), .A1(q3_1), .A2(q3_2), .A3(q3_3), .S0(s0), .S1(s1), .X(m3));
   sky130_fd_sc_hd__inv_2 out3_inv (.A(m3), .Y(mn3));
   sky130_fd_sc_hd__nand2_1 out3_nand (.A(mn3), .B(q3_3), .Y(dout[3]));
 
@@ -62,7 +65,7 @@ module rows (
   sky130_fd_sc_hd__dfxtp_1 stage4_1 (.CLK(clk), .D(q4_0), .Q(q4_1));
   sky130_fd_sc_hd__dfxtp_1 stage4_2 (.CLK(clk), .D(q4_1), .Q(q4_2));
   sky130_fd_sc_hd__dfxtp_1 stage4_3 (.CLK(clk), .D(q4_2), .Q(q4_3));
-  dbl_buf dbl4 (.A(q4_3), .X(m4));
+  at_mux4_2 mux4 (.A0(q4_0), .A1(q4_1), .A2(q4_2), .A3(q4_3), .S0(s0), .S1(s1), .X(m4));
   sky130_fd_sc_hd__inv_2 out4_inv (.A(m4), .Y(mn4));
   sky130_fd_sc_hd__nand2_1 out4_nand (.A(mn4), .B(q4_3), .Y(dout[4]));
 
@@ -71,7 +74,7 @@ module rows (
   sky130_fd_sc_hd__dfxtp_1 stage5_1 (.CLK(clk), .D(q5_0), .Q(q5_1));
   sky130_fd_sc_hd__dfxtp_1 stage5_2 (.CLK(clk), .D(q5_1), .Q(q5_2));
   sky130_fd_sc_hd__dfxtp_1 stage5_3 (.CLK(clk), .D(q5_2), .Q(q5_3));
-  dbl_buf dbl5 (.A(q5_3), .X(m5));
+  at_mux4_2 mux5 (.A0(q5_0), .A1(q5_1), .A2(q5_2), .A3(q5_3), .S0(s0), .S1(s1), .X(m5));
   sky130_fd_sc_hd__inv_2 out5_inv (.A(m5), .Y(mn5));
   sky130_fd_sc_hd__nand2_1 out5_nand (.A(mn5), .B(q5_3), .Y(dout[5]));
 
@@ -80,7 +83,7 @@ module rows (
   sky130_fd_sc_hd__dfxtp_1 stage6_1 (.CLK(clk), .D(q6_0), .Q(q6_1));
   sky130_fd_sc_hd__dfxtp_1 stage6_2 (.CLK(clk), .D(q6_1), .Q(q6_2));
   sky130_fd_sc_hd__dfxtp_1 stage6_3 (.CLK(clk), .D(q6_2), .Q(q6_3));
-  dbl_buf dbl6 (.A(q6_3), .X(m6));
+  at_mux4_2 mux6 (.A0(q6_0), .A1(q6_1), .A2(q6_2), .A3(q6_3), .S0(s0), .S1(s1), .X(m6));
   sky130_fd_sc_hd__inv_2 out6_inv (.A(m6), .Y(mn6));
   sky130_fd_sc_hd__nand2_1 out6_nand (.A(mn6), .B(q6_3), .Y(dout[6]));
 
@@ -89,7 +92,7 @@ module rows (
   sky130_fd_sc_hd__dfxtp_1 stage7_1 (.CLK(clk), .D(q7_0), .Q(q7_1));
   sky130_fd_sc_hd__dfxtp_1 stage7_2 (.CLK(clk), .D(q7_1), .Q(q7_2));
   sky130_fd_sc_hd__dfxtp_1 stage7_3 (.CLK(clk), .D(q7_2), .Q(q7_3));
-  dbl_buf dbl7 (.A(q7_3), .X(m7));
+  at_mux4_2 mux7 (.A0(q7_0), .A1(q7_1), .A2(q7_2), .A3(q7_3), .S0(s0), .S1(s1), .X(m7));
   sky130_fd_sc_hd__inv_2 out7_inv (.A(m7), .Y(mn7));
   sky130_fd_sc_hd__nand2_1 out7_nand (.A(mn7), .B(q7_3), .Y(dout[7]));
 
