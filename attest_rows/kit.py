@@ -82,6 +82,7 @@ RULES = {
     "li1.licon_enc_one": 0.08,
     "li1.min_area": 0.0561,
     "mcon.size": 0.17,
+    "mcon.space": 0.19,
     "met1.width": 0.14,
     "met1.space": 0.14,
     "met1.mcon_enc": 0.03,

@@ -172,6 +172,9 @@ def met1_pad(point):
     return (x - M1_HALF[0], y - M1_HALF[1], x + M1_HALF[0], y + M1_HALF[1])
 
 
+MCON_SPACE = R["mcon.space"]
+
+
 def mcon(x, level):
     y = LEVELS[level]
     return (x - LICON_HALF, y - LICON_HALF, x + LICON_HALF, y + LICON_HALF)

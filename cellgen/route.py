@@ -8,6 +8,7 @@ a notch that no single pair of rectangles shows.
 
 import heapq
 import itertools
+import math
 
 import klayout.db as db
 
@@ -167,9 +168,11 @@ class Router:
         layer, x, level = point
         return (("li1", "met1").index(layer), self.xs.index(kit.snap(x)), LEVEL_NAMES.index(level))
 
-    def _path(self, net, sources, targets, li1, met1):
+    def _path(self, net, sources, targets, li1, met1, vias=()):
         li1_others = [(n, r) for n, r in li1 if n != net]
         met1_others = [(n, r) for n, r in met1 if n != net]
+        li1_near = Bins(li1_others, channel.LI_SPACE)
+        met1_near = Bins(met1_others, channel.M1_SPACE)
         allowed = {}
 
         def ok(a, b):
@@ -178,13 +181,15 @@ class Router:
                 pa, pb = self._point(a), self._point(b)
                 if pa[0] != pb[0]:
                     rect = channel.met1_pad(pa[1:])
-                    allowed[key] = channel.clear(rect, net, met1_others, channel.M1_SPACE)
+                    allowed[key] = channel.clear(rect, net, met1_near.near(rect), channel.M1_SPACE) and \
+                        mcon_clear(pa[1:], vias)
                 elif pa[0] == "li1":
-                    allowed[key] = channel.clear(channel.wire(pa[1:], pb[1:]), net, li1_others) and \
+                    rect = channel.wire(pa[1:], pb[1:])
+                    allowed[key] = channel.clear(rect, net, li1_near.near(rect)) and \
                         all(self._row_allowed(net, p) for p in (pa, pb))
                 else:
                     rect = channel.met1_wire(pa[1:], pb[1:])
-                    allowed[key] = channel.clear(rect, net, met1_others, channel.M1_SPACE)
+                    allowed[key] = channel.clear(rect, net, met1_near.near(rect), channel.M1_SPACE)
             return allowed[key]
 
         queue = [(0.0, node, None) for node in sorted(sources)]
@@ -222,10 +227,11 @@ class Router:
         tree = set(groups[0])
         pending = groups[1:]
         paths = []
+        vias = set()
         crossing = None
         while pending:
             targets = set().union(*pending)
-            found = self._path(net, tree, targets, li1, met1)
+            found = self._path(net, tree, targets, li1, met1, vias)
             if found is None:
                 return None
             _, path = found
@@ -237,6 +243,7 @@ class Router:
             tree.update(path)
             points = [self._point(n) for n in path]
             paths.append(points)
+            vias.update(via_points(points))
             add_shapes(net, points, li1, met1)
             for end in (path[0], path[-1]):
                 if end in self.stubs:
@@ -261,13 +268,13 @@ class Router:
         modes.append(["h"] * len(pads))
         best = None
         self.allow_met1 = met1
-        self.blocked, self.keepout = [], []
+        self.blocked = []
         for _ in range(LEARN_ROUNDS + 1):
             learned = len(self.blocked)
             for mode in modes:
                 fixed = list(self.fixed) + [(net, channel.pad_li1(x, d)) for (net, x), d in zip(pads, mode)]
                 # a net that cannot route alone fails in every order
-                if not all(self._route_net(net, fixed + self.keepout, self.met1_fixed + self.reserved) for net in nets):
+                if not all(self._route_net(net, list(fixed), self.met1_fixed + self.reserved) for net in nets):
                     continue
                 attempts = list(itertools.islice(itertools.permutations(nets), ROUTE_ORDERS))
                 # then the shortest nets first, which leaves the long ones met1 to hop over them
@@ -275,28 +282,17 @@ class Router:
                 tried = set(attempts) | {shortest}
                 later = [shortest]
                 promoted = 0
+                started = {}
                 while attempts:
                     attempt = attempts.pop(0)
-                    li1_shapes, met1_shapes = fixed + self.keepout, self.met1_fixed + self.reserved
-                    # in a half, li1 keeps clear of the walls that nets not yet routed will need
-                    walls = dict(self.walls)
-                    li1_shapes += walls.items()
-                    paths, crossed = {}, {}
-                    for net in attempt:
-                        if net in walls:
-                            li1_shapes.remove((net, walls.pop(net)))
-                        routed = self._route_net(net, li1_shapes, met1_shapes)
-                        if routed is None:
-                            # once the plain orders are spent, the net that failed goes first
-                            again = (net,) + tuple(n for n in attempt if n != net)
-                            if best is None and promoted < PROMOTIONS and again not in tried:
-                                tried.add(again)
-                                later.append(again)
-                                promoted += 1
-                            break
-                        paths[net] = [simplify(p) for p in routed[0]]
-                        if routed[1] is not None:
-                            crossed[net] = routed[1]
+                    failed, paths, crossed = self._route_order(attempt, fixed, started)
+                    if failed is not None:
+                        # once the plain orders are spent, the net that failed goes first
+                        again = (failed,) + tuple(n for n in attempt if n != failed)
+                        if best is None and promoted < PROMOTIONS and again not in tried:
+                            tried.add(again)
+                            later.append(again)
+                            promoted += 1
                     else:
                         finished = self._finish(paths, fixed, mode, crossed)
                         if finished is not None:
@@ -309,15 +305,47 @@ class Router:
                     break
             if best is not None or len(self.blocked) == learned:
                 break
-            # a contact whose licon found no room is kept clear of other nets in the next
-            # round; the keep-out is never drawn, so it gives its own licon no enclosure
-            self.keepout = list(self.blocked)
+            # a contact whose licon found no room is kept clear in the next round
+            self.fixed += self.blocked[learned:]
         if best is None:
             raise RouteError(f"{self.pl.name}: no routing found for {', '.join(nets)}")
         self.paths, (self.pins, self.contact_licons) = best[1], best[2]
         self.pad_li1 = [(net, x, d) for (net, x), d in zip(pads, best[3])]
         self.crossed = best[4]
         return self.paths
+
+    def _route_order(self, nets, fixed, started):
+        """(None, paths, crossings) of the nets routed in order, or (the net that failed, None, None).
+
+        started keeps the routing after every first part of an order, so that orders that
+        begin alike route their common nets once.
+        """
+        common = len(nets)
+        while common and nets[:common] not in started:
+            common -= 1
+        if common:
+            state = started[nets[:common]]
+            if state is None:
+                return nets[common - 1], None, None
+        else:
+            # in a half, li1 keeps clear of the walls that nets not yet routed will need
+            walls = dict(self.walls)
+            state = (list(fixed) + list(walls.items()), self.met1_fixed + self.reserved, walls, {}, {})
+        for number in range(common, len(nets)):
+            net = nets[number]
+            li1, met1 = list(state[0]), list(state[1])
+            walls, paths, crossed = dict(state[2]), dict(state[3]), dict(state[4])
+            if net in walls:
+                li1.remove((net, walls.pop(net)))
+            routed = self._route_net(net, li1, met1)
+            if routed is None:
+                started[nets[:number + 1]] = None
+                return net, None, None
+            paths[net] = [simplify(p) for p in routed[0]]
+            if routed[1] is not None:
+                crossed[net] = routed[1]
+            state = started[nets[:number + 1]] = (li1, met1, walls, paths, crossed)
+        return None, state[3], state[4]
 
     def _licons(self, paths, li1):
         """Each contact's licon, in contact order; a contact that finds no room is placed
@@ -329,7 +357,7 @@ class Router:
                 row, x, net, nodes = contact
                 used = {point for points in paths.get(net, []) for point in points}
                 level = ([n for n in nodes if n in used] or nodes[:1])[0][2]
-                placed = place_licon(row, x, net, self.widths[(row, x)], level, shapes)
+                placed = place_licon(row, x, net, self.widths[(row, x)], level, shapes, self.blocked)
                 if placed is None:
                     break
                 y, direction, rects = placed
@@ -365,17 +393,40 @@ class Router:
         # the check runs on the same shapes that the drawing step makes
         pads = [(net, x, d) for (net, x), d in zip(self.pl.pads, mode)]
         drawn = cell_li1(self.width, HEIGHT, contacts, pads, paths, sorted(crossed.items()))
-        if not li1_clean(drawn) or not met1_clean(met1):
+        if not li1_clean(drawn) or not met1_clean(met1) or not mcons_clean(paths):
             return None
         if crossed and not rail_fed(self.width, contacts, sorted(crossed.values())):
             return None
         pins = {}
         for port in [p for p, d in self.pl.ports if d != "B"]:
-            spot = pin_spot(port, paths.get(port, []), self.pl.pads, met1)
+            spot = pin_spot(port, paths.get(port, []), self.pl.pads, met1, cuts(paths))
             if spot is None:
                 return None
             pins[port] = spot
         return pins, contacts
+
+
+class Bins:
+    """Shapes filed into square bins, so that a spacing check reads only the shapes that
+    can come within the spacing of its rectangle."""
+
+    SIZE = 0.5
+
+    def __init__(self, shapes, space):
+        self.bins = {}
+        # a little past the spacing, so that rounding never drops a shape at the limit
+        reach = space + 0.01
+        for shape in shapes:
+            x1, y1, x2, y2 = shape[1]
+            for i in range(math.floor((x1 - reach) / self.SIZE), math.floor((x2 + reach) / self.SIZE) + 1):
+                for j in range(math.floor((y1 - reach) / self.SIZE), math.floor((y2 + reach) / self.SIZE) + 1):
+                    self.bins.setdefault((i, j), []).append(shape)
+
+    def near(self, rect):
+        x1, y1, x2, y2 = (math.floor(value / self.SIZE) for value in rect)
+        if x1 == x2 and y1 == y2:
+            return self.bins.get((x1, y1), ())
+        return [shape for i in range(x1, x2 + 1) for j in range(y1, y2 + 1) for shape in self.bins.get((i, j), ())]
 
 
 def contact_stub(row, x, width, level, enclosed=False):
@@ -422,17 +473,20 @@ def cell_li1(width, height, contacts, pads, paths, crossings=()):
     return shapes
 
 
-def place_licon(row, x, net, width, level, li1):
+def place_licon(row, x, net, width, level, li1, kept=()):
     """(y, enclosure, li1 shapes) of a diffusion contact's licon: the position nearest its wire
-    that needs no added enclosure, else the nearest that takes one clear of other nets."""
+    that needs no added enclosure, else the nearest that takes one clear of other nets.
+
+    kept holds li1 that is only kept clear of other nets and never drawn, so it encloses nothing.
+    """
     low, high = channel.licon_range(row, width)
     wire_y = channel.LEVELS[level]
     steps = round((high - low) / kit.GRID)
     ys = sorted((kit.snap(low + k * kit.GRID) for k in range(steps + 1)), key=lambda y: (abs(y - wire_y), y))
     own = db.Region()
-    for other, rect in li1:
-        if other == net:
-            own.insert(_box(rect))
+    for shape in li1:
+        if shape[0] == net and shape not in kept:
+            own.insert(_box(shape[1]))
     for direction in ("-", "v", "h"):
         for y in ys:
             shapes = channel.contact_shapes(row, x, net, y, direction, level, HEIGHT)
@@ -464,6 +518,29 @@ def add_shapes(net, points, li1, met1):
             li1.append((net, channel.wire(a[1:], b[1:])))
         else:
             met1.append((net, channel.met1_wire(a[1:], b[1:])))
+
+
+def via_points(points):
+    """(x, level) of every via along a path."""
+    return {a[1:] for a, b in zip(points, points[1:]) if a[0] != b[0]}
+
+
+def mcon_clear(point, vias):
+    """An mcon at point keeps the mcon spacing from the mcon of every via elsewhere."""
+    cut = channel.mcon(*point)
+    return all(via == point or channel.distance(cut, channel.mcon(*via)) >= channel.MCON_SPACE - 1e-6
+               for via in vias)
+
+
+def cuts(paths):
+    """(x, level) of every mcon of a routing."""
+    return sorted({point for net_paths in paths.values() for points in net_paths for point in via_points(points)})
+
+
+def mcons_clean(paths):
+    """Every two mcons of a routing keep the mcon spacing."""
+    found = cuts(paths)
+    return all(mcon_clear(point, found[number + 1:]) for number, point in enumerate(found))
 
 
 def simplify(points):
@@ -498,8 +575,9 @@ def route_score(paths, outputs=()):
 OUTPUT_WEIGHT = 6.0
 
 
-def pin_spot(port, net_paths, pads, met1):
-    """Where the pin's label goes: its pad, else a routed li1 node, where a met1 via lands clear of other met1."""
+def pin_spot(port, net_paths, pads, met1, vias=()):
+    """Where the pin's label goes: its pad, else a routed li1 node, where a met1 via lands clear of
+    other met1 and of the cell's own mcons."""
     low, high = channel.VIA_Y
     spots = [(x, "row") for net, x in pads if net == port]
     for points in net_paths:
@@ -512,7 +590,8 @@ def pin_spot(port, net_paths, pads, met1):
                           if levels[0] <= y <= levels[1] and low <= y <= high]
             elif low <= levels[0] <= high:
                 spots += [(x1, l1), (x2, l2)]
-    spots = [s for s in spots if channel.clear(channel.met1_pad(s), port, met1, channel.M1_SPACE)]
+    spots = [s for s in spots if channel.clear(channel.met1_pad(s), port, met1, channel.M1_SPACE)
+             and mcon_clear(s, vias)]
     if not spots:
         return None
     return min(spots, key=lambda p: (abs(LEVELS[p[1]] - channel.ROW_Y), p[0]))

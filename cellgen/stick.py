@@ -76,11 +76,16 @@ def _route(placement, met1, crossings=None):
 
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
-# widths tried past the least one, and the places of one half's crossings offered to the other half
+# widths tried past the least one
 WIDER_TRIES = 2
-CROSSING_TRIES = 6
-# placements of each half that are routed, mirror images included
-HALF_TRIES = 16
+# placements of each half that are routed, mirror images included: the first HALF_LEAST, in li1
+# alone too, then more up to HALF_TRIES until the half has HALF_ROUTINGS distinct crossing places
+HALF_LEAST = 16
+HALF_TRIES = 48
+HALF_ROUTINGS = 4
+# routings of one half to the crossing places of the other, nearest places first, in batches
+OFFER_TRIES = 16
+OFFER_BATCH = 4
 
 
 def split(schematic):
@@ -119,36 +124,111 @@ def half_tries(placements):
     return found[:HALF_TRIES]
 
 
-def _route_all(tries, met1, first=False):
-    """Routings of (placement, crossings) tries as (number, result), best first, and the failures.
+def _gather(futures, done):
+    """Results of routing futures in order, up to the first after which done(results) holds;
+    the futures past it are cancelled."""
+    results = []
+    for number, future in enumerate(futures):
+        if done(results):
+            for rest in futures[number:]:
+                rest.cancel()
+            break
+        results.append(future.result())
+    return results
 
-    With first, the tries are routed one pool's width at a time, up to the first batch
-    that holds a routing.
+
+def _places(result):
+    return tuple(sorted(result[6].items()))
+
+
+def _free(pool, placed, met1, crossing):
+    """Each half's routings (number, result) with its crossing nets free to cross anywhere,
+    in the order of its placements, and the failures."""
+    count = HALF_TRIES if met1 else HALF_LEAST
+    futures = {name: [] for name in placed}
+    # the halves take turns in the pool, so that the one that routes soon stops early
+    for number in range(count):
+        for name, placements in placed.items():
+            if number < len(placements):
+                futures[name].append(pool.submit(_route, placements[number], met1, dict.fromkeys(crossing)))
+
+    def done(results):
+        places = {_places(result) for result in results if result[1] is None}
+        return len(results) >= HALF_LEAST and len(places) >= HALF_ROUTINGS
+
+    free, failures = {}, []
+    for name in placed:
+        results = _gather(futures[name], done)
+        free[name] = [(number, result) for number, result in enumerate(results) if result[1] is None]
+        failures += [result[1] for result in results if result[1] is not None]
+    return free, failures
+
+
+def _agreed(placed, free):
+    """The pair of free routings, one of each half, that cross at the same places with the
+    least met1 and wire, as (halves, crossings), or None."""
+    agreed = [(round(lower[0][1] + upper[0][1], 4), round(lower[0][2] + upper[0][2], 4), lo, up)
+              for lo, lower in free["lower"] for up, upper in free["upper"] if lower[6] == upper[6]]
+    if not agreed:
+        return None
+    _, _, lo, up = min(agreed)
+    found = {name: (placed[name][number], Routing(*dict(free[name])[number][2:]))
+             for name, number in (("lower", lo), ("upper", up))}
+    return found, dict(found["lower"][1].crossed)
+
+
+def _offers(free, crossing):
+    """(distance, taker, placement number, places, giver, number): a routing of one half offers
+    its crossing places to every placement that the other half routed, nearest places first."""
+    offers, seen = [], set()
+    for giver, taker in (("upper", "lower"), ("lower", "upper")):
+        for given, result in free[giver]:
+            for number, own in free[taker]:
+                distance = round(sum(abs(result[6][net] - own[6][net]) for net in crossing), 4)
+                offers.append((distance, taker, number, _places(result), giver, given))
+    offers.sort()
+    kept = []
+    for offer in offers:
+        if offer[1:4] not in seen:
+            seen.add(offer[1:4])
+            kept.append(offer)
+    return kept[:OFFER_TRIES]
+
+
+def _taken(pool, placed, free, met1, crossing, failures):
+    """The best offer that its taker routes, as (halves, crossings), or None.
+
+    Offers are routed OFFER_BATCH at a time and the first batch with a routing decides,
+    a fixed batch so that the result does not depend on the number of processes.
     """
-    step = workers() if first else max(len(tries), 1)
-    routed, failures = [], []
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers()) as pool:
-        for start in range(0, len(tries), step):
-            batch = tries[start:start + step]
-            results = pool.map(_route, [t[0] for t in batch], [met1] * len(batch), [t[1] for t in batch])
-            for number, result in enumerate(results, start):
-                if result[1] is None:
-                    routed.append((result[0], number, result))
-                else:
-                    failures.append(result[1])
-            if routed and first:
-                break
-    routed.sort(key=lambda item: (item[0], item[1]))
-    return [(number, result) for _, number, result in routed], failures
+    offers = _offers(free, crossing)
+    for start in range(0, len(offers), OFFER_BATCH):
+        batch = offers[start:start + OFFER_BATCH]
+        futures = [pool.submit(_route, placed[taker][number], met1, {net: [x] for net, x in places})
+                   for _, taker, number, places, _, _ in batch]
+        taken = []
+        for offer, future in zip(batch, futures):
+            result = future.result()
+            if result[1] is not None:
+                failures.append(result[1])
+                continue
+            giver, given = offer[4:]
+            score = dict(free[giver])[given][0]
+            taken.append(((round(result[0][1] + score[1], 4), round(result[0][2] + score[2], 4)), offer, result))
+        if taken:
+            _, (_, taker, number, places, giver, given), result = min(taken, key=lambda item: item[0])
+            found = {taker: (placed[taker][number], Routing(*result[2:])),
+                     giver: (placed[giver][given], Routing(*dict(free[giver])[given][2:]))}
+            return found, dict(places)
+    return None
 
 
 def build_double(schematic):
     """Both halves in the fewest common sites, crossing the middle rail at the same places.
 
     Each half is routed with its crossing nets free to cross anywhere. When no pair of
-    routings agrees on the places, the places of the half with fewer routings are offered
-    to the other half, best first, and the first placements of the other half that
-    take them are kept.
+    routings agrees on the places, the places of each routing are offered to the other
+    half's routed placements, those that need the least change first.
     """
     halves, crossing = split(schematic)
     pairs = {}
@@ -162,49 +242,20 @@ def build_double(schematic):
         raise StickError(str(error)) from None
 
     failures = []
-    for sites in range(least, least + WIDER_TRIES + 1):
-        try:
-            placed = {name: half_tries(place.candidates(half, pairs[name], None, workers(), sites))
-                      for name, half in halves.items()}
-        except place.PlaceError as error:
-            failures.append(str(error))
-            continue
-        for met1 in (False, True):
-            # both halves in one pool, so that neither waits on the other's slowest placement
-            tries = [(name, number) for name in halves for number in range(len(placed[name]))]
-            routed, failed = _route_all([(placed[name][number], dict.fromkeys(crossing)) for name, number in tries], met1)
-            failures += failed
-            free = {name: [] for name in halves}
-            for index, result in routed:
-                name, number = tries[index]
-                free[name].append((number, result))
-            agreed = [(round(lower[1][0][1] + upper[1][0][1], 4), round(lower[1][0][2] + upper[1][0][2], 4),
-                       lower[0], upper[0])
-                      for lower in free["lower"] for upper in free["upper"] if lower[1][6] == upper[1][6]]
-            if agreed:
-                _, _, lower, upper = min(agreed)
-                found = {}
-                for name, number in (("lower", lower), ("upper", upper)):
-                    result = dict(free[name])[number]
-                    found[name] = (placed[name][number], Routing(*result[2:]))
-                return found, dict(found["lower"][1].crossed)
-            for first in sorted(halves, key=lambda name: (len(free[name]), name)):
-                other = "upper" if first == "lower" else "lower"
-                tried = set()
-                for number, result in free[first]:
-                    places = tuple(sorted(result[6].items()))
-                    if places in tried:
-                        continue
-                    tried.add(places)
-                    if len(tried) > CROSSING_TRIES:
-                        break
-                    offered = {net: [x] for net, x in places}
-                    routed, failed = _route_all([(p, offered) for p in placed[other]], met1, first=True)
-                    failures += failed
-                    if routed:
-                        found = {first: (placed[first][number], Routing(*result[2:])),
-                                 other: (placed[other][routed[0][0]], Routing(*routed[0][1][2:]))}
-                        return found, dict(places)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers()) as pool:
+        for sites in range(least, least + WIDER_TRIES + 1):
+            try:
+                placed = {name: half_tries(place.candidates(half, pairs[name], None, workers(), sites))
+                          for name, half in halves.items()}
+            except place.PlaceError as error:
+                failures.append(str(error))
+                continue
+            for met1 in (False, True):
+                free, failed = _free(pool, placed, met1, crossing)
+                failures += failed
+                found = _agreed(placed, free) or _taken(pool, placed, free, met1, crossing, failures)
+                if found:
+                    return found
     raise StickError(f"{schematic.name}: no routing of both halves in {least} to {least + WIDER_TRIES} sites; "
                      f"first: {failures[0] if failures else 'none tried'}")
 

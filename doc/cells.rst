@@ -154,7 +154,7 @@ filled. Among the narrowest placements that route in li1, the generator
 keeps the one with the least diffusion plus wire, where the wire of the
 output and of inner nets that drive gates counts six times. met1 is offered
 only when no placement routes in li1. The search runs in one process per
-core, so the stick step takes about 20 s on 8 cores and about 1 min on 2 for
+core, so the stick step takes about 15 s on 4 cores and about 25 s on 2 for
 at_mux2i_1. Most of that time goes to placements that do not route.
 
 ``make pictures`` draws each of our cells and its kit counterpart with
@@ -187,10 +187,10 @@ Cells
      - 1.00
    * - at_mux4_2
      - X = A[S1 S0], double height
-     - 13
-     - 32.53
+     - 12
+     - 30.03
      - mux4_2 (22.52)
-     - 1.44
+     - 1.33
 
 The areas are the figures ``at_einvp_1.area_um2`` and ``at_mux2i_1.area_um2``
 of ``signoff run signoff/at_sc.toml`` on the layouts that the commit adding
@@ -279,7 +279,9 @@ rail li1 runs to the side, the pieces of the rail keep the li1 area rule,
 and every piece that a VPWR contact reaches keeps at least one mcon. Both
 halves are routed with their crossing nets free to cross anywhere. When no
 two routings agree on the places, the places of the half with fewer routings
-are offered to the other half. The stick file holds a ``cross NET X`` line
+are offered to the placements that the other half routed, the nearest places
+first, in batches of a fixed count so that the choice does not depend on the
+number of cores. The stick file holds a ``cross NET X`` line
 for each crossing and one ``half`` section for each half, in its own
 coordinates.
 
@@ -295,7 +297,9 @@ double-height cell has SITE ``unithddbl`` and VGND as one pin with two
 ports, one for each outer rail.
 
 The router does not treat a placement and its mirror image alike, so each
-half routes both. ``tests/test_double.py`` builds ``dbl_buf``, a buffer whose
+half routes its best placements and their mirror images. met1 vias keep the
+0.19 um mcon spacing even within one net, which the met1 checks alone do not
+see. ``tests/test_double.py`` builds ``dbl_buf``, a buffer whose
 two inverters sit in the two halves, through the stick step, the drawing,
 Magic and the LEF writer.
 
@@ -306,12 +310,11 @@ every device at 0.65 um N and 1.0 um P. The inputs A0 to A3 are the
 transmission gates' diffusion, so their capacitance depends on S0 and S1.
 lo and hi cross the middle rail. The select lines S0, S1, their complements
 and xb reach their pads over the walls in met1, at the nt, pt and pm levels.
-The stick step takes about 11 minutes on 6 processes for this cell, most of
-it in the router.
+The stick step takes about 50 s on 8 processes for this cell.
 
-The cell is 13 sites, 32.53 um2, 1.44 times the kit's mux4_2 (22.52 um2),
-against the 10 sites that the review of the plan estimated (C-2). The lower
-half routes in 12 sites, the upper half from 13. The area stands in
+The cell is 12 sites, 30.03 um2, 1.33 times the kit's mux4_2 (22.52 um2),
+against the 10 sites that the review of the plan estimated (C-2). The area
+stands in
 ``signoff/pending`` against the aim of the kit's area or less. These are the
 figures ``at_mux4_2.area_um2`` and ``area_ratio_at_mux4_2`` of
 ``signoff run signoff/at_sc.toml`` on the layout of the commit that adds the

@@ -315,7 +315,7 @@ read by one fresh reviewer of the same kind before it is built.
      - C-1's offset first, then crossings in li1 through a gap in the rail's
        li1 or in poly with a pad in each half, counted before drawing.
      - Open. The rail crossing is built in li1 (``tests/test_double.py``).
-       at_mux4_2 came to 13 sites (32.53 um2, 1.44 times the kit's) in the
+       at_mux4_2 came to 12 sites (30.03 um2, 1.33 times the kit's) in the
        whole signoff run, and its area stands in ``signoff/pending`` (G-5).
    * - C-3
      - medium
@@ -395,9 +395,10 @@ read by one fresh reviewer of the same kind before it is built.
      - The ordering repeats the P row in the N row for transmission gates,
        the placement keeps walls and the pads beside them 0.34 um apart inside
        a half, the router keeps li1 off unrouted walls and takes the select
-       lines over them in met1, and each half is routed in its mirror image
-       too. The lower half routes in 12 sites and the upper half from 13, so
-       the cell is 13 sites, against the kit's 9 sites of double height.
+       lines over them in met1, each half is routed in its mirror image too,
+       and the crossing places of each half's routings are offered to the
+       other half. The cell is 12 sites, against the kit's 9 sites of double
+       height.
      - The whole signoff run in CI (drc, lvs, pex, lef, original and
        abutment of at_mux4_2). The area is open in ``signoff/pending``.
        ``tests/test_double.py`` covers the pairing and the rail crossing.
@@ -408,10 +409,13 @@ read by one fresh reviewer of the same kind before it is built.
        Magic extracted lo and hi as two nets each (signoff's lvs on a first
        at_mux4_2 drawing). A second drawing failed li.5 at 6 licons, because
        a licon that had found no room was kept clear with a shape of its own
-       net, which then counted as its enclosure but was never drawn.
+       net, which then counted as its enclosure but was never drawn. Two vias
+       of one net could land 0.21 um apart, under the 0.19 um mcon spacing
+       between their mcons, which no met1 check sees.
      - Done. Once a net's first path leaves a contact, the contact's other
-       levels are no longer sources of that net, and a licon kept clear is
-       kept clear of other nets only.
+       levels are no longer sources of that net, a licon kept clear is kept
+       clear of other nets only, and the router and the final check keep the
+       mcon spacing within a net (``kit.RULES["mcon.space"]``).
      - signoff's lvs and drc of at_mux4_2 in the whole signoff run;
        ``tests/test_committed.py`` holds the two single-height cells to their
        committed stick files.

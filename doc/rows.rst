@@ -23,7 +23,7 @@ stages, and its output is inverted and NANDed with the last stage to make
 ``dout``. Pairs of those outputs go through at_mux2i_1 and
 at_einvp_1 to ``zout``.
 
-The double-height cell is at_mux4_2 from ``lib/at_mux4_2.lef``, 13 sites
+The double-height cell is at_mux4_2 from ``lib/at_mux4_2.lef``, 12 sites
 wide, SITE ``unithddbl``, with VGND as two ports.
 
 .. list-table::
@@ -124,8 +124,7 @@ not skip, when ``build/rows/`` has no placed database.
 The run
 -------
 
-``make rows NUM_CORES=8`` on 2026-12-20, on an 8-core machine, with the
-13-site at_mux4_2: 15 unithd and 7 unithddbl rows of 95 sites, 61%
-utilisation, 8 double-height instances checked, 0 findings, 16 row edges
+``make rows`` on 2026-12-20, on an 8-core machine, with the 12-site
+at_mux4_2: 8 double-height instances checked, 0 findings, 16 row edges
 confirming the rail rule, no DPL-0400 and no placement violations. It takes
 about half a minute, of which each OpenROAD step takes about 1 s.

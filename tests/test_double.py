@@ -154,14 +154,34 @@ def test_garbled_double_stick_fails(tmp_path, written, edit, message):
         stick.Stick(path)
 
 
-def test_mirror_image_of_a_placement():
-    schematic = spice.read(CASE)
-    halves, _ = stick.split(schematic)
-    pairs, _ = order.row_pairs(halves["upper"].devices)
-    placement = stick.place.candidates(halves["upper"], pairs, 1, 1)[0]
-    mirrored = placement.mirrored()
-    assert sorted(x for _, x, _ in mirrored.contacts()) == \
-        sorted(kit.snap(placement.width - x) for _, x, _ in placement.contacts())
-    assert mirrored.mirrored().key() == placement.key()
-    tries = stick.half_tries([placement])
-    assert [t.key() for t in tries] == [placement.key(), mirrored.key()]
+
+def test_mirror_image_of_a_half_placement():
+    halves, _ = stick.split(spice.read(CASE))
+    pairs, _ = order.row_pairs(halves["lower"].devices)
+    placement = stick.place.candidates(halves["lower"], pairs, 1, 1)[0]
+    mirror = placement.mirrored()
+    turned = sorted((row, kit.snap(placement.width - x), net) for row, x, net in placement.contacts())
+    assert sorted(mirror.contacts()) == turned
+    assert sorted(mirror.pads) == sorted((net, kit.snap(placement.width - x)) for net, x in placement.pads)
+    assert mirror.mirrored().key() == placement.key()
+    assert mirror.mirrored().x == placement.x
+
+
+def test_mcons_keep_their_spacing_in_one_net():
+    def hop(x):
+        return [("li1", x, "pt"), ("met1", x, "pt"), ("met1", x, "nt"), ("li1", x, "nt")]
+
+    # mcons of 0.17 um need 0.19 um between them, so their centres 0.36 um apart
+    assert not route.mcons_clean({"s": [hop(1.0), hop(1.35)]})
+    assert route.mcons_clean({"s": [hop(1.0), hop(1.36)]})
+    assert route.mcons_clean({"s": [hop(1.0), hop(1.0)]})
+
+
+def test_kept_li1_encloses_no_licon():
+    # li1 that only keeps a contact's room clear is not drawn, so the licon takes an enclosure of its own
+    stub = ("Y", route.contact_stub("n", 1.0, 0.65, "nt", enclosed=True))
+    wire = ("Y", channel.wire((0.5, "nt"), (1.0, "nt")))
+    _, direction, _ = route.place_licon("n", 1.0, "Y", 0.65, "nt", [wire, stub])
+    assert direction == "-"
+    _, direction, _ = route.place_licon("n", 1.0, "Y", 0.65, "nt", [wire, stub], kept=[stub])
+    assert direction != "-"
