@@ -319,23 +319,16 @@ class Problem:
     def _pad_edges(self):
         """A contact of a crossing net keeps the crossing spacing from the pads of the components
         on either side of it, so that the pads can still be reached past its li1."""
-        component_of = {id(stripe): number for number, c in enumerate(self.components) for stripe in c.stripes}
         edges = []
-        for elements in self.rows.values():
-            gates = [(k, component_of[id(e.stripe)]) for k, e in enumerate(elements) if e.kind == "g"]
-            for k, element in enumerate(elements):
-                if element.kind != "c" or element.net not in self.crossing_index:
-                    continue
-                left = max((c for j, c in gates if j < k), default=None)
-                right = min((c for j, c in gates if j > k), default=None)
-                if left is not None and left != right and self.components[left].pad[0] != "inside" \
-                        and self.components[left].net != element.net:
-                    stripe, offset = pad_anchor(self.components[left], "right")
-                    edges.append((stripe, element.index, offset + CROSSING_SPACE))
-                if right is not None and left != right and self.components[right].pad[0] != "inside" \
-                        and self.components[right].net != element.net:
-                    stripe, offset = pad_anchor(self.components[right], "left")
-                    edges.append((element.index, stripe, CROSSING_SPACE - offset))
+        for element, left, right in beside(self, self.crossing_index):
+            if left is not None and left != right and self.components[left].pad[0] != "inside" \
+                    and self.components[left].net != element.net:
+                stripe, offset = pad_anchor(self.components[left], "right")
+                edges.append((stripe, element.index, offset + CROSSING_SPACE))
+            if right is not None and left != right and self.components[right].pad[0] != "inside" \
+                    and self.components[right].net != element.net:
+                stripe, offset = pad_anchor(self.components[right], "left")
+                edges.append((element.index, stripe, CROSSING_SPACE - offset))
         return edges
 
     def _wall_edges(self):
@@ -569,20 +562,27 @@ def crossing_spots(problem):
     everywhere = range(len(problem.components) + 1)
     if len(everywhere) ** len(problem.crossing_nets) <= SPOT_LIMIT:
         return [everywhere] * len(problem.crossing_nets)
-    component_of = {id(stripe): number for number, c in enumerate(problem.components) for stripe in c.stripes}
     near = {net: set() for net in problem.crossing_nets}
+    for element, left, right in beside(problem, near):
+        left = -1 if left is None else left
+        right = len(problem.components) if right is None else right
+        if left == right:
+            near[element.net].update((left, left + 1))
+        else:
+            near[element.net].update(range(left + 1, right + 1))
+    return [sorted(near[net]) for net in problem.crossing_nets]
+
+
+def beside(problem, nets):
+    """(contact, component of the gate left of it, component of the gate right of it) for
+    every contact of the given nets; None where no gate stands on that side."""
+    component_of = {id(stripe): number for number, c in enumerate(problem.components) for stripe in c.stripes}
     for elements in problem.rows.values():
         gates = [(k, component_of[id(e.stripe)]) for k, e in enumerate(elements) if e.kind == "g"]
         for k, element in enumerate(elements):
-            if element.kind != "c" or element.net not in near:
-                continue
-            left = max((c for j, c in gates if j < k), default=-1)
-            right = min((c for j, c in gates if j > k), default=len(problem.components))
-            if left == right:
-                near[element.net].update((left, left + 1))
-            else:
-                near[element.net].update(range(left + 1, right + 1))
-    return [sorted(near[net]) for net in problem.crossing_nets]
+            if element.kind == "c" and element.net in nets:
+                yield (element, max((c for j, c in gates if j < k), default=None),
+                       min((c for j, c in gates if j > k), default=None))
 
 
 def contact_order(problem):
