@@ -365,7 +365,8 @@ class Router:
                 contacts.append((row, x, net, y, direction, level))
             else:
                 li1[:] = shapes
-                return sorted(contacts, key=lambda c: [k for k, o in enumerate(self.contacts) if o[:3] == c[:3]])
+                rank = {contact[:3]: number for number, contact in enumerate(self.contacts)}
+                return sorted(contacts, key=lambda placed: rank[placed[:3]])
             if not self.crossings or order[0] is contact:
                 break
             order.remove(contact)
