@@ -15,18 +15,74 @@ def device_key(device):
     return (device.gate, *sorted((device.drain, device.source)), device.w, device.l)
 
 
-def trails(devices, extra=0):
+def trails(devices, extra=0, keep=()):
     """Every ordering of one row's devices, each turned either way, with at most extra
     breaks more than the fewest.
 
     A trail is a tuple of (device, left net, right net). Returns (fewest breaks,
-    [(breaks, trail)]); an empty row gives (0, [(0, ())]).
+    [(breaks, trail)]); an empty row gives (0, [(0, ())]). Where a row has more
+    equally good trails than the limit, its series chains are kept whole and the
+    search runs again over them; nets in keep never join a chain.
     """
     devices = sorted(devices, key=device_key)
-    count = len(devices)
-    best = {"breaks": math.inf, "trails": []}
     if not devices:
         return 0, [(0, ())]
+    try:
+        return _search([[(d, d.source, d.drain)] for d in devices], len(devices), extra)
+    except OrderError:
+        links = series_chains(devices, keep)
+        if len(links) == len(devices):
+            raise
+        return _search(links, len(devices), extra)
+
+
+def series_chains(devices, keep):
+    """The row's devices as chains joined at nets that only two of them reach in
+    diffusion and nothing else uses: a series stack is one chain, in its own order."""
+    ends = {}
+    for device in devices:
+        for net in (device.source, device.drain):
+            ends.setdefault(net, []).append(device)
+    inner = {net for net, users in ends.items()
+             if len(users) == 2 and users[0] is not users[1] and net not in keep and net not in RAIL_OF}
+    links, used = [], set()
+    for device in devices:
+        if id(device) in used:
+            continue
+
+        # back to one end of the chain
+        start, came = device, None
+        while True:
+            net = next((n for n in (start.source, start.drain) if n in inner and n != came), None)
+            if net is None:
+                break
+            following = next(d for d in ends[net] if d is not start)
+            if following is device:
+                break
+            start, came = following, net
+        left = start.source if came is None else next(n for n in (start.source, start.drain) if n != came)
+
+        # then along it
+        link, current, net = [], start, left
+        while True:
+            right = current.drain if current.source == net else current.source
+            link.append((current, net, right))
+            used.add(id(current))
+            following = next((d for d in ends.get(right, ()) if d is not current), None) if right in inner else None
+            if following is None or id(following) in used:
+                break
+            current, net = following, right
+        links.append(link)
+    return links
+
+
+def _search(links, count, extra):
+    best = {"breaks": math.inf, "trails": []}
+
+    def turns(link):
+        reverse = [(device, right, left) for device, left, right in reversed(link)]
+        return sorted({(link[0][1], link[-1][2]): link, (reverse[0][1], reverse[-1][2]): reverse}.items(),
+                      key=lambda item: item[0])
 
     def search(trail, used, breaks):
         if breaks > best["breaks"] + extra:
@@ -40,18 +96,18 @@ def trails(devices, extra=0):
             best["trails"].append((breaks, tuple(trail)))
             return
         options = []
-        for index, device in enumerate(devices):
+        for index, link in enumerate(links):
             if index in used:
                 continue
-            for left, right in sorted({(device.source, device.drain), (device.drain, device.source)}):
+            for (left, _), steps in turns(link):
                 step = 1 if trail and trail[-1][2] != left else 0
-                options.append((step, index, left, right))
+                options.append((step, index, left, steps))
         options.sort(key=lambda option: option[0])
-        for step, index, left, right in options:
-            trail.append((devices[index], left, right))
+        for step, index, left, steps in options:
+            trail.extend(steps)
             used.add(index)
             search(trail, used, breaks + step)
-            trail.pop()
+            del trail[len(trail) - len(steps):]
             used.discard(index)
 
     search([], set(), 0)
@@ -63,7 +119,7 @@ EXTRA_BREAKS = 2
 PAIR_LIMIT = 40
 
 
-def row_pairs(devices):
+def row_pairs(devices, keep=()):
     """Pairs of (P trail, N trail), best first, and the fewest breaks of the two rows.
 
     The rows are placed each on its own x positions, so the k-th P gate and the
@@ -75,8 +131,11 @@ def row_pairs(devices):
     ns = [d for d in devices if d.kind == "n"]
     if transmission_gates(ps, ns):
         return mirrored_pairs(ps, ns)
-    pbreaks, ptrails = trails(ps, EXTRA_BREAKS)
-    nbreaks, ntrails = trails(ns, EXTRA_BREAKS)
+    # nets that a gate, the other row or a pin reaches keep their contact
+    pkeep = set(keep) | {d.gate for d in devices} | {n for d in ns for n in (d.source, d.drain)}
+    nkeep = set(keep) | {d.gate for d in devices} | {n for d in ps for n in (d.source, d.drain)}
+    pbreaks, ptrails = trails(ps, EXTRA_BREAKS, pkeep)
+    nbreaks, ntrails = trails(ns, EXTRA_BREAKS, nkeep)
 
     def gate_key(step):
         return (step[0].gate, step[1], step[2])

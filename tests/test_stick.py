@@ -162,3 +162,63 @@ def test_bad_route_jobs_fails(monkeypatch, value):
     monkeypatch.setenv("ROUTE_JOBS", value)
     with pytest.raises(stick.StickError, match="not a whole number of processes"):
         stick.workers()
+
+
+# series chains in the ordering
+
+def stacks(fingers, depth=3):
+    """fingers parallel N stacks of depth devices from V1 to VGND, with inner nets of their own."""
+    devices = []
+    for finger in range(fingers):
+        nets = ["v1"] + [f"s{finger}_{level}" for level in range(depth - 1)] + ["VGND"]
+        for level in range(depth):
+            devices.append(Device(f"mn{finger}_{level}", nets[level], f"g{level}", nets[level + 1],
+                                  "VNB", N, 0.65, 0.15))
+    return devices
+
+
+def test_chains_are_found_whole():
+    # v1 drives gates in a real cell, so it is kept and each stack is a chain of its own
+    links = order.series_chains(stacks(2), keep={"v1"})
+    assert sorted(len(link) for link in links) == [3, 3]
+    for link in links:
+        assert {link[0][1], link[-1][2]} == {"v1", "VGND"}
+        assert all(a[2] == b[1] for a, b in zip(link, link[1:]))
+
+
+def test_kept_net_breaks_a_chain():
+    # an inner net that a gate or the other row reaches needs its contact, so the chain ends there
+    links = order.series_chains(stacks(1), keep={"v1", "s0_0"})
+    assert sorted(len(link) for link in links) == [1, 2]
+
+
+def test_parallel_pair_is_no_endless_chain():
+    # two devices side by side between two inner nets form a ring, which must still end
+    devices = [Device("mna", "x", "a", "y", "VNB", N, 0.65, 0.15),
+               Device("mnb", "x", "b", "y", "VNB", N, 0.65, 0.15)]
+    links = order.series_chains(devices, keep=())
+    assert sum(len(link) for link in links) == 2
+
+
+def test_row_past_the_trail_limit_orders_by_chains(monkeypatch):
+    # past the limit the search runs again over whole chains and finds the same fewest breaks
+    # (348 trails with one break more than the fewest, 36 of them with whole chains)
+    devices = stacks(3)
+    fewest, _ = order.trails(devices, 1)
+    monkeypatch.setattr(order, "TRAIL_LIMIT", 40)
+    chained, trails = order.trails(devices, 1, keep={"v1"})
+    assert chained == fewest
+    for _, trail in trails:
+        assert len(trail) == len(devices)
+        assert sum(1 for a, b in zip(trail, trail[1:]) if a[2] != b[1]) <= chained + 1
+        # every stack stays together, gate order g0 g1 g2 or its reverse
+        gates = [step[0].gate for step in trail]
+        assert all(gates[i:i + 3] in (["g0", "g1", "g2"], ["g2", "g1", "g0"]) for i in range(0, 9, 3))
+
+
+def test_row_past_the_limit_without_chains_is_refused(monkeypatch):
+    # devices that share every net form no chain, so the limit still stops the search
+    devices = [Device(f"mn{i}", "Y", f"g{i}", "VGND", "VNB", N, 0.65, 0.15) for i in range(6)]
+    monkeypatch.setattr(order, "TRAIL_LIMIT", 10)
+    with pytest.raises(order.OrderError, match="orderings of one row"):
+        order.trails(devices, 0)
