@@ -37,7 +37,7 @@ def build(schematic):
     least diffusion and wire."""
     check_widths(schematic)
     try:
-        pairs, _ = order.row_pairs(schematic.devices)
+        pairs, _ = order.row_pairs(schematic.devices, schematic.ports)
         placements = place.candidates(schematic, pairs, ROUTE_TRIES, workers())
     except (order.OrderError, place.PlaceError) as error:
         raise StickError(str(error)) from None
