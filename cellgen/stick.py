@@ -236,7 +236,7 @@ def build_double(schematic):
     try:
         for name, half in halves.items():
             check_widths(half)
-            pairs[name], _ = order.row_pairs(half.devices)
+            pairs[name], _ = order.row_pairs(half.devices, half.ports)
             least = max(least, place.candidates(half, pairs[name], 1, workers())[0].sites)
     except (order.OrderError, place.PlaceError) as error:
         raise StickError(str(error)) from None
