@@ -578,7 +578,9 @@ OUTPUT_WEIGHT = 6.0
 
 def pin_spot(port, net_paths, pads, met1, vias=()):
     """Where the pin's label goes: its pad, else a routed li1 node, where a met1 via lands clear of
-    other met1 and of the cell's own mcons."""
+    the cell's met1 and mcons.
+
+    The pin's own met1 counts as well, because the LEF puts every met1 of the cell under OBS."""
     low, high = channel.VIA_Y
     spots = [(x, "row") for net, x in pads if net == port]
     for points in net_paths:
@@ -591,8 +593,8 @@ def pin_spot(port, net_paths, pads, met1, vias=()):
                           if levels[0] <= y <= levels[1] and low <= y <= high]
             elif low <= levels[0] <= high:
                 spots += [(x1, l1), (x2, l2)]
-    spots = [s for s in spots if channel.clear(channel.met1_pad(s), port, met1, channel.M1_SPACE)
-             and mcon_clear(s, vias)]
+    spots = [s for s in spots if channel.clear(channel.met1_pad(s), None, met1, channel.M1_SPACE)
+             and s not in vias and mcon_clear(s, vias)]
     if not spots:
         return None
     return min(spots, key=lambda p: (abs(LEVELS[p[1]] - channel.ROW_Y), p[0]))

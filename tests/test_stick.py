@@ -222,3 +222,19 @@ def test_row_past_the_limit_without_chains_is_refused(monkeypatch):
     monkeypatch.setattr(order, "TRAIL_LIMIT", 10)
     with pytest.raises(order.OrderError, match="orderings of one row"):
         order.trails(devices, 0)
+
+
+# pin spots
+
+@pytest.mark.parametrize("offset, clear", [(0.0, False), (0.425, False), (0.43, True)])
+def test_pin_spot_keeps_clear_of_its_own_met1(offset, clear):
+    # the LEF puts all of the cell's met1 under OBS, so the pin's own met1 blocks the block's via too
+    pads = [("A", 1.0)]
+    met1 = [("A", channel.met1_pad((1.0 + offset, "row")))]
+    assert (route.pin_spot("A", [], pads, met1) == (1.0, "row")) == clear
+
+
+def test_pin_spot_is_not_on_a_via_of_the_cell():
+    pads = [("A", 1.0)]
+    assert route.pin_spot("A", [], pads, [], vias=[(1.0, "row")]) is None
+    assert route.pin_spot("A", [], pads, [], vias=[(2.0, "row")]) == (1.0, "row")
