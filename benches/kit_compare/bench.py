@@ -52,8 +52,9 @@ CHARGE_PLACES = 2  # fC
 PENDING_PREFIX = "attest-rows:compare:"
 HEADER = "kit_compare: written by benches/kit_compare, do not edit"
 
-# the kit's own ngspice settings (libs.tech/combined/spinit)
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+# the kit's own ngspice settings (libs.tech/combined/spinit), and one thread: OMP_NUM_THREADS
+# alone leaves the BSIM4 models of ngspice 45 on more than one
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
