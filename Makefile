@@ -5,12 +5,14 @@
 #   make views     (developers) copy regenerated schematics, sticks and views into the committed folders
 #   make compare   our cells against the kit's in ngspice, into reports/kit_compare.txt
 #   make pictures  PNGs of our cells beside the kit's, into build/pictures
+#   make overlap-sf  the overlap bench of at_dfxtp_ov_1 at the sf corner, into build/overlap/sf
+#   make sizing    the sizing study of at_dfxtp_ov_1, into reports/overlap_sizing.txt
 #   make rows      place a small block with at_mux4_2 in ORFS (build/rows) and check that it keeps to even rows
 
-CELLS := at_einvp_1 at_mux2i_1 at_mux4_2
+CELLS := at_einvp_1 at_mux2i_1 at_mux4_2 at_dfxtp_ov_1
 DOUBLE_CELLS := at_mux4_2
 DBL := build/dbl
-KIT_CELLS := $(CELLS:at_%=sky130_fd_sc_hd__%)
+KIT_CELLS := sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__mux4_2 sky130_fd_sc_hd__dfxtp_1
 GENERATOR := cellgen/order.py cellgen/place.py cellgen/route.py cellgen/channel.py cellgen/stick.py cellgen/spice.py attest_rows/kit.py
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it names the folder that holds the sky130A kit)
@@ -21,7 +23,7 @@ PYTHON := .venv/bin/python
 HDL21_PYTHON := .venv-hdl21/bin/python
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all lib venv netlists sticks layout views extract check test signoff compare pictures rows clean
+.PHONY: all lib venv netlists sticks layout views extract check test signoff compare pictures rows overlap-sf sizing clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -88,6 +90,14 @@ signoff: extract check
 # our cells against the kit's in ngspice at tt, on the current layouts
 compare: extract
 	$(PYTHON) -m benches.kit_compare --out reports/kit_compare.txt
+
+# the overlap window at the sf corner, which signoff does not run
+overlap-sf: extract
+	$(PYTHON) -m benches.overlap --corner sf --netlist build/extracted/at_dfxtp_ov_1.spice --out build/overlap/sf
+
+# the flop's stack, clock inverter and M6, M7 resized on its extracted netlist, at tt and ss
+sizing: extract
+	$(PYTHON) -m benches.overlap.sizing --out reports/overlap_sizing.txt
 
 # our cells beside their kit counterparts, at one scale
 pictures: layout .venv/stamp

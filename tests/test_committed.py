@@ -21,16 +21,18 @@ def test_stick_file_is_regenerated_unchanged(cell, tmp_path):
     assert (tmp_path / "new.stick").read_text() == committed, f"cells/sticks/{cell}.stick is stale: run make views"
 
 
-NETLISTS = BUILT_CELLS + ["at_mux4_2"]
+# stick steps that take minutes: compared with the stick file that make lib has just
+# written instead of being run again
+SLOW_CELLS = ["at_mux4_2", "at_dfxtp_ov_1"]
+NETLISTS = BUILT_CELLS + SLOW_CELLS
 
 
-def test_double_height_stick_file_is_the_one_make_lib_wrote():
-    # at_mux4_2's stick step takes minutes, so it is compared with the stick file that
-    # make lib has just written instead of being run again
-    built = ROOT / "build" / "sticks" / "at_mux4_2.stick"
-    assert built.is_file(), "build/sticks/at_mux4_2.stick is missing: run make lib"
-    committed = (ROOT / "cells" / "sticks" / "at_mux4_2.stick").read_text()
-    assert built.read_text() == committed, "cells/sticks/at_mux4_2.stick is stale: run make views"
+@pytest.mark.parametrize("cell", SLOW_CELLS)
+def test_slow_stick_file_is_the_one_make_lib_wrote(cell):
+    built = ROOT / "build" / "sticks" / f"{cell}.stick"
+    assert built.is_file(), f"build/sticks/{cell}.stick is missing: run make lib"
+    committed = (ROOT / "cells" / "sticks" / f"{cell}.stick").read_text()
+    assert built.read_text() == committed, f"cells/sticks/{cell}.stick is stale: run make views"
 
 
 def test_schematics_are_regenerated_unchanged(tmp_path):

@@ -5,7 +5,7 @@ import pytest
 
 from attest_rows import kit
 
-from .conftest import BUILT_CELLS, ROOT
+from .conftest import ALL_CELLS, ROOT
 
 def region(cell, layout, name):
     layer = layout.find_layer(*kit.LAYERS[name])
@@ -13,7 +13,7 @@ def region(cell, layout, name):
     return db.Region(cell.begin_shapes_rec(layer)).merged()
 
 
-@pytest.mark.parametrize("cell_name", BUILT_CELLS)
+@pytest.mark.parametrize("cell_name", ALL_CELLS)
 @pytest.mark.parametrize("implant", ["hvtp", "nsdm", "psdm"])
 def test_implant_spans_full_width(cell_name, implant):
     layout = db.Layout()

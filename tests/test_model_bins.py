@@ -8,7 +8,7 @@ import pytest
 
 from cellgen import spice
 
-from .conftest import BUILT_CELLS, ROOT
+from .conftest import ALL_CELLS, ROOT
 
 def models():
     assert "PDK_ROOT" in os.environ, "PDK_ROOT must name the folder that holds the sky130A kit"
@@ -54,7 +54,7 @@ def run_all(decks, folder):
 
 def test_every_device_has_a_bin(tmp_path):
     models()
-    decks = {cell: cell_deck(ROOT / "lib" / f"{cell}.spice") for cell in BUILT_CELLS}
+    decks = {cell: cell_deck(ROOT / "lib" / f"{cell}.spice") for cell in ALL_CELLS}
     decks["nfet_036"] = deck("xbad vdd vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.36 l=0.15")
     decks["nfet_042"] = deck("xgood vdd vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15")
     results = run_all(decks, tmp_path)

@@ -10,7 +10,7 @@ import subprocess
 
 from cellgen import spice
 
-from .conftest import BUILT_CELLS, ROOT
+from .conftest import SINGLE_CELLS, ROOT
 
 ORIENTS = ("R0", "MY", "MX", "R180")   # the last two only fit the flipped (odd) rows
 PHASES = 17                           # 17 sites of 0.46 um meet every offset against 0.34 um tracks
@@ -40,11 +40,11 @@ def layout(cells):
 
 def test_every_pin_has_an_access_point(tmp_path):
     assert "FLOW_HOME" in os.environ, "FLOW_HOME must name the OpenROAD flow scripts"
-    netlist, placement, die, pins = layout(BUILT_CELLS)
+    netlist, placement, die, pins = layout(SINGLE_CELLS)
     (tmp_path / "top.v").write_text(netlist)
     (tmp_path / "placement.txt").write_text(placement)
     env = dict(os.environ, NETLIST=str(tmp_path / "top.v"), PLACEMENT=str(tmp_path / "placement.txt"),
-               DIE=die, CELL_LEFS=" ".join(str(ROOT / "lib" / f"{c}.lef") for c in BUILT_CELLS))
+               DIE=die, CELL_LEFS=" ".join(str(ROOT / "lib" / f"{c}.lef") for c in SINGLE_CELLS))
     run = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "tests" / "pin_access.tcl")],
                          cwd=tmp_path, env=env, capture_output=True, text=True, timeout=600)
     output = run.stdout + run.stderr

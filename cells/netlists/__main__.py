@@ -4,10 +4,10 @@ import argparse
 import pathlib
 import sys
 
-from . import mux, tristate
+from . import flop, mux, tristate
 from .devices import write_spice
 
-CELLS = {**tristate.CELLS, **mux.CELLS}
+CELLS = {**tristate.CELLS, **mux.CELLS, **flop.CELLS}
 
 
 def main(argv=None):
