@@ -90,6 +90,15 @@ two more breaks in a row where both rows then carry their gates in the same
 order, so that every column can share one stripe. Pairs are ranked by the
 columns whose nets differ, then by breaks.
 
+A row whose trails outnumber the search's limit of 20,000 is searched again
+with its series chains kept whole. A chain is a run of devices joined by
+nets that only two of them reach and that nothing else uses (no gate, no
+pin, not the other row), such as one finger of the flop's M2 to M4 stack. A
+chain then goes into the row in its own order, either way round, which
+leaves the flop's N row with a few hundred trails instead of more than the
+limit. Rows under the limit are searched as before, so the earlier cells'
+stick files are unchanged.
+
 Placement solves difference constraints by longest paths, so every position
 is the least that the rules allow. The spacings it keeps are:
 
@@ -191,6 +200,12 @@ Cells
      - 30.03
      - mux4_2 (22.52)
      - 1.33
+   * - at_dfxtp_ov_1
+     - Q = D at CLK rising, overlap-based
+     - 19
+     - 23.77
+     - dfxtp_1 (20.02)
+     - 1.19
 
 The areas are the figures ``at_einvp_1.area_um2`` and ``at_mux2i_1.area_um2``
 of ``signoff run signoff/at_sc.toml`` on the layouts that the commit adding
@@ -319,6 +334,20 @@ stands in
 figures ``at_mux4_2.area_um2`` and ``area_ratio_at_mux4_2`` of
 ``signoff run signoff/at_sc.toml`` on the layout of the commit that adds the
 cell, where it is clean in drc, lvs, pex, lef, original and abutment.
+
+The overlap flop
+----------------
+
+at_dfxtp_ov_1 is described with its window and sizing in
+``doc/overlap.rst``. It is one row of 16 devices. Its N row holds the clock
+inverter's NMOS with a 1.6 um gate, the M2 to M4 stack in two fingers of
+0.65 um, M6 and M7 with 0.85 um gates, and the two output inverters' NMOS,
+with one diffusion break. The five P devices fill less than half of the P
+row. The ordering found the stack only through its series chains (above),
+and the router needs met1 for CLK, D and CLKB, because no placement routes
+in li1 alone. Its area is the figure ``at_dfxtp_ov_1.area_um2`` of the whole
+signoff run on the layout of the commit that adds it, 1.19 times the kit's
+dfxtp_1, and stands in ``signoff/pending``.
 
 Open points
 -----------

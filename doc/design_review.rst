@@ -154,9 +154,11 @@ read by one fresh reviewer of the same kind before it is built.
        is set by the inverter NMOS length. The CLK slew range is stated at
        both ends and the block checks every flop's CLK slew in OpenSTA. The
        race margin goes into the hold constraint.
-     - Not built yet. The overlap flop issue (5) adds it, and until then the
-       spec rows overlap_capture, overlap_race and overlap_m67 stand in
-       ``signoff/pending``.
+     - The spec rows overlap_capture, overlap_race and overlap_m67 in the
+       whole signoff run, from ``benches/overlap`` at tt and ss over CLK
+       slews of 20 to 300 ps (``doc/overlap.rst``). The stack is two fingers
+       of 0.65 um and the inverter NMOS 1.6 um long. The hold constraint
+       and the block's slew check come with issues 6 and 7.
    * - DR-14
      - medium
      - Five faults that each rebuild the whole library in a copy take about
@@ -182,9 +184,10 @@ read by one fresh reviewer of the same kind before it is built.
      - Two inverters inside the cell sit between the dynamic node and pin Q.
        Droop is measured on the internal node, and the window bounds and the
        area are derived again.
-     - Not built yet. The overlap flop issue (5) adds it, and until then
-       ``attest-rows:r2:flop_output_buffered`` stands in
-       ``signoff/pending``.
+     - ``lib/at_dfxtp_ov_1.spice`` (mp8, mn8, mp9, mn9 between QI and Q),
+       matched by signoff's lvs. The window bounds were derived again with
+       QI as the second stage's load (``doc/overlap.rst``). Droop comes with
+       issue 10.
    * - R2-2
      - high
      - A flop holding 1 dips its Q inside the next flop's capture window,
@@ -192,8 +195,9 @@ read by one fresh reviewer of the same kind before it is built.
      - TC1 and the capture margin are measured with D driven by another
        extracted at_dfxtp_ov_1 at its lightest load, over the whole CLK slew
        range.
-     - Not built yet. The overlap flop issue (5) adds it, and until then
-       ``attest-rows:r2:tc1_driven_by_flop`` stands in ``signoff/pending``.
+     - ``benches/overlap``: the flop under test captures 1 from an
+       extracted at_dfxtp_ov_1 that holds 1, at every slew, and TC1 and the
+       capture margin are taken at that edge.
    * - R2-3
      - high
      - The race and M6/M7 margins state no Q load. A 20 fF load hides a
@@ -201,9 +205,9 @@ read by one fresh reviewer of the same kind before it is built.
      - Every overlap margin is measured at the lightest load allowed, which
        is one extracted D pin with no wire, or the smallest Liberty load if
        that is lower.
-     - Not built yet. The overlap flop issue (5) adds it, and until then
-       ``attest-rows:r2:margins_at_lightest_load`` stands in
-       ``signoff/pending``.
+     - ``benches/overlap``: the Q of the flop under test drives one
+       extracted D pin and nothing else. The Liberty's smallest load is
+       held to it in issue 6.
    * - R2-4
      - high
      - Setup and hold bisection accepts data that reaches Q much later than
@@ -284,8 +288,12 @@ read by one fresh reviewer of the same kind before it is built.
      - medium
      - The stick step's search over every ordering of a row stops on a mux4
        core ("more than 20000 orderings of one row").
-     - A bounded Euler-path search with networkx and a small local search.
-     - Not built yet. The mux4 issue (4).
+     - The mux4's transmission gates are ordered by repeating the P row in
+       the N row (G-5). A row past the limit is searched again with its
+       series chains kept whole, which orders the flop's N row.
+     - ``tests/test_stick.py`` (a row of three stacks past a lowered limit
+       is ordered by chains, and a row with no chain is still refused), and
+       the stick step of at_dfxtp_ov_1 in CI.
    * - T-6
      - medium
      - The overlap flop has 3 P and 6 N devices, its M2 to M4 stack needs
@@ -294,7 +302,9 @@ read by one fresh reviewer of the same kind before it is built.
        row and a 0.15 um gate.
      - Rows of unequal length, one width per column, and each gate drawn at
        its schematic length.
-     - Not built yet. The overlap flop issue (5).
+     - at_dfxtp_ov_1 in the whole signoff run (drc, lvs, pex, lef, original
+       and abutment), with gates of 0.15, 0.85 and 1.6 um and widths of 0.42,
+       0.65 and 1.0 um in one row.
    * - C-1
      - high
      - A split gate drawn as one column needs both pads on the one contact
@@ -326,8 +336,8 @@ read by one fresh reviewer of the same kind before it is built.
        with two pads to 0.48 um. It also keeps 0.25 um of diffusion past
        each gate, so no uncontacted pitch is under 0.40 um.
      - ``tests/test_stick.py`` and signoff's drc in CI for the first two
-       cells. The flop's stack is sized on its extracted layout in the
-       overlap flop issue (5).
+       cells. The flop's stack, clock inverter and M6, M7 were sized on its
+       extracted layout (``make sizing``, ``reports/overlap_sizing.txt``).
    * - C-4
      - medium
      - npc touches the side in 427 of the kit's 437 hd cells, so a stage 1
@@ -419,3 +429,38 @@ read by one fresh reviewer of the same kind before it is built.
      - signoff's lvs and drc of at_mux4_2 in the whole signoff run;
        ``tests/test_committed.py`` holds the two single-height cells to their
        committed stick files.
+   * - G-7
+     - high
+     - The first drawing of at_dfxtp_ov_1 (inverter NMOS 1.2 um long, M6 and
+       M7 at 0.35 um, the first output inverter at 0.42 um) had TM6 + TM7
+       below TC1 at every slew, by 30 ps at tt and 70 ps at ss, and a
+       capture margin of 5 ps. QI drives only the output inverter, so it
+       falls much faster than the output pin of the reference's circuit,
+       and TC1 under the 10% CLK-to-Q rule is several times the time that V1
+       takes to reach VDD/2.
+     - M6 and M7 are drawn 0.85 um long, the first output inverter at full
+       width, and the inverter NMOS 1.6 um long. The cell grew from 17 to 19
+       sites.
+     - The spec rows overlap_capture and overlap_m67 in the whole signoff
+       run. ``make sizing`` shows the margins around the drawn point.
+   * - G-8
+     - medium
+     - The stick step of at_dfxtp_ov_1 takes about 23 core-minutes (3.5
+       minutes on 8 cores), and with at_mux4_2's 7 the cells step is well
+       past the 12 core-minutes that the plan gives it. Most of the time goes
+       to placements that do not route in li1 before met1 is offered.
+     - None yet. CI still ends far inside its 60 minutes on two cores.
+     - The README's CI table.
+   * - G-9
+     - high
+     - The router took a pin's own met1 as no obstacle when it placed the
+       pin's label, but the LEF puts all of a cell's met1 under OBS. The
+       19-site at_dfxtp_ov_1 labelled CLK on its own via, and OpenROAD found
+       no access point for it at 19 placements (``tests/test_pin_access.py``).
+       at_mux4_2 had S1 labelled the same way.
+     - The pin spot keeps the met1 spacing from every met1 of the cell and is
+       never on one of its vias. Only the labels of CLK and D (the flop) and
+       S1 (the mux4) moved, and no wire.
+     - ``tests/test_pin_access.py`` on the single-height cells, and
+       ``tests/test_stick.py`` (a spot 0.425 um from its own met1 refused,
+       0.43 um taken).

@@ -39,12 +39,14 @@ Each finding is one line with the check, the rule, the cell, the layer, the shap
 
 `make lib` writes only under `build/` and the uncommitted layouts in `lib/`. The layout is drawn from the committed stick file, so it is decided by committed text. `make views` is the developers' command that copies regenerated schematics, stick files and views into the committed folders. CI never runs it, so a stale committed file fails the tests (`tests/test_committed.py`) or signoff's `rebuilt` check.
 
-The row template, the kit's layer numbers and the rule values live in `attest_rows/kit.py`, which the generator imports, and the channel's y positions and routing levels in `cellgen/channel.py`. The stick step searches in one process per core (`ROUTE_JOBS=N` caps it). The cells and their template are described in `doc/cells.rst`, and the project's design-review table is `doc/design_review.rst`.
+The row template, the kit's layer numbers and the rule values live in `attest_rows/kit.py`, which the generator imports, and the channel's y positions and routing levels in `cellgen/channel.py`. The stick step searches in one process per core (`ROUTE_JOBS=N` caps it). The cells and their template are described in `doc/cells.rst`, the overlap flop at_dfxtp_ov_1 and its window in `doc/overlap.rst`, and the project's design-review table is `doc/design_review.rst`.
 
-Three more targets serve the designer:
+More targets serve the designer:
 
 | Command | Writes |
 |---|---|
+| `make sizing` | `reports/overlap_sizing.txt`: at_dfxtp_ov_1's window margins at tt and ss with its stack, clock inverter and M6, M7 resized on its extracted netlist (`doc/overlap.rst`) |
+| `make overlap-sf` | `build/overlap/sf/`: the overlap bench at the sf corner, which the sign-off does not run |
 | `make compare` | `reports/kit_compare.txt`: each of our cells against its kit counterpart in ngspice at tt, on `signoff extract` netlists of both (committed) |
 | `make pictures` | `build/pictures/CELL.png`: our cells and their kit counterparts drawn by KLayout with the kit's layer properties |
 | `make rows` | `build/rows/`: a small block with double-height cells placed by ORFS through detailed placement, and the check that none starts on an odd row (`doc/rows.rst`); `make test` runs it first |
