@@ -108,3 +108,18 @@ def read(path):
     if unknown:
         raise SpiceError(f"{path}: *.UPPER names devices that {name} does not have: {', '.join(unknown)}")
     return Schematic(name, ports, directions, devices, frozenset(upper))
+
+
+def inputs_on_diffusion(schematic):
+    """(port, device, terminal) for every input pin that reaches a drain or a source.
+
+    An input must drive gates only, as every input of the kit's cells does.
+    """
+    inputs = [port for port in schematic.ports if schematic.directions.get(port) == "I"]
+    found = []
+    for device in schematic.devices:
+        for terminal in ("drain", "source"):
+            net = getattr(device, terminal)
+            if net in inputs:
+                found.append((net, device.name, terminal))
+    return found
