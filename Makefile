@@ -7,6 +7,7 @@
 #   make pictures  PNGs of our cells beside the kit's, into build/pictures
 #   make overlap-sf  the overlap bench of at_dfxtp_ov_1 at the sf corner, into build/overlap/sf
 #   make sizing    the sizing study of at_dfxtp_ov_1, into reports/overlap_sizing.txt
+#   make mux4-sweep  at_mux4_2's first-level widths on its schematic, into reports/mux4_sweep.txt
 #   make rows      place a small block with at_mux4_2 in ORFS (build/rows) and check that it keeps to even rows
 
 CELLS := at_einvp_1 at_mux2i_1 at_mux4_2 at_dfxtp_ov_1
@@ -23,7 +24,7 @@ PYTHON := .venv/bin/python
 HDL21_PYTHON := .venv-hdl21/bin/python
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all lib venv netlists sticks layout views extract check test signoff compare pictures rows overlap-sf sizing clean
+.PHONY: all lib venv netlists sticks layout views extract check test signoff compare pictures rows overlap-sf sizing mux4-sweep clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -98,6 +99,10 @@ overlap-sf: extract
 # the flop's stack, clock inverter and M6, M7 resized on its extracted netlist, at tt and ss
 sizing: extract
 	$(PYTHON) -m benches.overlap.sizing --out reports/overlap_sizing.txt
+
+# at_mux4_2's input inverters and S0 gates resized on its schematic, driven by buf_1
+mux4-sweep: .venv/stamp
+	$(PYTHON) -m benches.mux4_sweep --out reports/mux4_sweep.txt
 
 # our cells beside their kit counterparts, at one scale
 pictures: layout .venv/stamp

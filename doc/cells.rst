@@ -228,50 +228,74 @@ Delay and supply charge
 
 ``benches/kit_compare`` simulates each of our cells and its kit counterpart
 on the netlists that ``signoff extract`` writes, at tt (1.80 V, 25 C), with a
-10 fF load and a 100 ps input ramp (10% to 90%). A delay is 50% to 50%, the
-worst over the side states that let the arc move the output. Supply charge
-is taken from VPWR over one rise and one fall of the input. The figures below
-are those of ``reports/kit_compare.txt``, written by ``make compare`` on the
-layouts of the commit that adds this page (the netlists' hashes are in the
-report's header).
+10 fF load and a 100 ps input ramp (10% to 90%). Every input is driven in two
+ways: by the ramp itself, and by the kit's buf_1 (from the kit's own SPICE
+netlist, the same for both cells) whose input takes the ramp, as a block
+would drive the pin. The driven figures are the ones that count against the
+kit. A delay is 50% of the pin to 50% of the output, the worst over the side
+states that let the arc move the output. Supply charge is taken from VPWR
+over one rise and one fall of the input, and driven, the buffer's own VPWR
+counts too, because charging the pin and any charge that the cell shares
+back onto it are the block's cost. A disable arc (TE falling) runs until Z
+has moved 10% of VDD from the level it held, with 100 kOhm to the other
+rail. The figures below are those of ``reports/kit_compare.txt``, written by
+``make compare`` on the layouts of the commit that adds this text (the
+netlists' hashes are in the report's header).
 
 .. list-table::
    :header-rows: 1
 
-   * - Arc
+   * - Arc, driven by buf_1
      - Kit (ps)
      - Ours (ps)
      - Ratio
    * - einvp_1 A to Z, fall / rise
-     - 97.0 / 223.5
-     - 94.5 / 216.7
-     - 0.974 / 0.970
+     - 89.0 / 206.2
+     - 85.5 / 198.7
+     - 0.961 / 0.964
    * - einvp_1 TE to Z, rise / fall
-     - 251.6 / 93.3
-     - 240.5 / 92.2
-     - 0.956 / 0.988
+     - 246.6 / 89.8
+     - 235.0 / 88.1
+     - 0.953 / 0.981
+   * - einvp_1 TE to Z, 1z / 0z
+     - 268.4 / 160.4
+     - 251.4 / 164.3
+     - 0.937 / 1.024
    * - mux2i_1 A0 to Y, fall / rise
-     - 106.1 / 252.3
-     - 107.5 / 249.8
-     - 1.013 / 0.990
+     - 96.9 / 233.7
+     - 98.1 / 231.1
+     - 1.012 / 0.989
    * - mux2i_1 A1 to Y, fall / rise
-     - 110.1 / 255.6
-     - 107.2 / 249.9
-     - 0.974 / 0.978
+     - 102.4 / 237.7
+     - 98.0 / 231.1
+     - 0.957 / 0.972
    * - mux2i_1 S to Y, fall / rise
-     - 171.1 / 287.7
-     - 171.6 / 291.5
-     - 1.003 / 1.013
+     - 155.5 / 290.0
+     - 154.5 / 291.8
+     - 0.994 / 1.006
+   * - mux4_2 A0 to X, rise / fall
+     - 254.2 / 505.4
+     - 245.6 / 322.6
+     - 0.966 / 0.638
+   * - mux4_2 S0 to X, rise / fall
+     - 385.5 / 617.2
+     - 303.9 / 365.5
+     - 0.788 / 0.592
+   * - mux4_2 S1 to X, rise / fall
+     - 235.9 / 336.1
+     - 226.2 / 276.2
+     - 0.959 / 0.822
 
-at_einvp_1 is at or below the kit on every arc and in supply charge (21.63 fC
-against 22.32 fC for A, 30.73 fC against 32.55 fC for TE). at_mux2i_1 is at
-or below on seven of ten arcs and on the charge of A0 and A1. Three arcs are
-0.3 to 1.3% slower and S draws 0.2% more charge. The node between the A0 and
-s_b pull-downs carries 0.51 um2 of diffusion against the kit's 0.34, because
-the P row's breaks hold the shared stripes apart, and s_b runs about 4.7 um
-of li1 from the inverter at the left end to its gate at the right. Each arc
-above the kit's has its row in ``signoff/pending`` with its figure. Disable
-arcs (TE falling, Z to high impedance) are not measured.
+at_einvp_1 is at or below the kit in supply charge and on every arc but
+one, its disable arc with Z leaving 0, which is 2.4% slower. at_mux2i_1 is at or below on
+eight of ten arcs and on every charge. Its A0 fall is 1.2% slower and its S
+rise 0.6% slower. The node between the A0 and s_b pull-downs carries 0.51
+um2 of diffusion against the kit's 0.34, because the P row's breaks hold the
+shared stripes apart, and s_b runs about 4.7 um of li1 from the inverter at
+the left end to its gate at the right. at_mux4_2 is at or below the kit on
+all 12 arcs (A1 to A3 lie within 0.01 of A0) and above it in every input's
+charge, 1.08 to 1.16 times. Each figure above the kit's has its row in
+``signoff/pending``, with its cause read from the extracted netlists.
 
 Double-height cells
 -------------------
@@ -318,22 +342,94 @@ see. ``tests/test_double.py`` builds ``dbl_buf``, a buffer whose
 two inverters sit in the two halves, through the stick step, the drawing,
 Magic and the LEF writer.
 
-at_mux4_2 is X = A[S1 S0]: a tree of transmission gates on A0 to A3 (the S0
-level in the lower half with its inverter, the S1 level in the upper half
-with its inverter) and two inverters for drive 2 (``cells/netlists/mux.py``),
-every device at 0.65 um N and 1.0 um P. The inputs A0 to A3 are the
-transmission gates' diffusion, so their capacitance depends on S0 and S1.
-lo and hi cross the middle rail. The select lines S0, S1, their complements
-and xb reach their pads over the walls in met1, at the nt, pt and pm levels.
-The stick step takes about 50 s on 8 processes for this cell.
+at_mux4_2 is X = A[S1 S0] (``cells/netlists/mux.py``, 28 devices). Each
+of A0 to A3 drives an inverter, so every input pin drives gates only, as in
+the kit's cells. Transmission gates on S0 pick among the inverted inputs in
+the lower half (lo and hi), gates on S1 pick between lo and hi in the upper
+half (xb), and an output inverter of two fingers drives X. The lower half
+holds the four input inverters, the S0 inverter and the S0 level, the upper
+half the S1 inverter, the S1 level and the output inverter, so only lo and
+hi cross the middle rail. ``tests/test_inputs_on_gates.py`` holds every
+input pin of our schematics to gates and finds a planted diffusion input.
 
-The cell is 12 sites, 30.03 um2, 1.33 times the kit's mux4_2 (22.52 um2),
-against the 10 sites that the review of the plan estimated (C-2). The area
-stands in
-``signoff/pending`` against the aim of the kit's area or less. These are the
-figures ``at_mux4_2.area_um2`` and ``area_ratio_at_mux4_2`` of
-``signoff run signoff/at_sc.toml`` on the layout of the commit that adds the
-cell, where it is clean in drc, lvs, pex, lef, original and abutment.
+The widths of the input inverters and of the S0 gates were swept on the
+schematic before drawing, driven by buf_1 against the kit's mux4_2 schematic
+(``make mux4-sweep``). The table is ``reports/mux4_sweep.txt``, written by
+that target on the schematic of the commit that adds this text. Ratios are
+ours over the kit's, the delay the slowest arc's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input inverters (um)
+     - S0 gates (um)
+     - Slowest arc
+     - Delay
+     - A0 charge
+     - S0 charge
+     - S1 charge
+   * - 0.65/1.0
+     - 0.65/1.0
+     - S0 to X rise
+     - 0.918
+     - 1.165
+     - 1.257
+     - 1.130
+   * - 0.55/0.84
+     - 0.65/1.0
+     - A2 to X rise
+     - 0.958
+     - 1.144
+     - 1.255
+     - 1.129
+   * - 0.42/0.64
+     - 0.65/1.0
+     - A3 to X rise
+     - 1.028
+     - 1.117
+     - 1.253
+     - 1.129
+   * - 0.42/0.42
+     - 0.65/1.0
+     - A3 to X rise
+     - 1.013
+     - 1.102
+     - 1.253
+     - 1.129
+   * - 0.65/1.0 (drawn)
+     - 0.42/0.64 (drawn)
+     - A3 to X rise
+     - 0.970
+     - 1.121
+     - 1.134
+     - 1.128
+   * - 0.42/0.64
+     - 0.42/0.64
+     - A3 to X rise
+     - 1.069
+     - 1.075
+     - 1.132
+     - 1.127
+
+No width makes both the delay and the charge the kit's or less, as the
+review of the change expected (M-2). Narrow input inverters slow the A
+arcs past the kit's, while narrow S0 gates cut the S0 charge without that
+cost. The cell keeps its inverters at 0.65/1.0 um and its S0 gates at
+0.42/0.64 um, and every other device at 0.65/1.0 um.
+
+The contact row was counted by the stick step on the 28-device netlist before
+the drawing was kept. The lower half holds nine columns with no diffusion
+break (four input inverters, four S0 gates with their split pads, and the S0
+inverter at the right end), and an li1 wall stands at every inverter output
+and at lo and hi. That row sets the width at 16 sites, 40.04 um2, 1.78 times
+the kit's mux4_2, which is what the review counted at the generator's mean
+pitch (M-3). The upper half has room to spare. The select lines S0, s0_b,
+S1 and s1_b, and xb, reach their pads over the walls in met1, 3.06 um2
+besides the rails against the kit's 2.33 um2 (``python -m cellgen.met1``). Both stand in
+``signoff/pending``, with the input charges (1.08 to 1.16 of the kit's).
+These are the figures ``at_mux4_2.area_um2`` of ``signoff run
+signoff/at_sc.toml`` on the layout of the commit that adds this text, where
+the cell is clean in drc, lvs, pex, lef, original and abutment.
 
 The overlap flop
 ----------------

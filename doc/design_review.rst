@@ -11,8 +11,11 @@ who read the row template as the first two cells drew it (gate pitch, device
 widths and pins differ from the plan's table) and ran OpenROAD and ngspice on
 them. The C rows come from one fresh reviewer of the same kind, who read the
 change to a single row of poly contacts before it was built. The G rows were
-found while building that channel. Work that changes the architecture is
-read by one fresh reviewer of the same kind before it is built.
+found while building that channel. The M rows come from one fresh reviewer
+of the same kind, who read the change that puts every input of at_mux4_2 on
+a gate and ran schematic decks in ngspice where a case needed figures. Work
+that changes the architecture is read by one fresh reviewer of the same kind
+before it is built.
 
 .. list-table::
    :header-rows: 1
@@ -262,8 +265,9 @@ read by one fresh reviewer of the same kind before it is built.
        the kit's cells at tt with 10 fF.
      - Done. The channel has one row of poly contacts, split gates are two
        stripes at their own x, and the cells use the kit's widths. On the
-       extracted netlists at_einvp_1 is 0.956 to 0.988 of the kit's delay
-       and at_mux2i_1 0.974 to 1.013 (``reports/kit_compare.txt``).
+       extracted netlists, driven by buf_1, at_einvp_1 is 0.937 to 1.024 of
+       the kit's delay (1.024 on its disable arc from 0) and at_mux2i_1 0.957
+       to 1.012 (``reports/kit_compare.txt``).
      - ``tests/test_kit_compare.py`` runs the bench in CI and compares it
        with the committed report. The arcs of at_mux2i_1 still above the
        kit's stand in ``signoff/pending`` under ``attest-rows:compare``.
@@ -353,9 +357,10 @@ read by one fresh reviewer of the same kind before it is built.
        1.02 of the kit's delay, so "no larger on every arc" already failed.
      - The target stands, and an arc that stays above the kit's is a pending
        row with its figure.
-     - ``reports/kit_compare.txt`` in CI: every arc of at_einvp_1 is at or
-       below the kit's. Three arcs of at_mux2i_1 are 0.3 to 1.3% above and
-       stand in ``signoff/pending``.
+     - ``reports/kit_compare.txt`` in CI, whose verdicts come from the
+       figures driven by buf_1: one disable arc of at_einvp_1 (2.4%) and two
+       arcs of at_mux2i_1 (0.6 and 1.2%) are above the kit's and stand in
+       ``signoff/pending``. Every arc of at_mux4_2 is at or below.
    * - G-1
      - high
      - In at_mux2i_1, Y crosses the contact row between the two legs, and S
@@ -464,3 +469,53 @@ read by one fresh reviewer of the same kind before it is built.
      - ``tests/test_pin_access.py`` on the single-height cells, and
        ``tests/test_stick.py`` (a spot 0.425 um from its own met1 refused,
        0.43 um taken).
+   * - M-1
+     - high
+     - The rule that every input drives gates only forbids at_dfxbn_ov_1,
+       whose data enters on a source (overlap DFF reference, Section II.D).
+       Its D pin then has the same two faults as the first at_mux4_2:
+       setup, hold and TCOMB from an ideal ramp are optimistic, and its node
+       shares charge back onto the driving Q.
+     - at_dfxbn_ov_1 is the one named exception. Its D arcs, setup, hold and
+       TCOMB are characterised with D driven by an extracted at_dfxtp_ov_1
+       and by the kit's buf_1, and its datasheet names the driver.
+     - Not built yet. The issue that draws at_dfxbn_ov_1 adds it, and until
+       then its rows stand in ``signoff/pending``.
+   * - M-2
+     - medium
+     - With every first-level device at 0.65/1.0 um the supply charge stays
+       about 1.2 times the kit's on the A0 arc and 1.22 on S0, and narrower
+       first-level devices trade that charge for delay.
+     - The widths of the input inverters and of the S0 gates were swept on
+       the schematic, driven by buf_1, before drawing (``make mux4-sweep``,
+       ``doc/cells.rst``). The S0 gates are 0.42/0.64 um and the inverters
+       0.65/1.0 um. What still misses the kit stays in ``signoff/pending``
+       with its figure.
+     - ``reports/mux4_sweep.txt``, and the driven figures of
+       ``reports/kit_compare.txt`` with their pending rows.
+   * - M-3
+     - medium
+     - The lower half's contact row grows from 12 to about 16 items (seven
+       transmission-gate walls, the select pads and four input pads), 13
+       sites at the 0.34 um wall spacing and more at the mean pitch. Each A
+       pin becomes a pad between walls.
+     - The contact row was counted by the stick step on the 28-device
+       netlist before drawing, and the sites go into the area row. The pin
+       width stays a pending row for the pins issue (DR-5).
+     - at_mux4_2's area in the whole signoff run, and its row in
+       ``signoff/pending``.
+   * - M-4
+     - medium
+     - S0 to X and S1 to X were 1.14 and 1.16 of the kit's mux4_2 on the
+       first at_mux4_2, and neither the bench nor the pending list had them.
+     - at_mux4_2 joins ``benches/kit_compare`` for every arc in both drive
+       modes, with a pending row for each driven figure above the kit's.
+     - ``reports/kit_compare.txt`` and ``tests/test_kit_compare.py``.
+   * - M-5
+     - low
+     - The stick search of the first at_mux4_2 took about 7 core-minutes,
+       over the 2 core-minutes that the plan then gave all of ``make lib``.
+     - The cells budget is 12 core-minutes, and the 28-device search is
+       timed on two cores.
+     - The README's CI table, from runs of the final commit on 8 cores and
+       pinned to 2 cores.

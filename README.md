@@ -47,7 +47,9 @@ More targets serve the designer:
 |---|---|
 | `make sizing` | `reports/overlap_sizing.txt`: at_dfxtp_ov_1's window margins at tt and ss with its stack, clock inverter and M6, M7 resized on its extracted netlist (`doc/overlap.rst`) |
 | `make overlap-sf` | `build/overlap/sf/`: the overlap bench at the sf corner, which the sign-off does not run |
-| `make compare` | `reports/kit_compare.txt`: each of our cells against its kit counterpart in ngspice at tt, on `signoff extract` netlists of both (committed) |
+| `make compare` | `reports/kit_compare.txt`: each of our cells against its kit counterpart in ngspice at tt, on `signoff extract` netlists of both, every input driven by the kit's buf_1 and from an ideal ramp (committed) |
+| `make mux4-sweep` | `reports/mux4_sweep.txt`: at_mux4_2's input inverters and S0 gates resized on its schematic, driven by buf_1 against the kit's mux4_2 |
+| `python -m cellgen.met1 CELL...` | prints each cell's met1 besides the rails beside its kit counterpart's |
 | `make pictures` | `build/pictures/CELL.png`: our cells and their kit counterparts drawn by KLayout with the kit's layer properties |
 | `make rows` | `build/rows/`: a small block with double-height cells placed by ORFS through detailed placement, and the check that none starts on an odd row (`doc/rows.rst`); `make test` runs it first |
 
