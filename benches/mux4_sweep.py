@@ -64,15 +64,6 @@ def variant_text(text, variant):
     return "\n".join(lines) + "\n"
 
 
-def kit_text():
-    path = bench.driver_path()
-    match = re.search(rf"^\.subckt\s+{KIT}\s.*?^\.ends\b[^\n]*\n", path.read_text(),
-                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if match is None:
-        raise SweepError(f"{path}: no '.subckt {KIT}'")
-    return match.group(0)
-
-
 def run(folder, jobs):
     out = folder / "report.txt"
     command = [sys.executable, "-m", "benches.kit_compare", "--cells", CELL, "--netlists", str(folder),
@@ -99,7 +90,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=bench.cores())
     args = parser.parse_args(argv)
     try:
-        text, kit = args.schematic.read_text(), kit_text()
+        text, kit = args.schematic.read_text(), bench.kit_subckt(KIT)
         lines = [HEADER,
                  f"Schematic {args.schematic.name} resized per row, against {KIT} from the kit's SPICE netlist, "
                  "at tt, 10 fF, driven by buf_1; ratios are ours over the kit's.",

@@ -177,16 +177,22 @@ def driver_path():
     return folder / "libs.ref" / DRIVER_LIBRARY / "spice" / f"{DRIVER_LIBRARY}.spice"
 
 
+def kit_subckt(cell):
+    """One subcircuit's text, cut from the kit's SPICE netlist."""
+    path = driver_path()
+    if not path.is_file():
+        raise BenchError(f"no kit netlist {path}: {cell} is taken from it")
+    match = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*\n", path.read_text(),
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if match is None:
+        raise BenchError(f"{path}: no '.subckt {cell}'")
+    return match.group(0)
+
+
 def read_driver():
     """The driver's subcircuit text, cut from the kit's SPICE netlist, and its port order."""
     path = driver_path()
-    if not path.is_file():
-        raise BenchError(f"no kit netlist {path}: the driven mode takes {DRIVER} from it")
-    match = re.search(rf"^\.subckt\s+{DRIVER}\s.*?^\.ends\b[^\n]*\n", path.read_text(),
-                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if match is None:
-        raise BenchError(f"{path}: no '.subckt {DRIVER}'")
-    text = match.group(0)
+    text = kit_subckt(DRIVER)
     ports = re.sub(r"\n\+", " ", text).splitlines()[0].split()[2:]
     if sorted(ports) != ["A", "VGND", "VNB", "VPB", "VPWR", "X"]:
         raise BenchError(f"{path}: {DRIVER} has ports {' '.join(ports)}")
