@@ -450,12 +450,14 @@ before it is built.
        run. ``make sizing`` shows the margins around the drawn point.
    * - G-8
      - medium
-     - The stick step of at_dfxtp_ov_1 takes about 23 core-minutes (3.5
-       minutes on 8 cores), and with at_mux4_2's 7 the cells step is well
-       past the 12 core-minutes that the plan gives it. Most of the time goes
-       to placements that do not route in li1 before met1 is offered.
-     - None yet. CI still ends far inside its 60 minutes on two cores.
-     - The README's CI table.
+     - The stick steps of at_dfxtp_ov_1 and of the 28-device at_mux4_2 take
+       about 17 and 18 core-minutes each, timed pinned to two cores (9
+       minutes of wall time each), so the cells step is well past the 12
+       core-minutes that the plan gives it. Most of the time goes to
+       placements that do not route in li1 before met1 is offered.
+     - None yet. The row ``attest-rows:budget:cells`` stands in
+       ``signoff/pending``.
+     - The README's CI table, from runs on 8 cores and pinned to 2 cores.
    * - G-9
      - high
      - The router took a pin's own met1 as no obstacle when it placed the

@@ -305,5 +305,5 @@ the two 0.85 um gates of M6 and M7, and sets the width. The P row holds
 five devices and ends near the middle of the cell. At 19 sites the cell is
 1.19 times the kit's dfxtp_1 (20.02 um2), and that stands in
 ``signoff/pending``. The stick step takes about 3.5 minutes on 8 cores for
-this cell (about 23 core-minutes), most of it spent routing placements that
-do not route in li1.
+this cell and 9 minutes pinned to two cores (17 core-minutes), most of it
+spent on placements that do not route in li1.

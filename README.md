@@ -57,9 +57,9 @@ More targets serve the designer:
 
 `.ci/run` builds the library from a clean clone, extracts it, runs `make test` and the whole `signoff run`, prints `signoff/pending`, and fails when the sign-off says FAIL.
 
-Both runs below were made on a clean clone of commit 669d267, with an empty HOME, one after the other on the same 8-core machine. The cells step includes the stick step, which searches placements in one process per core, and the tests run the stick step twice more per cell and the comparison bench once.
+Both runs below were made on a clean clone of commit e324f98, with an empty HOME, one after the other on the same 8-core machine; the commits after it change only text. The cells step holds the stick step of every cell, which searches placements in one process per core, and the stick steps of at_dfxtp_ov_1 and at_mux4_2 take most of it. Timed alone, pinned to two other cores while the two-core run went on, each of those two takes about 9 minutes (17 and 18 core-minutes) and writes the same stick file as on 8 cores. The tests run the stick step again for at_einvp_1 and at_mux2i_1, the placement run of `make rows`, the overlap bench at tt and the comparison bench.
 
 | Run | Install | Cells | Extraction | Tests | Sign-off | Wall time |
 |---|---|---|---|---|---|---|
-| `bash .ci/run`, 8 cores | 64 s | 18 s | 3 s | 81 s | 12 s | 2 min 58 s |
-| `taskset -c 0,1 bash .ci/run`, 2 cores | 75 s | 56 s | 5 s | 234 s | 17 s | 6 min 27 s |
+| `bash .ci/run`, 8 cores | 54 s | 298 s | 4 s | 268 s | 40 s | 11 min 4 s |
+| `taskset -c 0,1 bash .ci/run`, 2 cores | 50 s | 1116 s | 6 s | 460 s | 119 s | 29 min 11 s |
