@@ -15,6 +15,8 @@ import re
 import subprocess
 import sys
 
+from benches.overlap import bench
+
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CELL = "at_dfxtp_ov_1"
 FIGURES = ("tc1_ps", "tov_ps", "tcl_ps", "tm67_ps", "tov_margin_ps", "race_margin_ps", "m67_margin_ps")
@@ -49,30 +51,26 @@ STUDY = (
     Variant("M6, M7 L 1.1", hold_l=1.1),
 )
 
-DEVICE = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (\S+)(.*)$")
-
-
 def devices(text):
-    """(line number, name, drain, gate, source, model, parameters) of every device line."""
+    """(line number, drain, gate, source, model) of every MOS device line, nets in lower case."""
     found = []
     for number, line in enumerate(text.splitlines()):
-        match = DEVICE.match(line)
-        if match and "fet" in match[6]:
-            params = dict(re.findall(r"(\w+)=(\S+)", match[7]))
-            found.append((number, match[1], match[2], match[3], match[4], match[6], params))
+        parsed = bench.device(line)
+        if parsed and "fet" in parsed[2]:
+            name, (drain, gate, source, _), model = parsed
+            found.append((number, drain, gate, source, model))
     return found
 
 
 def roles(text):
     """Line numbers of the stack devices, the clock inverter NMOS and M6 and M7."""
     found = devices(text)
-    stack_nets = {net for _, _, d, g, s, _, _ in found if g == "D" for net in (d, s)} - {"v1", "VGND"}
-    stack = [n for n, _, d, g, s, _, _ in found
-             if g in ("D", "clkb") or (g == "CLK" and {d, s} & stack_nets)]
-    inverter = [n for n, _, d, g, s, model, _ in found if g == "CLK" and "clkb" in (d, s) and "nfet" in model]
-    hold_nets = {net for _, _, d, g, s, model, _ in found if g == "v1" and "nfet" in model for net in (d, s)}
-    hold = [n for n, _, d, g, s, model, _ in found
-            if "nfet" in model and (g == "v1" or (g == "CLK" and {d, s} & (hold_nets - {"qi", "VGND"})))]
+    stack_nets = {net for _, d, g, s, _ in found if g == "d" for net in (d, s)} - {"v1", "vgnd"}
+    stack = [n for n, d, g, s, _ in found if g in ("d", "clkb") or (g == "clk" and {d, s} & stack_nets)]
+    inverter = [n for n, d, g, s, model in found if g == "clk" and "clkb" in (d, s) and "nfet" in model]
+    hold_nets = {net for _, d, g, s, model in found if g == "v1" and "nfet" in model for net in (d, s)}
+    hold = [n for n, d, g, s, model in found
+            if "nfet" in model and (g == "v1" or (g == "clk" and {d, s} & (hold_nets - {"qi", "vgnd"})))]
     if len(stack) != 6 or len(inverter) != 1 or len(hold) != 2:
         raise SizingError(f"expected 6 stack devices, 1 inverter NMOS and M6, M7; found "
                           f"{len(stack)}, {len(inverter)} and {len(hold)}")
