@@ -2,6 +2,7 @@
 #   make signoff   build every cell from source and run the sign-off
 #   make test      run the tests
 #   make check     attest-rows grid and lef on our cells
+#   make liberty   characterise the cells at tt and ss into build/views, and write Verilog from the tt Liberty
 #   make views     (developers) copy regenerated schematics, sticks and views into the committed folders
 #   make compare   our cells against the kit's in ngspice, into reports/kit_compare.txt
 #   make pictures  PNGs of our cells beside the kit's, into build/pictures
@@ -14,6 +15,10 @@ CELLS := at_einvp_1 at_mux2i_1 at_mux4_2 at_dfxtp_ov_1
 DOUBLE_CELLS := at_mux4_2
 DBL := build/dbl
 KIT_CELLS := sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__mux4_2 sky130_fd_sc_hd__dfxtp_1
+CORNERS := tt ss
+CHAR := $(wildcard char/*.py)
+LIBERTY := $(CORNERS:%=build/views/at_sc_%.lib)
+VERILOG := $(CELLS:%=build/views/%.v)
 GENERATOR := cellgen/order.py cellgen/place.py cellgen/route.py cellgen/channel.py cellgen/stick.py cellgen/spice.py attest_rows/kit.py
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it names the folder that holds the sky130A kit)
@@ -24,7 +29,7 @@ PYTHON := .venv/bin/python
 HDL21_PYTHON := .venv-hdl21/bin/python
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all lib venv netlists sticks layout views extract check test signoff compare pictures rows overlap-sf sizing mux4-sweep clean
+.PHONY: all lib venv netlists sticks layout views extract liberty check test signoff compare pictures rows overlap-sf sizing mux4-sweep clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -68,10 +73,11 @@ build/views/%.lef: lib/%.gds lib/%.spice cellgen/lef.py .venv/stamp
 	$(PYTHON) -m cellgen.lef $< --schematic lib/$*.spice --out $@
 
 # developers only: CI never copies into committed folders, so a stale committed file fails there
-views: netlists sticks $(CELLS:%=build/views/%.lef)
+views: netlists sticks $(CELLS:%=build/views/%.lef) liberty
 	cp $(CELLS:%=build/netlists/%.spice) lib/
 	cp $(CELLS:%=build/sticks/%.stick) cells/sticks/
 	cp $(CELLS:%=build/views/%.lef) lib/
+	cp $(LIBERTY) $(VERILOG) lib/
 
 # the kit's counterparts too, for the comparison bench
 extract: lib
@@ -80,12 +86,25 @@ extract: lib
 test: lib rows $(DBL)/dbl_buf.lef
 	$(PYTHON) -m pytest -q tests
 
+# Liberty at each corner from the extracted netlists, one ngspice process per job on every core,
+# and the Verilog models from the tt Liberty
+liberty: $(LIBERTY) $(VERILOG)
+
+build/views/at_sc_%.lib: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=lib/%.lef) $(CHAR) .venv/stamp
+	$(PYTHON) -m char --corner $* --out $@
+
+$(VERILOG) &: build/views/at_sc_tt.lib cellgen/verilog.py cellgen/liberty.py
+	$(PYTHON) -m cellgen.verilog $< --out build/views $(CELLS)
+
+build/extracted/%.spice:
+	@echo "no $@: run 'make extract' first" >&2; exit 1
+
 # the checker on our own library: both must exit 0
 check: lib
 	.venv/bin/attest-rows grid lib
 	.venv/bin/attest-rows lef lib
 
-signoff: extract check
+signoff: extract check liberty
 	signoff run signoff/at_sc.toml
 
 # our cells against the kit's in ngspice at tt, on the current layouts

@@ -1,0 +1,3 @@
+from char.run import main
+
+main()

@@ -1,0 +1,228 @@
+"""Input capacitance, input-pin energy and leakage of a cell."""
+
+import dataclasses
+import pathlib
+
+from char import deck
+from char.logic import condition, states
+from char.session import Session, read_values
+
+SETTLED = 0.01
+# input-pin energies of all states within this ratio share one table; otherwise each state gets its own
+SHARED_RATIO = 1.25
+# a pin with more states than this is measured in an evenly spaced sample of them, as many of each kind
+SAMPLED = 8
+
+
+class PinError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class PinFigures:
+    pin: str
+    rise_capacitance: float = None      # F
+    fall_capacitance: float = None
+    slews: tuple = ()
+    energy: list = None                 # [(when or None, {"rise": [J per slew], "fall": [...]})]
+
+
+def pin_states(cell, pin):
+    """Every state of the other inputs, and whether the output holds while pin toggles.
+    For the three-state output itself, the states in which it is off."""
+    if pin == cell.output:
+        disabled = cell.disabled()
+        return [(side, True) for side in states(list(cell.inputs)) if disabled.value(side)]
+    others = [name for name in cell.inputs if name != pin]
+    found = []
+    for side in states(others):
+        if cell.flop:
+            holds = True       # after the first pulse, Q already holds D
+        else:
+            disabled = cell.disabled()
+            low, high = dict(side, **{pin: 0}), dict(side, **{pin: 1})
+            off = disabled is not None and disabled.value(low) and disabled.value(high)
+            holds = off or cell.logic().value(low) == cell.logic().value(high)
+        found.append((side, holds))
+    return sample(found)
+
+
+def sample(found, count=SAMPLED):
+    """At most count states, evenly spaced and half of each kind (output holding or moving) where both exist."""
+    if len(found) <= count:
+        return found
+    holding = [item for item in found if item[1]]
+    moving = [item for item in found if not item[1]]
+    share = count // 2 if holding and moving else count
+    picked = spaced(holding, min(len(holding), max(share, count - len(moving))))
+    picked += spaced(moving, count - len(picked))
+    return sorted(picked, key=found.index)
+
+
+def spaced(items, count):
+    if count <= 0 or not items:
+        return []
+    step = len(items) / count
+    return [items[int(number * step)] for number in range(count)]
+
+
+def pulse_times(slew, vdd, load):
+    length = slew / 0.6 + 0.5e-9 + 15e-9 * load * (1.8 / vdd) ** 2
+    first = 0.1e-9 + slew / 1.2
+    return [first + number * length for number in range(4)], length
+
+
+def circuit(cell, ports, pin, side_list, corner, netlist):
+    params = {"slew": "100p", "load": "1f", "before": "0", "after": "1"}
+    params |= {f"t{number}": f"{number + 1}n" for number in range(4)}
+    lines = [deck.header(f"{cell.name} pin {pin}", corner, netlist, params)]
+    for number, (side, _) in enumerate(side_list):
+        tag = f"c{number}"
+        nets = {port: f"{tag}_{port.lower()}" for port in cell.inputs + (cell.output,)}
+        nets.update(VPWR=f"{tag}_vpwr", VPB=f"{tag}_vpwr", VGND="0", VNB="0")
+        lines.append(deck.instance(tag, cell.name, ports, nets))
+        lines.append(f"v{tag}_vpwr {tag}_vpwr 0 {{vdd}}")
+        for name, level in side.items():
+            if name != pin:
+                lines.append(f"v{tag}_{name.lower()} {nets[name]} 0 {{{level}*vdd}}")
+        if cell.flop:
+            # the flop's state is not a DC point, so its pin pulses twice and the second pulse counts
+            points = ["0 0"]
+            for number_, level in enumerate((1, 0, 1, 0)):
+                points += [f"{{t{number_}-slew/1.2}} {{{1 - level}*vdd}}", f"{{t{number_}+slew/1.2}} {{{level}*vdd}}"]
+        else:
+            points = ["0 {before*vdd}", "{t0-slew/1.2} {before*vdd}", "{t0+slew/1.2} {after*vdd}"]
+        lines.append(f"v{tag}_{pin.lower()} {nets[pin]} 0 pwl({' '.join(points)})")
+        if pin != cell.output:
+            lines.append(f"c{tag}_load {nets[cell.output]} 0 {{load}}")
+    lines += [".end", ""]
+    return "\n".join(lines)
+
+
+def measure_slew(session, cell, pin, side_list, corner, slew, load, run):
+    """Charge from the pin's source and energy from the supply, for a rise and a fall of the pin. A
+    combinational cell takes each edge in its own run from its DC point."""
+    vdd = corner.vdd
+    centres, length = pulse_times(slew, vdd, load)
+    if cell.flop:
+        # one run: the pin's second pulse, rising then falling
+        runs = [(None, [(2, "rise"), (3, "fall")])]
+    else:
+        runs = [((0, 1), [(0, "rise")]), ((1, 0), [(0, "fall")])]
+    text, names = "", []
+    for levels, edges in runs:
+        lines, run_names = [], []
+        for edge, out in edges:
+            start = centres[edge] - slew / 1.2
+            end = start + length
+            for number, _ in enumerate(side_list):
+                tag = f"c{number}"
+                name = f"{tag}_{out}_{run}"
+                lines += [
+                    f"meas tran q{name} integ i(v{tag}_{pin.lower()}) from={deck.seconds(start)} to={deck.seconds(end)}",
+                    f"meas tran e{name} integ i(v{tag}_vpwr) from={deck.seconds(start)} to={deck.seconds(end)}",
+                    f"meas tran l{name} avg i(v{tag}_vpwr) from={deck.seconds(end - 0.1e-9)} to={deck.seconds(end)}",
+                    f"meas tran p{name} find v({tag}_{pin.lower()}) at={deck.seconds(end - 1e-12)}",
+                ]
+                run_names += [f"q{name}", f"e{name}", f"l{name}", f"p{name}"]
+        alters = [f"alterparam slew={deck.seconds(slew)}", f"alterparam load={load:g}p"]
+        alters += [f"alterparam t{index}={deck.seconds(centre)}" for index, centre in enumerate(centres)]
+        if levels is not None:
+            alters += [f"alterparam before={levels[0]}", f"alterparam after={levels[1]}"]
+        text += session.run("\n".join([*alters, "reset", deck.transient(end), *lines, deck.echo(run_names),
+                                       "destroy all"]))
+        names += run_names
+    values = read_values(text, names, f"{session.folder} slew {slew}")
+    figures = []
+    for number, _ in enumerate(side_list):
+        tag = f"c{number}"
+        figure = {}
+        for out, level in (("rise", 1), ("fall", 0)):
+            name = f"{tag}_{out}_{run}"
+            if abs(values[f"p{name}"] - level * vdd) > SETTLED * vdd:
+                raise PinError(f"{session.folder}: {pin} did not reach {level * vdd:g} V")
+            charge = -values[f"q{name}"] if out == "rise" else values[f"q{name}"]
+            energy = -vdd * values[f"e{name}"] - (-vdd * values[f"l{name}"] * length)
+            figure[out] = (charge / vdd, energy)
+        figures.append(figure)
+    return figures
+
+
+def characterise(cell, pin, ports, corner, netlist, folder):
+    """Capacitance at the middle slew, averaged over every state, and the pin's own energy at three slews
+    in the states where the output holds."""
+    side_list = pin_states(cell, pin)
+    slews = cell.slews(pin)
+    chosen = (slews[0], slews[len(slews) // 2], slews[-1])
+    load = cell.loads[0]
+    by_slew = []
+    with Session(pathlib.Path(folder), circuit(cell, ports, pin, side_list, corner, netlist)) as session:
+        for number, slew in enumerate(chosen):
+            by_slew.append(measure_slew(session, cell, pin, side_list, corner, slew * 1e-9, load, f"s{number}"))
+    middle = by_slew[1]
+    result = PinFigures(pin, slews=chosen)
+    result.rise_capacitance = sum(figure["rise"][0] for figure in middle) / len(middle)
+    result.fall_capacitance = sum(figure["fall"][0] for figure in middle) / len(middle)
+    if pin == cell.output:
+        return result
+    holding = [number for number, (_, holds) in enumerate(side_list) if holds]
+    if not holding:
+        raise PinError(f"{cell.name}: the output moves with {pin} in every state")
+    tables = {number: {out: [by_slew[index][number][out][1] for index in range(len(chosen))]
+                       for out in ("rise", "fall")} for number in holding}
+    sums = [tables[number]["rise"][1] + tables[number]["fall"][1] for number in holding]
+    spread = max(sums) / min(sums) if min(sums) > 0 else float("inf")
+    if spread <= SHARED_RATIO:
+        shared = {out: [sum(tables[number][out][index] for number in holding) / len(holding)
+                        for index in range(len(chosen))] for out in ("rise", "fall")}
+        result.energy = [(None, shared)]
+    else:
+        result.energy = [(condition({name: level for name, level in side_list[number][0].items() if name != pin}),
+                          tables[number]) for number in holding]
+    return result
+
+
+# leakage
+
+def leakage_states(cell):
+    if cell.flop:
+        return [{cell.clock: clock, cell.next_state: data, cell.output: stored}
+                for clock in (0, 1) for data in (0, 1) for stored in (0, 1)]
+    return list(states(list(cell.inputs)))
+
+
+def leakage(cell, ports, corner, netlist, folder):
+    """Supply current in each static state at DC, as power (W), with its Liberty 'when'.
+
+    A flop's stored nodes float in some states, and DC would lose them, so each
+    such node is held at its level by a source of its own, whose current is not
+    the supply's."""
+    from char.logic import Function
+    vdd = corner.vdd
+    nets = {port: port.lower() for port in ports}
+    nets.update(VPWR="vpwr", VPB="vpwr", VGND="0", VNB="0")
+    lines = [deck.header(f"{cell.name} leakage", corner, netlist, {}), deck.instance("1", cell.name, ports, nets),
+             "vvpwr vpwr 0 {vdd}"]
+    lines += [f"v{pin.lower()} {nets[pin]} 0 0" for pin in cell.inputs]
+    for node, _, _ in cell.held:
+        lines += [f"vhold_{node} hold_{node} 0 0", f"rhold_{node} hold_{node} x1.{node} 1e15"]
+    found = []
+    with Session(pathlib.Path(folder), "\n".join(lines + [".end", ""])) as session:
+        for number, state in enumerate(leakage_states(cell)):
+            alters = [f"alter v{pin.lower()} dc={state[pin] * vdd:g}" for pin in cell.inputs]
+            for node, floats, level in cell.held:
+                held = Function(floats).value(state)
+                alters += [f"alter vhold_{node} dc={Function(level).value(state) * vdd:g}",
+                           f"alter rhold_{node} = {1 if held else 1e15:g}"]
+            names = [f"l{number}", f"q{number}"]
+            text = session.run("\n".join([*alters, "op", f"let l{number} = i(vvpwr)",
+                                          f"let q{number} = v({nets[cell.output]})", deck.echo(names), "destroy all"]))
+            values = read_values(text, names, f"{session.folder} state {condition(state)}")
+            expected = state[cell.output] if cell.flop else cell.logic().value(state)
+            if cell.three_state and cell.disabled().value(state):
+                expected = None
+            if expected is not None and abs(values[f"q{number}"] - expected * vdd) > 0.1 * vdd:
+                raise PinError(f"{folder}: {cell.output} is at {values[f'q{number}']:.3f} V at DC in state "
+                               f"{condition(state)}")
+            found.append((condition(state), -vdd * values[f"l{number}"]))
+    return found
