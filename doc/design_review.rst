@@ -13,9 +13,10 @@ them. The C rows come from one fresh reviewer of the same kind, who read the
 change to a single row of poly contacts before it was built. The G rows were
 found while building that channel. The M rows come from one fresh reviewer
 of the same kind, who read the change that puts every input of at_mux4_2 on
-a gate and ran schematic decks in ngspice where a case needed figures. Work
-that changes the architecture is read by one fresh reviewer of the same kind
-before it is built.
+a gate and ran schematic decks in ngspice where a case needed figures. The H
+rows were found while building the characteriser. Work that changes the
+architecture is read by one fresh reviewer of the same kind before it is
+built.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +146,8 @@ before it is built.
        The block uses the committed Liberty and runs alongside
        characterisation, and ``.ci/run`` is timed pinned to two cores.
      - The two-core timing of ``.ci/run`` is recorded in ``README.md``.
-       Characterisation and the block are not built yet (issues 6 and 7).
+       ``make liberty`` took 18.6 core-minutes for both corners
+       (``doc/characterisation.rst``). The block is not built yet (issue 7).
    * - DR-13
      - high
      - In a schematic sketch a 1.0 um M2 to M4 stack fails capture with CLK
@@ -160,8 +162,11 @@ before it is built.
      - The spec rows overlap_capture, overlap_race and overlap_m67 in the
        whole signoff run, from ``benches/overlap`` at tt and ss over CLK
        slews of 20 to 300 ps (``doc/overlap.rst``). The stack is two fingers
-       of 0.65 um and the inverter NMOS 1.6 um long. The hold constraint
-       and the block's slew check come with issues 6 and 7.
+       of 0.65 um and the inverter NMOS 1.6 um long. The Liberty's CLK
+       index and ``max_transition`` come from the study's range, and its
+       hold is no less than TOV (``tests/test_char.py``,
+       ``tests/test_char_figures.py``). The block's slew check comes with
+       issue 7.
    * - DR-14
      - medium
      - Five faults that each rebuild the whole library in a copy take about
@@ -217,9 +222,9 @@ before it is built.
        the Liberty CLK-to-Q.
      - A setup or hold point also fails when its CLK-to-Q is more than 10%
        above the early-data CLK-to-Q at the same slew and load.
-     - Not built yet. The characterisation issue (6) adds it, and until then
-       ``attest-rows:r2:setup_counts_late_q`` stands in
-       ``signoff/pending``.
+     - ``char.flop.captured``, with values just inside and past the band and
+       the 10% in ``tests/test_char.py``, and signoff's arcs check of setup
+       at one grid point in the whole signoff run.
    * - R2-5
      - high
      - ``make lib`` in CI copied fresh views over the committed ones before
@@ -521,3 +526,54 @@ before it is built.
        timed on two cores.
      - The README's CI table, from runs of the final commit on 8 cores and
        pinned to 2 cores.
+   * - H-1
+     - high
+     - The first input-pin energies pulsed each pin twice and counted the
+       second pulse. A DC start also charges internal nodes that the first
+       pulse leaves charged, so at_mux2i_1's A1 energy (rise plus fall) in
+       state A0 and not S came out as -0.18 fJ where signoff's runs from DC
+       give 2.1 fJ. From DC, char now gives 1.76 fJ.
+     - Each edge of a combinational cell runs on its own from its DC point,
+       for arcs and pins alike. Only the flop, whose stored state is no DC
+       point, is still pulsed twice.
+     - signoff's arcs check of energy in the whole signoff run, and
+       ``tests/test_char_figures.py``.
+   * - H-2
+     - high
+     - With both edges of an arc in one transient, the second started from
+       the first one's end state. at_mux4_2's S1 to X rise at 50 ps and
+       0.5 fF came out as 160.8 ps where a run from DC of its slowest side
+       state gives 174 ps (7.6% short).
+     - As H-1: every edge starts from its DC point.
+     - signoff's arcs check of delays and slews in the whole signoff run.
+   * - H-3
+     - high
+     - Leakage of the flop averaged over 0.5 ns of a held state came out at
+       up to 250 nW at ss, where DC gives 81 pW. Stack nodes charge through
+       subthreshold currents for tens of ns after each move.
+     - Leakage is taken at DC in every state, and the flop's floating QI
+       and V1 are held at their levels by sources of their own.
+     - signoff's arcs check of leakage in the states that DC keeps, and
+       ``tests/test_char_figures.py``.
+   * - H-4
+     - medium
+     - Loading the combined section took 7 s of every 7.5 s process, and
+       running every side state over the whole grid put at_mux4_2's S arcs
+       at 300 s each. tt alone took 24.8 core-minutes against the plan's 20
+       for both corners.
+     - The decks load the section's MOSFET files only, which gave the same
+       delay and energy to every printed digit, and arcs with more than two
+       side states are screened at five grid points. Both corners now take
+       18.6 core-minutes.
+     - ``doc/characterisation.rst`` (cost of the run), and signoff's arcs
+       check, which simulates every side state, in the whole signoff run.
+   * - H-5
+     - medium
+     - With hold no less than TOV, signoff's arcs check found the flop
+       working 30% short of the table's hold (114.9 ps against 164.1 ps at
+       CLK 100 ps, D 10 ps, tt), because the bisected hold is lower.
+     - The hold carries the race margin as DR-13 asks, and the signoff
+       configuration declares it in ``[models] differs.hold``, so signoff
+       prints it and does not compare it.
+     - ``tests/test_char_figures.py`` (the table against TOV and against
+       the bisected threshold in a second simulation).

@@ -1,0 +1,233 @@
+Characterisation
+================
+
+``char`` writes the Liberty files ``lib/at_sc_tt.lib`` and
+``lib/at_sc_ss.lib`` from the netlists that ``signoff extract`` writes into
+``build/extracted/``, and ``cellgen.verilog`` writes ``lib/CELL.v`` from the
+tt file. ``make liberty`` runs both into ``build/views/``, and ``make views``
+copies them into ``lib/``. The signoff configuration names the committed files
+as the corners' libraries and compares them with the rebuilt ones in its
+``rebuilt`` check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - File
+   * - tt
+     - tt
+     - 1.80 V
+     - 25 C
+     - ``lib/at_sc_tt.lib``
+   * - ss
+     - ss
+     - 1.60 V
+     - 100 C
+     - ``lib/at_sc_ss.lib``
+
+``python -m char --corner sf --out FILE`` also runs the sf corner, which no
+committed file holds.
+
+How a corner is run
+-------------------
+
+Each job is one ngspice process on one thread in its own run folder under
+``build/char/CORNER/CELL/JOB``. Python drives it through a pipe, so the models
+load once and the process loops over the job's whole grid with ``alterparam``
+and ``reset``. The jobs of a corner are spread over the cores (``--jobs``,
+all cores by default), and ``build/char/CORNER/cost.txt`` gives the ngspice
+CPU time and each job's time. The jobs are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Job
+     - Figures
+   * - ``arc_PIN``
+     - delay, slew and internal energy of the output from PIN, 7 x 7
+   * - ``disable_TE``
+     - at_einvp_1's three-state disable delay
+   * - ``clock_CLK``
+     - at_dfxtp_ov_1's CLK-to-Q, slew and energy, 7 x 7
+   * - ``constraint_D_KIND_EDGE``
+     - setup or hold of D's rise or fall against CLK, 3 x 3
+   * - ``pin_PIN``
+     - rise and fall capacitance, and the pin's own energy
+   * - ``leakage``
+     - supply power in every static state
+
+The decks load the MOSFET part of the corner's section of
+``libs.tech/combined/sky130.lib.spice``: the section's parameters and its
+``continuous/parameters_*``, ``models_global`` and ``models_fet`` files. The
+extracted netlists hold no other device, and the rest of the section (bipolars,
+resistors, capacitors and the legacy corner files) took about 7 s of each
+7.5 s load. An at_einvp_1 delay and supply integral came out the same to all
+printed digits with the whole section and with this part (103.2442 ps and
+0.300655 fC).
+
+Transients use a 10 ps maximum step (DR-12), inputs are straight ramps whose
+full length is the 20-80% slew over 0.6, delays are taken at 50% and slews
+from 20% to 80%, which are the thresholds the Liberty header states.
+
+Tables
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Index
+     - Points
+   * - input slew (ns)
+     - 0.01, 0.025, 0.05, 0.1, 0.25, 0.6, 1.5
+   * - at_dfxtp_ov_1 CLK slew (ns)
+     - 0.02, 0.035, 0.05, 0.075, 0.1, 0.2, 0.3
+   * - load (pF)
+     - 7 points from 0.0005 in equal ratios up to the cell's
+       ``max_capacitance``: 0.075 (at_einvp_1), 0.07 (at_mux2i_1), 0.15
+       (at_mux4_2) and 0.13 (at_dfxtp_ov_1)
+   * - setup and hold, D slew by CLK slew (ns)
+     - 0.01, 0.25, 1.5 by 0.02, 0.1, 0.3
+
+The CLK index of at_dfxtp_ov_1 spans the slew range of the overlap study
+(``doc/overlap.rst``), 20 to 300 ps, and ``max_transition`` on CLK is 0.3 ns,
+because the window's bounds are shown only inside that range (DR-13). The
+block checks every flop's CLK slew against it in OpenSTA.
+
+Definitions
+-----------
+
+Delay and slew
+   A combinational arc is simulated in every side state, the states of the
+   other inputs in which the output follows the pin. Each input edge runs on
+   its own from its DC operating point, and the table holds the slowest side
+   state at every point. An arc with more than two side states is screened
+   first at five points of its grid (the four corners and the middle), and
+   the grid is run on the fewest side states that come within 0.5% (or
+   0.2 ps) of the slowest at every screened point. at_mux4_2's S0 arc, for
+   example, keeps 3 of its 16 side states. A three-state enable arc starts
+   with the output at the other rail.
+
+Window
+   Each edge's window is the input ramp plus a settling time taken from the
+   point before it in the same row, 1.3 times its delay plus 3.5 output
+   slews, grown with the load. An output that ends further than 1% of VDD from
+   its rail doubles the window, up to three times, and then the job fails.
+
+Internal energy
+   Energy from VPWR (VPB is tied to it) in the edge's window, less leakage
+   over the window, and for a rising output less the load's share, C times
+   VDD times the output's change. Output tables are the mean over the side
+   states that the grid runs, scaled by the mean of every side state over
+   theirs at the screened middle point.
+
+Pin energy and capacitance
+   Each input pin rises and falls from its DC point (the flop's pins pulse
+   twice and the second pulse counts, because its stored state is not a DC
+   point). Capacitance is the charge that the pin's source gives over the
+   swing, at the middle slew, averaged over the states of the other inputs,
+   at most eight of them sampled evenly. The pin's own energy is taken in the
+   states where the output holds, as one table when all of them agree within
+   1.25 and as one ``when`` group per state otherwise. at_einvp_1's Z
+   capacitance is taken with TE low.
+
+Leakage
+   Supply power at DC in every state of the inputs (and of Q for the flop),
+   one ``leakage_power`` group each, and their mean as
+   ``cell_leakage_power``. The flop's QI while CLK is low and V1 while CLK is
+   high float, so each is held at its level by a source of its own whose
+   current is not counted.
+
+Three-state disable
+   Z is held at VDD/2 by a source, and the delay runs from TE at 50% until
+   the current that the cell drives into that source falls to 10% of its
+   enabled value. ``cell_rise`` is for an output that was low and
+   ``cell_fall`` for one that was high. The figure does not depend on the
+   load, so each row repeats one value, and the transitions are 0. signoff
+   does not simulate these arcs, and ``tests/test_char_figures.py`` checks
+   them.
+
+Setup and hold
+   Bisection on a 1 ps grid between a D edge far from CLK, which must pass,
+   and one past it, which must fail, with the lightest load on Q (R2-3). A
+   trial fails when Q ends more than 10% of VDD from the value it should
+   capture, or when its CLK-to-Q is more than 10% above that of the far
+   edge at the same slews (R2-4). Setup is the least passing offset before
+   CLK, hold the least passing offset after it.
+
+Hold and the race margin
+   at_dfxtp_ov_1's Liberty hold is no less than TOV, CLK at 50% to CLKB at
+   50%, measured in the same run. The flop can race only while both clocks
+   are high, so with this hold OpenSTA's hold slack on a flop-to-flop path is
+   TCL + TCOMB - TOV less the skew, the conservative race bound of
+   ``doc/overlap.rst``. The bisected hold lies below it wherever a fast D edge
+   meets the window: at CLK 100 ps and D 10 ps the falling-D hold is
+   bisected at 72 ps at tt, and TOV is 164 ps. The signoff configuration
+   therefore sets ``[models] differs.hold``, so signoff prints the holds and
+   does not compare them, and ``tests/test_char_figures.py`` checks the
+   table against TOV and the bisected threshold.
+
+Cost
+----
+
+``make liberty`` on commit f7d2f00 with the CLK index taken from the overlap
+study (the tables are the same to every digit), on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Jobs
+     - ngspice CPU (core-minutes)
+     - Wall time on 8 workers
+   * - tt
+     - 35
+     - 8.4
+     - 2.0 minutes
+   * - ss
+     - 35
+     - 10.2
+     - 2.3 minutes
+
+The two corners take 18.6 core-minutes, inside the plan's 20 for the first
+four cells. at_mux4_2's six arcs take about 60% of the jobs' time (S0 alone 99 s at tt
+and 118 s at ss), and the Verilog writer takes under a second. The first
+version of ``char`` loaded the whole combined section in every process and
+ran every side state over the whole grid, which took 24.8 core-minutes at
+tt alone.
+
+Results
+-------
+
+The specify delays in ``lib/CELL.v`` are the tt tables at 0.1 ns and
+0.01 pF, and give the cells' speed at a glance (ns, rise then fall):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - tt delay
+   * - at_einvp_1
+     - A to Z
+     - 0.166, 0.082
+   * - at_einvp_1
+     - TE to Z, enable and disable
+     - 0.188, 0.079 (to 1 and 0), 0.012, 0.136 (from 0 and 1)
+   * - at_mux2i_1
+     - A0 or A1 to Y, S to Y
+     - 0.313, 0.135 and 0.351, 0.204
+   * - at_mux4_2
+     - A0 to A3 to X, S0 and S1 to X
+     - 0.253 to 0.255, 0.350 to 0.364; 0.319, 0.377 and 0.247, 0.272
+   * - at_dfxtp_ov_1
+     - CLK to Q
+     - 0.301, 0.416
+
+at_dfxtp_ov_1's CLK pin is 12.6 fF at tt, about seven times the kit's
+dfxtp_1 (1.8 fF). The clock inverter's NMOS gate, 0.42 by 1.6 um, sets TOV
+and is most of it, so a clock tree drives fewer of these flops per buffer.
+The worst setup is 0.581 ns and the worst hold 0.673 ns at tt, both with D
+at 1.5 ns. The mean leakage is 9 to 84 pW per cell at tt.

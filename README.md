@@ -7,11 +7,11 @@ attest-rows is a small SKY130 standard-cell library (the `at_` cells) together w
 On a fresh machine two commands do all of the set-up:
 
 ```
-make signoff    # venvs, every cell from source, extraction, and the whole sign-off
+make signoff    # venvs, every cell from source, extraction, Liberty and Verilog, and the whole sign-off
 make test       # the tests (pytest)
 ```
 
-The project needs these tools on the machine: GNU make, Python 3.10 or later, Magic, Netgen, ngspice, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT` (both must be set), and `signoff`, the sign-off command. `signoff run signoff/at_sc.toml` ends with one verdict line. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the list of what is not built or not met yet.
+The project needs these tools on the machine: GNU make, Python 3.10 or later, Magic, Netgen, ngspice, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT` (both must be set), and `signoff`, the sign-off command. `signoff run signoff/at_sc.toml` ends with one verdict line. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the list of what is not built or not met yet.
 
 The Makefile makes two venvs: `.venv` for our packages (gdstk, klayout, networkx, numpy, pytest) and `.venv-hdl21` for the netlists (hdl21 and sky130-hdl21 7.0.0). If Hdl21 stops being served, the netlists can be written as plain Python with the same device names.
 
@@ -36,10 +36,13 @@ Each finding is one line with the check, the rule, the cell, the layer, the shap
 | drawing | `python -m cellgen.draw cells/sticks/CELL.stick` | `build/raw/CELL.gds` |
 | Magic | `cellgen/magic/import.tcl` | `lib/CELL.mag`, `lib/CELL.gds` (not committed) |
 | LEF | `python -m cellgen.lef lib/CELL.gds` | `build/views/CELL.lef`, committed as `lib/CELL.lef` |
+| extraction | `signoff extract signoff/at_sc.toml CELL` (`make extract`) | `build/extracted/CELL.spice` |
+| Liberty | `python -m char --corner tt --out build/views/at_sc_tt.lib` (`make liberty`, tt and ss) | `build/views/at_sc_CORNER.lib`, committed in `lib/` |
+| Verilog | `python -m cellgen.verilog build/views/at_sc_tt.lib --out build/views` | `build/views/CELL.v`, committed as `lib/CELL.v` |
 
 `make lib` writes only under `build/` and the uncommitted layouts in `lib/`. The layout is drawn from the committed stick file, so it is decided by committed text. `make views` is the developers' command that copies regenerated schematics, stick files and views into the committed folders. CI never runs it, so a stale committed file fails the tests (`tests/test_committed.py`) or signoff's `rebuilt` check.
 
-The row template, the kit's layer numbers and the rule values live in `attest_rows/kit.py`, which the generator imports, and the channel's y positions and routing levels in `cellgen/channel.py`. The stick step searches in one process per core (`ROUTE_JOBS=N` caps it). The cells and their template are described in `doc/cells.rst`, the overlap flop at_dfxtp_ov_1 and its window in `doc/overlap.rst`, and the project's design-review table is `doc/design_review.rst`.
+The row template, the kit's layer numbers and the rule values live in `attest_rows/kit.py`, which the generator imports, and the channel's y positions and routing levels in `cellgen/channel.py`. The stick step searches in one process per core (`ROUTE_JOBS=N` caps it). The cells and their template are described in `doc/cells.rst`, the overlap flop at_dfxtp_ov_1 and its window in `doc/overlap.rst`, the characterisation and its cost in `doc/characterisation.rst`, and the project's design-review table is `doc/design_review.rst`.
 
 More targets serve the designer:
 
@@ -55,7 +58,7 @@ More targets serve the designer:
 
 ## CI
 
-`.ci/run` builds the library from a clean clone, extracts it, runs `make test` and the whole `signoff run`, prints `signoff/pending`, and fails when the sign-off says FAIL.
+`.ci/run` builds the library from a clean clone, extracts it, characterises it (`make liberty`), runs `make test` and the whole `signoff run`, prints `signoff/pending`, and fails when the sign-off says FAIL.
 
 Both runs below were made on a clean clone of commit e324f98, with an empty HOME, one after the other on the same 8-core machine; the commits after it change only text. The cells step holds the stick step of every cell, which searches placements in one process per core, and the stick steps of at_dfxtp_ov_1 and at_mux4_2 take most of it. Timed alone, pinned to two other cores while the two-core run went on, each of those two takes about 9 minutes (17 and 18 core-minutes) and writes the same stick file as on 8 cores. The tests run the stick step again for at_einvp_1 and at_mux2i_1, the placement run of `make rows`, the overlap bench at tt and the comparison bench.
 
