@@ -10,7 +10,10 @@ from cellgen.liberty import LibertyError
 
 # Every delay is the entry of the cell_rise or cell_fall table at the index_1 point
 # nearest 0.1 ns (input slew) and the index_2 point nearest 0.01 pF (output load),
-# written in ns and rounded to 1 ps.
+# written in ns and rounded to 1 ps. A setup or hold is the greater of the rise and
+# fall constraint entries at the points nearest 0.1 ns of data slew and of clock
+# slew, because the worst entry of a whole table (a 1.5 ns data edge) would put
+# every flop-to-flop path of a simulation into violation.
 SLEW = 0.1
 LOAD = 0.01
 
@@ -187,8 +190,9 @@ def delay(timing, kind, scales):
     return table.values[row][column] * time_scale
 
 
-def greatest(timing, scales):
-    """Greatest entry of a constraint group's rise and fall tables, in ns."""
+def constraint(timing, scales):
+    """A setup or hold in ns: the greater of the rise and fall tables' entries at the points nearest SLEW
+    of the constrained pin (index_1) and of the clock (index_2)."""
     entries = []
     for kind in ("rise_constraint", "fall_constraint"):
         groups = timing.children(kind)
@@ -196,7 +200,10 @@ def greatest(timing, scales):
             source = timing.get("related_pin")
             check = timing.get("timing_type")
             raise timing.error(f"{check} group from {source} has {len(groups)} {kind} tables, expected one")
-        entries.extend(liberty.table(groups[0]).entries())
+        table = liberty.table(groups[0])
+        row = nearest(table.index_1, SLEW / scales[0]) if table.index_1 else 0
+        column = nearest(table.index_2, SLEW / scales[0]) if table.index_2 else 0
+        entries.append(table.values[row][column])
     return max(entries) * scales[0]
 
 
@@ -413,8 +420,8 @@ class Cell:
         for edge, suffix in (("posedge", "rising"), ("negedge", "falling")):
             setup = kinds.get(f"setup_{suffix}")
             hold = kinds.get(f"hold_{suffix}")
-            setup = max(greatest(timing, self.scales) for timing in setup) if setup else None
-            hold = max(greatest(timing, self.scales) for timing in hold) if hold else None
+            setup = max(constraint(timing, self.scales) for timing in setup) if setup else None
+            hold = max(constraint(timing, self.scales) for timing in hold) if hold else None
             if setup is not None and hold is not None:
                 lines.append(f"        $setuphold ({edge} {clock}, {data}, {ns(setup)}, {ns(hold)}, notifier);")
             elif setup is not None:

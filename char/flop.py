@@ -261,5 +261,27 @@ def constraint(cell, ports, corner, netlist, folder, kind, edge):
                 overlaps[column] = overlap if overlaps[column] is None else max(overlaps[column], overlap)
                 # the hold carries the race margin: no less than the overlap TOV
                 values[row][column] = max(value, overlap) if kind == "hold" else value
+            middles = []
+            for column in range(len(CONSTRAINT_CLOCK_SLEWS) - 1):
+                clock_slew = (CONSTRAINT_CLOCK_SLEWS[column] + CONSTRAINT_CLOCK_SLEWS[column + 1]) / 2
+                value, overlap = trials.point(clock_slew * 1e-9, data_slew * 1e-9)
+                middles.append(max(value, overlap) if kind == "hold" else value)
+            values[row] = envelope(values[row], middles)
     return Constraint(kind, edge, CONSTRAINT_DATA_SLEWS, CONSTRAINT_CLOCK_SLEWS, values, bisected, overlaps,
                       trials.count)
+
+
+def envelope(row, middles):
+    """A row of a constraint table raised where needed, so that linear interpolation at the middle of
+    each CLK interval is no less than the constraint found there. The lower end of the interval takes the
+    whole raise, and later intervals see the raised value."""
+    row = list(row)
+    for column, middle in enumerate(middles):
+        short = middle - (row[column] + row[column + 1]) / 2
+        if short > 0:
+            lower = column if row[column] <= row[column + 1] else column + 1
+            row[lower] += 2 * short
+    for column, middle in enumerate(middles):
+        if (row[column] + row[column + 1]) / 2 < middle - 1e-15:
+            raise FlopError(f"a raised constraint row still interpolates below {middle * 1e12:.1f} ps")
+    return row

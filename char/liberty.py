@@ -28,6 +28,8 @@ TEMPLATES = '''  lu_table_template ("delay_template") {
   }
 '''
 
+MAX_OUTPUT_TRANSITION = 1.5
+
 PG_PINS = (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None), ("VPB", "nwell", None),
            ("VPWR", "primary_power", "VPB"))
 
@@ -174,6 +176,23 @@ def energy_lines(related, slews, loads, tables):
     return lines
 
 
+def max_capacitance(loads, tables, limit=MAX_OUTPUT_TRANSITION):
+    """The greatest load at which no output transition of any arc and input slew exceeds limit (ns), by
+    linear interpolation between load points; the top load where none does."""
+    best = loads[-1]
+    for table_rows in tables:
+        for row in table_rows:
+            for column in range(1, len(loads)):
+                low, high = row[column - 1] * 1e9, row[column] * 1e9
+                if high > limit:
+                    if low > limit:
+                        raise ValueError(f"a transition of {low:.3f} ns passes {limit} ns at the lightest loads")
+                    share = (limit - low) / (high - low)
+                    best = min(best, loads[column - 1] + share * (loads[column] - loads[column - 1]))
+                    break
+    return best
+
+
 def output_pin(cell, arcs, clock, pin_figures):
     lines = [f'    pin ("{cell.output}") {{', "      direction : output;"]
     if cell.flop:
@@ -186,7 +205,10 @@ def output_pin(cell, arcs, clock, pin_figures):
         rise, fall = figures.rise_capacitance * 1e12, figures.fall_capacitance * 1e12
         lines += [f"      capacitance : {number((rise + fall) / 2)};", f"      rise_capacitance : {number(rise)};",
                   f"      fall_capacitance : {number(fall)};"]
-    lines += [f"      max_capacitance : {number(cell.loads[-1])};", f"      max_transition : {number(1.5)};",
+    slews = [arc.tables[(kind, out)] for arc in list(arcs) + ([clock] if clock else [])
+             for kind, out in (("slew", "rise"), ("slew", "fall")) if (kind, out) in arc.tables]
+    lines += [f"      max_capacitance : {number(max_capacitance(cell.loads, slews), 4)};",
+              f"      max_transition : {number(MAX_OUTPUT_TRANSITION)};",
               '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
     if clock is not None:
         lines += energy_lines(cell.clock, clock.slews, clock.loads, clock.tables)

@@ -27,9 +27,9 @@ class PinFigures:
     energy: list = None                 # [(when or None, {"rise": [J per slew], "fall": [...]})]
 
 
-def pin_states(cell, pin):
-    """Every state of the other inputs, and whether the output holds while pin toggles.
-    For the three-state output itself, the states in which it is off."""
+def pin_states(cell, pin, sampled=True):
+    """Every state of the other inputs, and whether the output holds while pin toggles, as an even sample
+    where sampled. For the three-state output itself, the states in which it is off."""
     if pin == cell.output:
         disabled = cell.disabled()
         return [(side, True) for side in states(list(cell.inputs)) if disabled.value(side)]
@@ -44,7 +44,7 @@ def pin_states(cell, pin):
             off = disabled is not None and disabled.value(low) and disabled.value(high)
             holds = off or cell.logic().value(low) == cell.logic().value(high)
         found.append((side, holds))
-    return sample(found)
+    return sample(found) if sampled else found
 
 
 def sample(found, count=SAMPLED):
@@ -72,9 +72,13 @@ def pulse_times(slew, vdd, load):
     return [first + number * length for number in range(4)], length
 
 
-def circuit(cell, ports, pin, side_list, corner, netlist):
+def circuit(cell, ports, pin, side_list, corner, netlist, movable=False):
+    """One copy for each state of side_list; where movable, the other inputs' levels are parameters
+    side_NAME (0 or 1), which alterparam can change before each reset."""
     params = {"slew": "100p", "load": "1f", "before": "0", "after": "1"}
     params |= {f"t{number}": f"{number + 1}n" for number in range(4)}
+    if movable:
+        params |= {f"side_{name.lower()}": str(level) for name, level in side_list[0][0].items()}
     lines = [deck.header(f"{cell.name} pin {pin}", corner, netlist, params)]
     for number, (side, _) in enumerate(side_list):
         tag = f"c{number}"
@@ -84,7 +88,8 @@ def circuit(cell, ports, pin, side_list, corner, netlist):
         lines.append(f"v{tag}_vpwr {tag}_vpwr 0 {{vdd}}")
         for name, level in side.items():
             if name != pin:
-                lines.append(f"v{tag}_{name.lower()} {nets[name]} 0 {{{level}*vdd}}")
+                value = f"side_{name.lower()}" if movable else level
+                lines.append(f"v{tag}_{name.lower()} {nets[name]} 0 {{{value}*vdd}}")
         if cell.flop:
             # the flop's state is not a DC point, so its pin pulses twice and the second pulse counts
             points = ["0 0"]
@@ -170,16 +175,38 @@ def characterise(cell, pin, ports, corner, netlist, folder):
         raise PinError(f"{cell.name}: the output moves with {pin} in every state")
     tables = {number: {out: [by_slew[index][number][out][1] for index in range(len(chosen))]
                        for out in ("rise", "fall")} for number in holding}
-    sums = [tables[number]["rise"][1] + tables[number]["fall"][1] for number in holding]
+    states_used = {number: side_list[number][0] for number in holding}
+    if not cell.flop:
+        tables, states_used = every_state(cell, pin, ports, corner, netlist, folder, chosen, load, tables)
+    sums = [table["rise"][1] + table["fall"][1] for table in tables.values()]
     spread = max(sums) / min(sums) if min(sums) > 0 else float("inf")
     if spread <= SHARED_RATIO:
-        shared = {out: [sum(tables[number][out][index] for number in holding) / len(holding)
+        shared = {out: [sum(table[out][index] for table in tables.values()) / len(tables)
                         for index in range(len(chosen))] for out in ("rise", "fall")}
         result.energy = [(None, shared)]
     else:
-        result.energy = [(condition({name: level for name, level in side_list[number][0].items() if name != pin}),
-                          tables[number]) for number in holding]
+        result.energy = [(condition({name: level for name, level in states_used[key].items() if name != pin}),
+                          tables[key]) for key in tables]
     return result
+
+
+def every_state(cell, pin, ports, corner, netlist, folder, chosen, load, sampled):
+    """The pin's own energy in every state where the output holds, at the middle slew, in one copy whose
+    other inputs are moved between runs. The other two slews take the sampled states' mean change from
+    the middle slew, which is nearly the same in every state."""
+    holding = [side for side, holds in pin_states(cell, pin, sampled=False) if holds]
+    offsets = {out: [sum(table[out][index] - table[out][1] for table in sampled.values()) / len(sampled)
+                     for index in range(len(chosen))] for out in ("rise", "fall")}
+    tables = {}
+    first = [(holding[0], True)]
+    deck_text = circuit(cell, ports, pin, first, corner, netlist, movable=True)
+    with Session(pathlib.Path(folder) / "states", deck_text) as session:
+        for number, side in enumerate(holding):
+            session.run("\n".join(f"alterparam side_{name.lower()}={level}" for name, level in side.items()))
+            figure = measure_slew(session, cell, pin, first, corner, chosen[1] * 1e-9, load, f"h{number}")[0]
+            tables[number] = {out: [figure[out][1] + offsets[out][index] for index in range(len(chosen))]
+                              for out in ("rise", "fall")}
+    return tables, dict(enumerate(holding))
 
 
 # leakage
@@ -191,12 +218,51 @@ def leakage_states(cell):
     return list(states(list(cell.inputs)))
 
 
+# a flop's state is held this long in the transient that gives its floating nodes' levels
+HELD_FOR = 5e-9
+
+
+def floating_levels(session, cell, nets, corner, state_list):
+    """Each state's floating stored nodes as a transient leaves them HELD_FOR after the state is set.
+    Every state is reached by a capture of the other value and then of its own, so the stack holds the
+    charge that a toggling flop leaves in it."""
+    slot = 7e-9 + HELD_FOR
+    waves = {cell.clock: [(0.0, 0)], cell.next_state: [(0.0, 0)]}
+    for number, state in enumerate(state_list):
+        start, stored = number * slot, state[cell.output]
+        changes = [(0.2e-9, cell.next_state, 1 - stored), (1e-9, cell.clock, 1), (3e-9, cell.clock, 0),
+                   (4e-9, cell.next_state, stored), (5e-9, cell.clock, 1), (7e-9, cell.next_state, state[cell.next_state]),
+                   (7e-9, cell.clock, state[cell.clock]), (slot - 0.05e-9, cell.clock, 0)]
+        for time, pin, level in changes:
+            waves[pin] += [(start + time, waves[pin][-1][1]), (start + time + 20e-12, level)]
+    alters = [f"alter v{pin.lower()} pwl = [ {' '.join(f'{time:.6g} {level * corner.vdd:g}' for time, level in points)} ]"
+              for pin, points in waves.items()]
+    statements, names = [], []
+    for number, _ in enumerate(state_list):
+        at = deck.seconds(number * slot + slot - 0.1e-9)
+        for node, _, _ in cell.held:
+            statements.append(f"meas tran n{node}{number} find v(x1.{node}) at={at}")
+            names.append(f"n{node}{number}")
+        statements.append(f"meas tran q{number} find v({nets[cell.output]}) at={at}")
+        names.append(f"q{number}")
+    text = session.run("\n".join([*alters, deck.transient(len(state_list) * slot), *statements, deck.echo(names),
+                                  "destroy all"]))
+    values = read_values(text, names, f"{session.folder} flop states")
+    levels = []
+    for number, state in enumerate(state_list):
+        if abs(values[f"q{number}"] - state[cell.output] * corner.vdd) > 0.1 * corner.vdd:
+            raise PinError(f"{session.folder}: the flop did not hold Q at {state[cell.output]} in state "
+                           f"{condition(state)}")
+        levels.append({node: values[f"n{node}{number}"] for node, _, _ in cell.held})
+    return levels
+
+
 def leakage(cell, ports, corner, netlist, folder):
     """Supply current in each static state at DC, as power (W), with its Liberty 'when'.
 
     A flop's stored nodes float in some states, and DC would lose them, so each
-    such node is held at its level by a source of its own, whose current is not
-    the supply's."""
+    such node is held by a source of its own, whose current is not the supply's,
+    at the level that a transient leaves it in that state."""
     from char.logic import Function
     vdd = corner.vdd
     nets = {port: port.lower() for port in ports}
@@ -207,12 +273,16 @@ def leakage(cell, ports, corner, netlist, folder):
     for node, _, _ in cell.held:
         lines += [f"vhold_{node} hold_{node} 0 0", f"rhold_{node} hold_{node} x1.{node} 1e15"]
     found = []
+    state_list = leakage_states(cell)
     with Session(pathlib.Path(folder), "\n".join(lines + [".end", ""])) as session:
-        for number, state in enumerate(leakage_states(cell)):
+        levels = floating_levels(session, cell, nets, corner, state_list) if cell.held else None
+        for number, state in enumerate(state_list):
             alters = [f"alter v{pin.lower()} dc={state[pin] * vdd:g}" for pin in cell.inputs]
-            for node, floats, level in cell.held:
+            alters += [f"alter v{pin.lower()} pwl = [ 0 {state[pin] * vdd:g} 1 {state[pin] * vdd:g} ]"
+                       for pin in cell.inputs] if cell.held else []
+            for node, floats, _ in cell.held:
                 held = Function(floats).value(state)
-                alters += [f"alter vhold_{node} dc={Function(level).value(state) * vdd:g}",
+                alters += [f"alter vhold_{node} dc={levels[number][node]:.6g}",
                            f"alter rhold_{node} = {1 if held else 1e15:g}"]
             names = [f"l{number}", f"q{number}"]
             text = session.run("\n".join([*alters, "op", f"let l{number} = i(vvpwr)",

@@ -91,6 +91,12 @@ Tables
    * - setup and hold, D slew by CLK slew (ns)
      - 0.01, 0.25, 1.5 by 0.02, 0.1, 0.3
 
+Each output's ``max_capacitance`` is the load at which its worst output
+transition, over every arc and input slew of the corner, reaches the
+1.5 ns ``max_transition``, by linear interpolation, or the top of the load
+index where none does. The tt and ss files differ there: at_einvp_1 takes
+0.069 pF at tt and 0.048 pF at ss.
+
 The CLK index of at_dfxtp_ov_1 spans the slew range of the overlap study
 (``doc/overlap.rst``), 20 to 300 ps, and ``max_transition`` on CLK is 0.3 ns,
 because the window's bounds are shown only inside that range (DR-13). The
@@ -128,17 +134,24 @@ Pin energy and capacitance
    twice and the second pulse counts, because its stored state is not a DC
    point). Capacitance is the charge that the pin's source gives over the
    swing, at the middle slew, averaged over the states of the other inputs,
-   at most eight of them sampled evenly. The pin's own energy is taken in the
-   states where the output holds, as one table when all of them agree within
-   1.25 and as one ``when`` group per state otherwise. at_einvp_1's Z
-   capacitance is taken with TE low.
+   at most eight of them sampled evenly. The pin's own energy is taken at the
+   middle slew in every state where the output holds, in one copy of the
+   cell whose other inputs move between runs, and the other two slews add
+   the mean change that the sampled states show from the middle slew. It is
+   written as one table when all states agree within 1.25, and otherwise as
+   one ``when`` group for every such state. at_einvp_1's Z capacitance is
+   taken with TE low.
 
 Leakage
    Supply power at DC in every state of the inputs (and of Q for the flop),
    one ``leakage_power`` group each, and their mean as
    ``cell_leakage_power``. The flop's QI while CLK is low and V1 while CLK is
-   high float, so each is held at its level by a source of its own whose
-   current is not counted.
+   high float, so each is held by a source of its own, whose current is not
+   counted, at the level that a transient leaves it 5 ns after the state is
+   set. The transient reaches each state by a capture of the other value and
+   then of its own. After a capture of 0 that follows a 1, V1 sits near
+   1.1 V at tt rather than VDD (``doc/overlap.rst``), and the states
+   ``CLK&!D&!Q`` and ``CLK&D&!Q`` draw 94 and 52 nW at tt.
 
 Three-state disable
    Z is held at VDD/2 by a source, and the delay runs from TE at 50% until
@@ -155,7 +168,12 @@ Setup and hold
    trial fails when Q ends more than 10% of VDD from the value it should
    capture, or when its CLK-to-Q is more than 10% above that of the far
    edge at the same slews (R2-4). Setup is the least passing offset before
-   CLK, hold the least passing offset after it.
+   CLK, hold the least passing offset after it. The CLK-to-Q of a late
+   capture of 0 can sit near the 10% line over 170 ps of offsets, so two
+   neighbouring CLK slews may land at either end of that stretch. Each row is
+   therefore bisected again halfway along both CLK intervals (60 and 200 ps),
+   and where linear interpolation would fall below that figure, the lower
+   end of the interval is raised until it does not.
 
 Hold and the race margin
    at_dfxtp_ov_1's Liberty hold is no less than TOV, CLK at 50% to CLKB at
@@ -202,7 +220,11 @@ Results
 -------
 
 The specify delays in ``lib/CELL.v`` are the tt tables at 0.1 ns and
-0.01 pF, and give the cells' speed at a glance (ns, rise then fall):
+0.01 pF, and give the cells' speed at a glance (ns, rise then fall). The
+``$setuphold`` limits are the tables' entries at 0.01 ns of D slew (the
+point nearest 0.1 ns) and 0.1 ns of CLK slew, the greater of rise and fall:
+0.084 ns of setup and 0.195 ns of hold. Both lie below the flop's own
+CLK-to-Q, so a shift register of these flops meets them in simulation.
 
 .. list-table::
    :header-rows: 1
@@ -229,5 +251,6 @@ The specify delays in ``lib/CELL.v`` are the tt tables at 0.1 ns and
 at_dfxtp_ov_1's CLK pin is 12.6 fF at tt, about seven times the kit's
 dfxtp_1 (1.8 fF). The clock inverter's NMOS gate, 0.42 by 1.6 um, sets TOV
 and is most of it, so a clock tree drives fewer of these flops per buffer.
-The worst setup is 0.581 ns and the worst hold 0.673 ns at tt, both with D
-at 1.5 ns. The mean leakage is 9 to 84 pW per cell at tt.
+The worst setup and hold come with D at 1.5 ns. The mean leakage of the
+three combinational cells is 9 to 84 pW at tt. at_dfxtp_ov_1's is 18 nW,
+from the two states with CLK high and Q low in which V1 has been pulled down.

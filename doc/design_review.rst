@@ -14,7 +14,9 @@ change to a single row of poly contacts before it was built. The G rows were
 found while building that channel. The M rows come from one fresh reviewer
 of the same kind, who read the change that puts every input of at_mux4_2 on
 a gate and ran schematic decks in ngspice where a case needed figures. The H
-rows were found while building the characteriser. Work that changes the
+rows were found while building the characteriser, and the HR rows come from
+one fresh reviewer of the same kind, who read the characteriser after it was
+built and ran ngspice where a case needed figures. Work that changes the
 architecture is read by one fresh reviewer of the same kind before it is
 built.
 
@@ -577,3 +579,67 @@ built.
        prints it and does not compare it.
      - ``tests/test_char_figures.py`` (the table against TOV and against
        the bisected threshold in a second simulation).
+   * - HR-1
+     - high
+     - The flop's leakage held V1 at VDD in every state with CLK high. After
+       a capture of 0 that follows a 1, QI's fall pulls the floating V1 down
+       to 1.1 V at tt, and M5 then conducts against M6 and M7 (68.5 nA, or
+       123 nW). The Liberty gave 0.024 nW for ``CLK&!D&!Q``.
+     - Each floating node is held at the level that a 5 ns transient leaves
+       it in that state, reached by a capture of the other value and then of
+       its own (94 nW at tt now). The coupling itself is a weakness of the
+       cell that no fix in this issue removes, and stands as
+       ``attest-rows:miss:v1_coupling``.
+     - ``tests/test_flop_nodes.py`` (QI low, and two strict expected
+       failures for V1 and the supply current).
+   * - HR-2
+     - medium
+     - The Verilog ``$setuphold`` took the greatest entries of the tables,
+       0.581 and 0.673 ns (D at 1.5 ns), above the flop's own CLK-to-Q, so
+       a simulator that runs timing checks flags every shift of a shift
+       register.
+     - The limits are the entries at the points nearest 0.1 ns of D and CLK
+       slew, the greater of rise and fall (0.084 and 0.195 ns).
+     - ``tests/test_verilog.py`` (the middle entries, with each table's
+       greatest entry elsewhere, in both orders).
+   * - HR-3
+     - medium
+     - Pin energy came from at most eight sampled states. at_mux4_2's S0 had
+       ``when`` groups for 4 of its 16 holding states, so OpenSTA saw a
+       quarter of its energy, and A0's shared table was 1.74 times the mean
+       of its holding states.
+     - The middle slew runs every holding state in one copy whose other
+       inputs move between runs, and the ``when`` groups cover all of them.
+       Capacitance stays on the sampled states, which came within 3.7% of
+       every state's mean.
+     - signoff's arcs check of energy in the whole signoff run, and
+       ``tests/test_char_figures.py``.
+   * - HR-4
+     - medium
+     - At ss the falling-D setup at D 0.25 ns was -13, 164 and 178 ps at CLK
+       20, 100 and 300 ps, while bisection at 60 and 80 ps gave 141 and
+       158 ps. Interpolation was 65 and 38 ps short, because a late capture
+       of 0 sits near the 10% CLK-to-Q line over 170 ps of offsets.
+     - Each row is bisected again at 60 and 200 ps, and the lower end of an
+       interval is raised where interpolation falls below that figure.
+     - ``tests/test_char.py`` (the raise in both orders and just past the
+       middle), and ``tests/test_char_figures.py`` (the raised falling-D
+       entry at tt against a second simulation).
+   * - HR-5
+     - medium
+     - The overlap bench took TOV at a capture of 1. A race needs D to rise
+       into a flop that captures 0, whose overlap is 27 to 34 ps longer, so
+       the race margin of 60.8 ps at tt stood on the shorter window.
+     - The bench's race margin takes the longer overlap of a capture of 0
+       and a capture of 1, which is also what the Liberty's hold carries.
+     - ``tests/test_overlap.py`` (the race margin takes the longer overlap,
+       in both orders), and the spec row overlap_race in the whole signoff
+       run.
+   * - HR-6
+     - low
+     - At ``max_capacitance`` the output transitions passed the 1.5 ns
+       ``max_transition``: 1.60 ns at tt and up to 2.27 ns at ss.
+     - ``max_capacitance`` is the load where the worst transition of the
+       corner reaches 1.5 ns, so it differs between tt and ss.
+     - ``tests/test_char.py`` (just past the limit, rows in both orders, and
+       a cell too slow at the lightest load).

@@ -48,8 +48,12 @@ While CLK is low, M1 holds V1 at VDD and QI floats, because M5 and M6 are
 both off. When CLK rises, M3 and M6 turn on while CLKB is still high. If D is
 high, the stack discharges V1 until CLKB falls and M2 turns off; V1 then
 floats at its new level for the rest of the high phase, and the second stage
-makes QI the complement of V1. With D low, V1 stays high and M6 and M7 pull
-QI down. The stack keeps CLK at the rail and CLKB at V1, so the node between
+makes QI the complement of V1. With D low, the stack leaves V1 high and M6
+and M7 pull QI down. V1 floats once CLKB has fallen, though, and when QI
+falls from 1 (a capture of 0 after a capture of 1) it pulls V1 down to about
+1.1 V at tt through the gates of M7 and M5. M5 then conducts against M6 and
+M7, about 68 nA, for the rest of the high phase. Q is still right, and this
+is a listed miss with its cases in ``tests/test_flop_nodes.py``. The stack keeps CLK at the rail and CLKB at V1, so the node between
 M2 and M4 is charged through M2 before the edge (CLKB high, CLK low). The
 node between M4 and M3 is charged only when D is high, and is cut from V1 by
 M4 when D is low, so a low D shares no charge with V1.

@@ -41,7 +41,7 @@ module at_dfxtp_ov_1 (
 
     specify
         (posedge CLK => (Q +: D)) = (0.301, 0.416);
-        $setuphold (posedge CLK, D, 0.581, 0.673, notifier);
+        $setuphold (posedge CLK, D, 0.084, 0.195, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -287,3 +287,35 @@ def test_clock_index_spans_the_overlap_study(typical):
     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         found = reader.table(arc.children(kind)[0])
         assert (found.index_1[0], found.index_1[-1]) == (SLEW_MIN / 1000, SLEW_MAX / 1000)
+
+
+# constraint envelope and output load limit
+
+@pytest.mark.parametrize("row, middles, expected", [
+    ([-13, 164, 178], [141, 170], [118, 164, 178]),
+    ([178, 164, -13], [170, 141], [178, 164, 118]),
+    ([100, 50, 20], [60, 40], [100, 50, 30]),
+    ([100, 50, 20], [75, 35], [100, 50, 20]),
+    ([100, 50, 20], [75.5, 35], [100, 51, 20]),
+])
+def test_constraint_rows_cover_the_middle_of_each_interval(row, middles, expected):
+    raised = flop.envelope([value * 1e-12 for value in row], [value * 1e-12 for value in middles])
+    assert [round(value * 1e12, 6) for value in raised] == expected
+
+
+@pytest.mark.parametrize("rows, expected", [
+    ([[0.1e-9, 0.5e-9, 2.0e-9], [0.2e-9, 1.0e-9, 3.0e-9]], 0.0325),
+    ([[0.2e-9, 1.0e-9, 3.0e-9], [0.1e-9, 0.5e-9, 2.0e-9]], 0.0325),
+    ([[0.1e-9, 0.5e-9, 1.5e-9]], 0.1),
+    ([[0.1e-9, 0.5e-9, 1.5001e-9]], pytest.approx(0.1, abs=1e-4)),
+])
+def test_max_capacitance_is_where_the_worst_transition_reaches_the_limit(rows, expected):
+    found = liberty.max_capacitance([0.001, 0.01, 0.1], [rows])
+    assert found == expected
+    if rows[0][-1] > 1.5e-9:
+        assert found < 0.1
+
+
+def test_max_capacitance_fails_when_even_the_lightest_load_is_too_slow():
+    with pytest.raises(ValueError, match="lightest"):
+        liberty.max_capacitance([0.001, 0.01, 0.1], [[[1.6e-9, 1.8e-9, 2.0e-9]]])

@@ -464,14 +464,17 @@ def describe(trial, reference):
     return f"Q {trial.level:.3f} V, CLK to Q {delay} against {reference.delay * 1e12:.1f} ps far from the edge"
 
 
+# char raises an entry where interpolation between CLK points would fall below the
+# setup found halfway (char.flop.envelope), which lifts the falling-D entry here by
+# about 7 ps, so the failing side is taken 10 ps short of the table.
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_setup_is_the_edge_of_capture(library, spice, edge):
     setup = constraint(library, "setup", edge)
     flop = Flop(spice, "setup", edge)
-    far, early, late = flop.run([0.5e-9, setup + 5e-12, setup - 5e-12])
+    far, early, late = flop.run([0.5e-9, setup + 5e-12, setup - 10e-12])
 
     assert flop.captured(early, far), f"D {edge} at setup {setup * 1e12:.0f} ps + 5 ps: {describe(early, far)}"
-    assert not flop.captured(late, far), f"D {edge} at setup {setup * 1e12:.0f} ps - 5 ps: {describe(late, far)}"
+    assert not flop.captured(late, far), f"D {edge} at setup {setup * 1e12:.0f} ps - 10 ps: {describe(late, far)}"
 
 
 # At this point each hold is TOV, which is above the least hold that the flop

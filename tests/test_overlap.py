@@ -92,8 +92,8 @@ def test_every_timing_point_is_at_half_vdd(corner):
 
 # least over the slews
 
-def result(slew, tc1, tov, rise, fall, tm67):
-    return bench.Result(slew, tc1, tov, rise, fall, tm67, {})
+def result(slew, tc1, tov, rise, fall, tm67, tov_race=None):
+    return bench.Result(slew, tc1, tov, rise, fall, tm67, {}, tov if tov_race is None else tov_race)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -106,10 +106,18 @@ def test_least_over_slews_and_greatest_tc1_in_either_order(reverse):
     assert figures == {
         "tov_margin_ps": pytest.approx(9.0), "race_margin_ps": pytest.approx(160.0),
         "m67_margin_ps": pytest.approx(30.0), "tc1_ps": pytest.approx(95.0), "tov_ps": pytest.approx(100.0),
-        "tcl_ps": pytest.approx(260.0), "tm67_ps": pytest.approx(110.0),
+        "tcl_ps": pytest.approx(260.0), "tm67_ps": pytest.approx(110.0), "tov_race_ps": pytest.approx(104.0),
     }
     assert bench.least([3.0, 2.0]) == bench.least([2.0, 3.0]) == 2.0
     assert bench.greatest([3.0, 2.0]) == bench.greatest([2.0, 3.0]) == 3.0
+
+
+@pytest.mark.parametrize("capture, race, margin", [(100.0, 130.0, 130.0), (130.0, 100.0, 160.0)])
+def test_race_margin_takes_the_overlap_of_a_capture_of_zero(capture, race, margin):
+    # TCL 260 from the fall; the capture margin keeps the capture edge's overlap
+    found = result(20, 80.0, capture, 300.0, 260.0, 110.0, race)
+    assert found.margins["race_margin_ps"] == pytest.approx(margin)
+    assert found.margins["tov_margin_ps"] == pytest.approx(capture - 80.0)
 
 
 def test_only_figures_are_name_equals_number():

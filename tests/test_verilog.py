@@ -212,18 +212,20 @@ def flop(setup, hold):
     }}'''
 
 
-LOW = [[0.05, 0.06, 0.07], [0.04, 0.2, 0.05], [0.03, 0.02, 0.01]]
-HIGH = [[0.05, 0.06, 0.25], [0.04, 0.05, 0.06], [0.03, 0.02, 0.01]]
-HOLD_LOW = [[-0.03, -0.04, -0.05], [-0.02, -0.03, -0.04], [-0.06, -0.05, -0.034]]
-HOLD_HIGH = [[-0.011, -0.04, -0.05], [-0.02, -0.03, -0.04], [-0.06, -0.05, -0.06]]
+# the middle entries (0.1 ns of data and clock slew) differ between rise and fall, and
+# each table's greatest entry lies elsewhere
+SETUP_A = [[0.05, 0.06, 0.30], [0.04, 0.12, 0.05], [0.03, 0.02, 0.01]]
+SETUP_B = [[0.25, 0.06, 0.07], [0.04, 0.08, 0.05], [0.03, 0.02, 0.01]]
+HOLD_A = [[-0.011, -0.04, -0.05], [-0.02, -0.015, -0.04], [-0.06, -0.05, 0.2]]
+HOLD_B = [[-0.03, -0.04, -0.05], [-0.02, -0.03, -0.04], [-0.06, -0.05, -0.034]]
 
 
 @pytest.mark.parametrize("setup, hold, expected", [
-    ((HIGH, LOW), (HOLD_HIGH, HOLD_LOW), "0.250, -0.011"),
-    ((LOW, HIGH), (HOLD_LOW, HOLD_HIGH), "0.250, -0.011"),
-    ((LOW, LOW), (HOLD_LOW, HOLD_LOW), "0.200, -0.020"),
+    ((SETUP_A, SETUP_B), (HOLD_A, HOLD_B), "0.120, -0.015"),
+    ((SETUP_B, SETUP_A), (HOLD_B, HOLD_A), "0.120, -0.015"),
+    ((SETUP_B, SETUP_B), (HOLD_B, HOLD_B), "0.080, -0.030"),
 ])
-def test_setup_and_hold_take_the_greatest_entry(tmp_path, setup, hold, expected):
+def test_setup_and_hold_take_the_greater_edge_at_the_middle_slews(tmp_path, setup, hold, expected):
     text = verilog.convert(write_library(tmp_path, flop(setup, hold)))["at_dfxtp_1"]
     assert specify(text) == [f"$setuphold (posedge CLK, D, {expected}, notifier);"]
 
@@ -260,7 +262,7 @@ def test_mux_paths(models):
 
 def test_flop_paths(models):
     assert specify(models["at_dfxtp_ov_1"]) == ["(posedge CLK => (Q +: D)) = (0.301, 0.279);",
-                                                "$setuphold (posedge CLK, D, 0.170, 0.010, notifier);"]
+                                                "$setuphold (posedge CLK, D, 0.120, -0.030, notifier);"]
 
 
 FLOP_BENCH = """`timescale 1ns / 1ps

@@ -47,6 +47,11 @@ DATA_RAMP = 50e-12
 DATA_HIGH = (2, 4)  # F0.D is 1 for the edges from e2 up to, not including, e4
 CAPTURED = {2: 0, 3: 1, 4: 1, 5: 0}  # the DUT's Q after each checked edge
 CAPTURE_EDGE = 3  # TOV, TC1 and the CLK-to-Q rise
+# A race needs D to rise into a flop that captures 0. At a capture of 1 the
+# falling V1 pulls CLKB down through M2's gate, so the overlap at a capture of 0
+# is the longer one, and the race margin takes the longer overlap of e2 (a 0)
+# and e3 (a 1).
+RACE_EDGES = (2, 3)
 FALL_EDGE = 5  # TM67 and the CLK-to-Q fall
 CHECK_BEFORE = 0.4e-9  # Q is read this long before the next edge's midpoint
 
@@ -470,6 +475,7 @@ class Result:
     clkq_fall: float
     tm67: float
     levels: dict
+    tov_race: float
 
     @property
     def tcl(self):
@@ -477,7 +483,7 @@ class Result:
 
     @property
     def margins(self):
-        return {"tov_margin_ps": self.tov - self.tc1, "race_margin_ps": self.tcl - self.tov,
+        return {"tov_margin_ps": self.tov - self.tc1, "race_margin_ps": self.tcl - self.tov_race,
                 "m67_margin_ps": self.tm67 - self.tc1}
 
 
@@ -488,12 +494,14 @@ def figures(results):
     found["tc1_ps"] = greatest(result.tc1 for result in results)
     for name in ("tov", "tcl", "tm67"):
         found[f"{name}_ps"] = least(getattr(result, name) for result in results)
+    found["tov_race_ps"] = greatest(result.tov_race for result in results)
     return found
 
 
 def log_line(result):
     margins = ", ".join(f"{name.removesuffix('_margin_ps')} {value:.2f}" for name, value in result.margins.items())
-    return (f"slew {result.slew} ps: tc1 {result.tc1:.2f}, tov {result.tov:.2f}, tcl {result.tcl:.2f} "
+    return (f"slew {result.slew} ps: tc1 {result.tc1:.2f}, tov {result.tov:.2f}, tov_race {result.tov_race:.2f}, "
+            f"tcl {result.tcl:.2f} "
             f"(rise {result.clkq_rise:.2f}, fall {result.clkq_fall:.2f}), tm67 {result.tm67:.2f}, "
             f"margins {margins} (ps)")
 
@@ -531,7 +539,8 @@ def measure_slew(work, ports, slew):
     tc1 = replay(read_trials(log, f"{where}: {path}"), high, vdd, where)
 
     return Result(slew, tc1, values[f"overlap{CAPTURE_EDGE}"] * 1e12, values["clkq_rise"] * 1e12,
-                  values["clkq_fall"] * 1e12, values["tm67"] * 1e12, levels)
+                  values["clkq_fall"] * 1e12, values["tm67"] * 1e12, levels,
+                  max(values[f"overlap{edge}"] for edge in RACE_EDGES) * 1e12)
 
 
 def measure(corner, netlist, folder, header=None, slews=SLEWS, jobs=None):
