@@ -628,10 +628,12 @@ built.
    * - HR-5
      - medium
      - The overlap bench took TOV at a capture of 1. A race needs D to rise
-       into a flop that captures 0, whose overlap is 27 to 34 ps longer, so
-       the race margin of 60.8 ps at tt stood on the shorter window.
+       into a flop that captures 0, whose overlap is 31 to 44 ps longer at
+       tt, so the race margin of 60.8 ps at tt stood on the shorter window.
      - The bench's race margin takes the longer overlap of a capture of 0
        and a capture of 1, which is also what the Liberty's hold carries.
+       The race margin is now 16.9 ps at tt and 72.9 ps at ss, and at a
+       stack of 2 x 0.80 um it would be lost at tt (``make sizing``).
      - ``tests/test_overlap.py`` (the race margin takes the longer overlap,
        in both orders), and the spec row overlap_race in the whole signoff
        run.

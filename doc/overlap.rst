@@ -159,7 +159,8 @@ them at a time in a copy of that netlist (the stack's junction areas scale
 with its width, and the wiring stays as drawn) and runs the bench on each
 copy at tt and ss. The table gives the least margin over the slews, in ps,
 from ``reports/overlap_sizing.txt``, written by ``make sizing`` on the
-layout of the commit that adds this page.
+layout of the commit that adds this page, with the race margins run again
+on the same layout after the bench moved to the longer overlap (HR-5).
 
 .. list-table::
    :header-rows: 1
@@ -170,50 +171,51 @@ layout of the commit that adds this page.
      - M6, M7 tt / ss
    * - stack 2 x 0.42 um
      - -6.7 / -39.7
-     - 82.6 / 188.3
+     - 55.2 / 144.7
      - 7.7 / -33.2
    * - stack 2 x 0.50 um
      - 1.7 / -15.2
-     - 74.3 / 158.4
+     - 43.5 / 107.8
      - 15.3 / -8.5
    * - drawn (stack 2 x 0.65 um, inverter L 1.6 um, M6, M7 L 0.85 um)
      - 15.4 / 13.5
-     - 60.8 / 134.0
+     - 16.9 / 72.9
      - 28.2 / 15.5
    * - stack 2 x 0.80 um
      - 24.6 / 33.8
-     - 52.2 / 120.3
+     - -2.3 / 44.9
      - 37.8 / 30.6
    * - inverter L 1.0 um
      - -14.1 / -28.6
-     - 152.3 / 315.0
+     - 114.7 / 278.8
      - 59.4 / 76.7
    * - inverter L 1.3 um
      - -1.9 / -8.4
-     - 104.0 / 193.9
+     - 60.8 / 142.4
      - 43.6 / 46.0
    * - inverter L 1.9 um
      - 33.2 / 34.4
-     - 24.4 / 71.1
+     - -17.9 / -18.3
      - 14.0 / -13.8
    * - M6, M7 L 0.35 um
      - 31.1 / 40.4
-     - 7.7 / 38.2
+     - -34.3 / -40.5
      - -45.7 / -101.6
    * - M6, M7 L 0.6 um
      - 23.3 / 27.1
-     - 43.5 / 107.8
+     - -3.8 / 45.9
      - -6.7 / -39.6
    * - M6, M7 L 1.1 um
      - 7.2 / -0.4
-     - 78.5 / 161.7
+     - 40.2 / 98.6
      - 58.6 / 82.2
 
 The stack is two fingers at the channel's full N width of 0.65 um, which
 is 1.3 um in all. A wider stack lowers TC1 further, but it needs a third
-finger of three more gates in a row that is already the longer one. The
-inverter's length trades the capture margin against the race margin, and
-1.6 um keeps both at 13 ps or more at both corners. M6 and M7 trade the
+finger of three more gates in a row that is already the longer one, and at
+2 x 0.80 um the race margin is already lost at tt. The inverter's length
+trades the capture margin against the race margin, and 1.6 um keeps both at
+13 ps or more at both corners. M6 and M7 trade the
 M6, M7 margin against capture, because a slower QI also stretches the
 CLK-to-Q that TC1's 10% rule is taken from. Each of them was set by its
 own loop. The first drawing (inverter L 1.2 um, M6 and M7 at 0.35 um, first
@@ -227,7 +229,12 @@ Results
 
 The figures of the whole ``signoff run signoff/at_sc.toml`` on the layout
 of the commit that adds this page, and of ``make overlap-sf`` on the same
-layout:
+layout. The race margins were run again on that layout after the bench moved
+to the longer overlap, that of a capture of 0 (HR-5): tt and ss from the
+drawn rows of ``make sizing``, sf from ``make overlap-sf``. At a capture of
+1 the falling V1 pulls CLKB down through M2's gate, so the overlap at a
+capture of 0 is 31 to 44 ps longer at tt and 54 to 61 ps at ss, and it is
+the one a race runs into.
 
 .. list-table::
    :header-rows: 1
@@ -246,7 +253,7 @@ layout:
      - 247.7
      - 152.5
      - 15.4
-     - 60.8
+     - 16.9
      - 28.2
    * - ss
      - 294.9
@@ -254,7 +261,7 @@ layout:
      - 408.1
      - 244.2
      - 13.5
-     - 134.0
+     - 72.9
      - 15.5
    * - sf
      - 136.3
@@ -262,7 +269,7 @@ layout:
      - 278.1
      - 145.4
      - 25.5
-     - 87.6
+     - 45.0
      - 40.8
 
 TC1 is the greatest over the slews and the other window figures the least,
