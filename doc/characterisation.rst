@@ -35,9 +35,10 @@ How a corner is run
 -------------------
 
 Each job is one ngspice process on one thread in its own run folder under
-``build/char/CORNER/CELL/JOB``. Python drives it through a pipe, so the models
-load once and the process loops over the job's whole grid with ``alterparam``
-and ``reset``. The jobs of a corner are spread over the cores (``--jobs``,
+``build/char/CORNER/CELL/JOB`` (a screened arc and a combinational cell's pin
+job run a second one after it, in a subfolder). Python drives ngspice through
+a pipe, so the models load once and the process loops over the job's whole
+grid with ``alterparam`` and ``reset``. The jobs of a corner are spread over the cores (``--jobs``,
 all cores by default), and ``build/char/CORNER/cost.txt`` gives the ngspice
 CPU time and each job's time. The jobs are:
 
@@ -85,9 +86,8 @@ Tables
    * - at_dfxtp_ov_1 CLK slew (ns)
      - 0.02, 0.035, 0.05, 0.075, 0.1, 0.2, 0.3
    * - load (pF)
-     - 7 points from 0.0005 in equal ratios up to the cell's
-       ``max_capacitance``: 0.075 (at_einvp_1), 0.07 (at_mux2i_1), 0.15
-       (at_mux4_2) and 0.13 (at_dfxtp_ov_1)
+     - 7 points from 0.0005 in equal ratios up to 0.075 (at_einvp_1), 0.07
+       (at_mux2i_1), 0.15 (at_mux4_2) and 0.13 (at_dfxtp_ov_1)
    * - setup and hold, D slew by CLK slew (ns)
      - 0.01, 0.25, 1.5 by 0.02, 0.1, 0.3
 
@@ -118,8 +118,9 @@ Delay and slew
 
 Window
    Each edge's window is the input ramp plus a settling time taken from the
-   point before it in the same row, 1.3 times its delay plus 3.5 output
-   slews, grown with the load. An output that ends further than 1% of VDD from
+   point before it in the same row: 1.3 times the sum of its delay and 3.5
+   output slews, grown in proportion to the load (plus 5 fF for the cell's
+   own). An output that ends further than 1% of VDD from
    its rail doubles the window, up to three times, and then the job fails.
 
 Internal energy
