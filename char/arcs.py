@@ -76,16 +76,21 @@ def copies(cell, pin):
     return found, "combinational", timing_sense(sense for _, sense in sides)
 
 
+def copy_lines(cell, ports, copy):
+    """A copy of the cell on its own supply, with its other inputs held at their side levels."""
+    nets = {port: f"{copy.tag}_{port.lower()}" for port in cell.inputs + (cell.output,)}
+    nets.update(VPWR=f"{copy.tag}_vpwr", VPB=f"{copy.tag}_vpwr", VGND="0", VNB="0")
+    lines = [deck.instance(copy.tag, cell.name, ports, nets), f"v{copy.tag}_vpwr {copy.tag}_vpwr 0 {{vdd}}"]
+    lines += [f"v{copy.tag}_{name.lower()} {nets[name]} 0 {{{level}*vdd}}" for name, level in copy.side.items()]
+    return nets, lines
+
+
 def circuit(cell, ports, pin, copy_list, corner, netlist):
     params = {"slew": "100p", "load": "1f", "tfirst": "1n", "before": "0", "after": "1"}
     lines = [deck.header(f"{cell.name} arc from {pin}", corner, netlist, params)]
     for copy in copy_list:
-        nets = {port: f"{copy.tag}_{port.lower()}" for port in cell.inputs + (cell.output,)}
-        nets.update(VPWR=f"{copy.tag}_vpwr", VPB=f"{copy.tag}_vpwr", VGND="0", VNB="0")
-        lines.append(deck.instance(copy.tag, cell.name, ports, nets))
-        lines.append(f"v{copy.tag}_vpwr {copy.tag}_vpwr 0 {{vdd}}")
-        for name, level in copy.side.items():
-            lines.append(f"v{copy.tag}_{name.lower()} {nets[name]} 0 {{{level}*vdd}}")
+        nets, copied = copy_lines(cell, ports, copy)
+        lines += copied
         lines.append(f"v{copy.tag}_{pin.lower()} {nets[pin]} 0 pwl(0 {{before*vdd}} {{tfirst-slew/1.2}} {{before*vdd}} "
                      "{tfirst+slew/1.2} {after*vdd})")
         lines.append(f"c{copy.tag}_load {nets[cell.output]} 0 {{load}}")
@@ -346,12 +351,8 @@ def disable_circuit(cell, ports, pin, copy_list, corner, netlist):
     params = {"slew": "100p", "tfirst": "1n"}
     lines = [deck.header(f"{cell.name} disable from {pin}", corner, netlist, params)]
     for copy in copy_list:
-        nets = {port: f"{copy.tag}_{port.lower()}" for port in cell.inputs + (cell.output,)}
-        nets.update(VPWR=f"{copy.tag}_vpwr", VPB=f"{copy.tag}_vpwr", VGND="0", VNB="0")
-        lines.append(deck.instance(copy.tag, cell.name, ports, nets))
-        lines.append(f"v{copy.tag}_vpwr {copy.tag}_vpwr 0 {{vdd}}")
-        for name, level in copy.side.items():
-            lines.append(f"v{copy.tag}_{name.lower()} {nets[name]} 0 {{{level}*vdd}}")
+        nets, copied = copy_lines(cell, ports, copy)
+        lines += copied
         lines.append(f"v{copy.tag}_{pin.lower()} {nets[pin]} 0 pwl(0 {{{copy.start}*vdd}} {{tfirst-slew/1.2}} "
                      f"{{{copy.start}*vdd}} {{tfirst+slew/1.2}} {{{1 - copy.start}*vdd}})")
         lines.append(f"v{copy.tag}_hold {nets[cell.output]} 0 {{vdd/2}}")

@@ -1,26 +1,10 @@
 """Deck text shared by the characteriser's jobs."""
 
-import dataclasses
 import pathlib
 
 from char.session import fet_models
 
 MAX_STEP = 10e-12
-
-
-@dataclasses.dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
-CORNERS = {corner.name: corner for corner in (
-    Corner("tt", "tt", 1.8, 25),
-    Corner("ss", "ss", 1.6, 100),
-    Corner("sf", "sf", 1.8, 25),
-)}
 
 
 def header(title, corner, netlist, params):

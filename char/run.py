@@ -12,7 +12,7 @@ import time
 
 from char import arcs, flop, liberty, netlist, pins
 from char.cells import CELLS
-from char.deck import CORNERS
+from benches.overlap.bench import CORNERS
 from char.session import SimulationError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]

@@ -191,8 +191,8 @@ Hold and the race margin
 Cost
 ----
 
-``make liberty`` on commit f7d2f00 with the CLK index taken from the overlap
-study (the tables are the same to every digit), on 8 cores:
+The characterise step of ``.ci/run`` on a clean clone of commit c18cb57, on
+8 cores (``build/char/CORNER/cost.txt``):
 
 .. list-table::
    :header-rows: 1
@@ -203,19 +203,20 @@ study (the tables are the same to every digit), on 8 cores:
      - Wall time on 8 workers
    * - tt
      - 35
-     - 8.4
-     - 2.0 minutes
+     - 8.6
+     - 1.8 minutes
    * - ss
      - 35
-     - 10.2
-     - 2.3 minutes
+     - 9.6
+     - 2.2 minutes
 
-The two corners take 18.6 core-minutes, inside the plan's 20 for the first
-four cells. at_mux4_2's six arcs take about 60% of the jobs' time (S0 alone 99 s at tt
-and 118 s at ss), and the Verilog writer takes under a second. The first
-version of ``char`` loaded the whole combined section in every process and
-ran every side state over the whole grid, which took 24.8 core-minutes at
-tt alone.
+The two corners take 18.2 core-minutes, inside the plan's 20 for the first
+four cells, and the whole step with the Verilog writer took 243 s. at_mux4_2's
+six arcs take about half of the jobs' time (S0 alone 82 s at tt and 107 s
+at ss). The first version of ``char`` loaded the whole combined section in
+every process and ran every side state over the whole grid, which took
+24.8 core-minutes at tt alone (H-4). The README gives the step's time pinned
+to two cores.
 
 Results
 -------

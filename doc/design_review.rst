@@ -148,8 +148,8 @@ built.
        The block uses the committed Liberty and runs alongside
        characterisation, and ``.ci/run`` is timed pinned to two cores.
      - The two-core timing of ``.ci/run`` is recorded in ``README.md``.
-       ``make liberty`` took 18.6 core-minutes for both corners
-       (``doc/characterisation.rst``). The block is not built yet (issue 7).
+       The characterise step took 18.2 core-minutes for both corners in
+       ``.ci/run`` on 8 cores (``doc/characterisation.rst``). The block is not built yet (issue 7).
    * - DR-13
      - high
      - In a schematic sketch a 1.0 um M2 to M4 stack fails capture with CLK
@@ -565,8 +565,8 @@ built.
        for both corners.
      - The decks load the section's MOSFET files only, which gave the same
        delay and energy to every printed digit, and arcs with more than two
-       side states are screened at five grid points. Both corners now take
-       18.6 core-minutes.
+       side states are screened at five grid points. Both corners took
+       18.6 core-minutes then, and 18.2 in CI after the HR fixes.
      - ``doc/characterisation.rst`` (cost of the run), and signoff's arcs
        check, which simulates every side state, in the whole signoff run.
    * - H-5
