@@ -201,7 +201,7 @@ def test_input_capacitance_is_near_the_gate_area_and_wiring(library, cell, name)
     for kind in ("rise_capacitance", "fall_capacitance"):
         figure = float(group.get(kind)) * 1e-12
         assert 0.67 <= figure / estimate <= 1.5, \
-            f"{cell} {name} {kind}: {figure * 1e15:.3f} fF against {estimate * 1e15:.3f} fF by hand"
+            f"{cell} {name} {kind}: {figure * 1e15:.3f} fF against {estimate * 1e15:.3f} fF from gate area and wiring"
 
 
 # leakage
