@@ -60,9 +60,11 @@ More targets serve the designer:
 
 `.ci/run` builds the library from a clean clone, extracts it, characterises it (`make liberty`), runs `make test` and the whole `signoff run`, prints `signoff/pending`, and fails when the sign-off says FAIL.
 
-Both runs below were made on a clean clone of commit e324f98, with an empty HOME, one after the other on the same 8-core machine; the commits after it change only text. The cells step holds the stick step of every cell, which searches placements in one process per core, and the stick steps of at_dfxtp_ov_1 and at_mux4_2 take most of it. Timed alone, pinned to two other cores while the two-core run went on, each of those two takes about 9 minutes (17 and 18 core-minutes) and writes the same stick file as on 8 cores. The tests run the stick step again for at_einvp_1 and at_mux2i_1, the placement run of `make rows`, the overlap bench at tt and the comparison bench.
+The runs below were made on clean clones with an empty HOME on the same 8-core machine: the 8-core run on commit c18cb57, and the two-core run, started after it had ended, on 0e88132, which changes only text. The commits after them change text and one refactor of `char` whose decks were compared equal, line for line, to those of the runs. The cells step holds the stick step of every cell, which searches placements in one process per core, and the stick steps of at_dfxtp_ov_1 and at_mux4_2 take most of it. The characterise step runs `char` at tt and ss and writes the Verilog; `build/char/CORNER/cost.txt` gives its ngspice time, 18.2 core-minutes on 8 cores and 19.3 on two. The tests run the stick step again for at_einvp_1 and at_mux2i_1, the placement run of `make rows`, the overlap bench at tt, the comparison bench and the second simulations of the Liberty figures.
 
-| Run | Install | Cells | Extraction | Tests | Sign-off | Wall time |
-|---|---|---|---|---|---|---|
-| `bash .ci/run`, 8 cores | 54 s | 298 s | 4 s | 268 s | 40 s | 11 min 4 s |
-| `taskset -c 0,1 bash .ci/run`, 2 cores | 50 s | 1116 s | 6 s | 460 s | 119 s | 29 min 11 s |
+| Run | Install | Cells | Extraction | Characterise | Tests | Sign-off | Wall time |
+|---|---|---|---|---|---|---|---|
+| `bash .ci/run`, 8 cores | 93 s | 490 s | 4 s | 243 s | 310 s | 54 s | 19 min 54 s |
+| `taskset -c 0,1 bash .ci/run`, 2 cores | 57 s | 1847 s | 8 s | 593 s | 623 s | 222 s | 55 min 50 s |
+
+The two-core run ends 4 minutes inside the 60-minute bound. Its cells step took 1847 s, against 1116 s in the run of commit e324f98, and the 8-core one 490 s against 298 s, with no change to the generator in between. The stick steps stay the largest item (`attest-rows:budget:cells`).
