@@ -154,8 +154,8 @@ def measure_slew(session, cell, pin, side_list, corner, slew, load, run):
 
 
 def characterise(cell, pin, ports, corner, netlist, folder):
-    """Capacitance at the middle slew, averaged over every state, and the pin's own energy at three slews
-    in the states where the output holds."""
+    """Capacitance at the middle slew, averaged over the sampled states, and the pin's own energy at three
+    slews in the states where the output holds."""
     side_list = pin_states(cell, pin)
     slews = cell.slews(pin)
     chosen = (slews[0], slews[len(slews) // 2], slews[-1])
@@ -192,8 +192,8 @@ def characterise(cell, pin, ports, corner, netlist, folder):
 
 def every_state(cell, pin, ports, corner, netlist, folder, chosen, load, sampled):
     """The pin's own energy in every state where the output holds, at the middle slew, in one copy whose
-    other inputs are moved between runs. The other two slews take the sampled states' mean change from
-    the middle slew, which is nearly the same in every state."""
+    other inputs are moved between runs. The other two slews add the sampled states' mean change from
+    the middle slew."""
     holding = [side for side, holds in pin_states(cell, pin, sampled=False) if holds]
     offsets = {out: [sum(table[out][index] - table[out][1] for table in sampled.values()) / len(sampled)
                      for index in range(len(chosen))] for out in ("rise", "fall")}
