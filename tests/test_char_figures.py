@@ -118,6 +118,10 @@ def spice(tmp_path, models):
 
     def run(name, circuit, control, names, optional=()):
         folder = tmp_path / name
+        number = 1
+        while folder.exists():
+            number += 1
+            folder = tmp_path / f"{name}_{number}"
         folder.mkdir()
         (folder / ".spiceinit").write_text(SPICEINIT)
         deck = [f"* char figures: {name}", *models, ".temp 25", *circuit, ".control", *control, ".endc", ".end", ""]
@@ -395,8 +399,8 @@ class Flop:
     HIGH = 1e-9
     EDGE = FIRST + 2 * HIGH
 
-    def __init__(self, spice, kind, edge):
-        self.spice, self.kind, self.edge = spice, kind, edge
+    def __init__(self, spice, kind, edge, clock_slew=CLOCK_SLEW):
+        self.spice, self.kind, self.edge, self.clock_slew = spice, kind, edge, clock_slew
         moved = 1 if edge == "rise" else 0
         # D starts at the value the first edge loads
         self.start = 1 - moved if kind == "setup" else moved
@@ -405,7 +409,7 @@ class Flop:
 
     def circuit(self):
         clock = ["0 0"]
-        half = CLOCK_SLEW * 1e-9 / 1.2
+        half = self.clock_slew * 1e-9 / 1.2
         for rise in (self.FIRST, self.EDGE):
             clock += [f"{ps(rise - half)} 0", f"{ps(rise + half)} {VDD}",
                       f"{ps(rise + self.HIGH - half)} {VDD}", f"{ps(rise + self.HIGH + half)} 0"]
@@ -419,8 +423,8 @@ class Flop:
     def run(self, offsets):
         """One trial for each offset (s, larger is safer); the first should be far from the edge."""
         out = "rise" if self.target else "fall"
-        after = f"td={ps(self.EDGE - CLOCK_SLEW * 1e-9)}"
-        sample = self.EDGE + self.HIGH - CLOCK_SLEW * 1e-9 / 1.2 - 10e-12
+        after = f"td={ps(self.EDGE - self.clock_slew * 1e-9)}"
+        sample = self.EDGE + self.HIGH - self.clock_slew * 1e-9 / 1.2 - 10e-12
         control, names = [], []
         for number, offset in enumerate(offsets):
             if self.kind == "setup":
@@ -439,7 +443,8 @@ class Flop:
                 *echo([f"q{tag}", f"d{tag}", f"o{tag}"]),
             ]
             names += [f"q{tag}", f"d{tag}", f"o{tag}"]
-        values = self.spice(f"{self.kind}_{self.edge}", self.circuit(), control, names, optional=names)
+        values = self.spice(f"{self.kind}_{self.edge}_{self.clock_slew:g}", self.circuit(), control, names,
+                            optional=names)
         trials = [Trial(values[f"qt{number}"], values[f"dt{number}"], values[f"ot{number}"])
                   for number in range(len(offsets))]
         far = trials[0]
@@ -464,17 +469,48 @@ def describe(trial, reference):
     return f"Q {trial.level:.3f} V, CLK to Q {delay} against {reference.delay * 1e12:.1f} ps far from the edge"
 
 
-# char raises an entry where interpolation between CLK points would fall below the
-# setup found halfway (char.flop.envelope), which lifts the falling-D entry here by
-# about 7 ps, so the failing side is taken 10 ps short of the table.
+def least_passing(flop, low, high, step):
+    """The least offset (s) of a scan from low to high at which the flop captures and keeps capturing."""
+    offsets = [low + number * step for number in range(int(round((high - low) / step)) + 1)]
+    far, *trials = flop.run([0.5e-9] + offsets)
+    passed = [flop.captured(trial, far) for trial in trials]
+    assert not passed[0] and passed[-1], \
+        f"{flop.kind} {flop.edge} at CLK {flop.clock_slew} ns: the edge is not inside {low * 1e12:.0f} to " \
+        f"{high * 1e12:.0f} ps ({passed[0]}, {passed[-1]})"
+    first = max(number for number, found in enumerate(passed) if not found) + 1
+    return offsets[first]
+
+
+def setup_row(library, edge):
+    group = child(pin_group(library, "at_dfxtp_ov_1", "D"), "timing", timing_type="setup_rising")
+    found = liberty.table(child(group, f"{edge}_constraint"))
+    row = found.values[position(found.index_1, DATA_SLEW)]
+    return {round(slew, 6): value * 1e-9 for slew, value in zip(found.index_2, row)}
+
+
+# The entry is the edge found at CLK 100 ps, or, where it is the lower end of the
+# interval toward 300 ps, raised until interpolation reaches the edge found at
+# 200 ps (char.flop.envelope). The scans here find both edges again; decks of
+# their own put an edge up to about 4 ps from char's near the 10% line.
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_setup_is_the_edge_of_capture(library, spice, edge):
     setup = constraint(library, "setup", edge)
     flop = Flop(spice, "setup", edge)
-    far, early, late = flop.run([0.5e-9, setup + 5e-12, setup - 10e-12])
-
+    far, early = flop.run([0.5e-9, setup + 5e-12])
     assert flop.captured(early, far), f"D {edge} at setup {setup * 1e12:.0f} ps + 5 ps: {describe(early, far)}"
-    assert not flop.captured(late, far), f"D {edge} at setup {setup * 1e12:.0f} ps - 10 ps: {describe(late, far)}"
+
+    own = least_passing(flop, setup - 20e-12, setup + 5e-12, 1e-12)
+    assert setup >= own - 3e-12, f"D {edge}: setup {setup * 1e12:.1f} ps is below the edge {own * 1e12:.1f} ps"
+    if setup - own <= 3e-12:
+        return
+    row = setup_row(library, edge)
+    assert row[CLOCK_SLEW] <= row[0.3], f"D {edge}: setup {setup * 1e12:.1f} ps is above the edge " \
+                                        f"{own * 1e12:.1f} ps, but is not the lower end toward 300 ps"
+    middle = (row[CLOCK_SLEW] + row[0.3]) / 2
+    found = least_passing(Flop(spice, "setup", edge, clock_slew=0.2), middle - 20e-12, middle + 20e-12, 1e-12)
+    assert abs(middle - found) <= 5e-12, \
+        f"D {edge}: the table interpolates {middle * 1e12:.1f} ps at CLK 200 ps, the edge there is " \
+        f"{found * 1e12:.1f} ps (at 100 ps the table gives {setup * 1e12:.1f} ps, the edge {own * 1e12:.1f} ps)"
 
 
 # At this point each hold is TOV, which is above the least hold that the flop
