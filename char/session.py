@@ -6,8 +6,8 @@ import re
 import subprocess
 import threading
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+from benches.kit_compare.bench import NUMBER, SPICEINIT, BenchError, model_library
+
 # a guard against a hung process, far above any job's run
 TIMEOUT = 1800
 
@@ -17,13 +17,10 @@ class SimulationError(Exception):
 
 
 def kit_models():
-    if not os.environ.get("PDK_ROOT"):
-        raise SimulationError("PDK_ROOT is not set: it names the folder that holds the sky130A kit")
-    kit = os.environ.get("PDK", "sky130A")
-    path = pathlib.Path(os.environ["PDK_ROOT"]) / kit / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise SimulationError(f"no combined models at {path}: is PDK={kit} a kit under PDK_ROOT?")
-    return path
+    try:
+        return model_library()[1]
+    except BenchError as error:
+        raise SimulationError(str(error)) from None
 
 
 # the parts of a corner's section that the MOSFET models need; the rest
