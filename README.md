@@ -60,7 +60,7 @@ More targets serve the designer:
 
 `.ci/run` builds the library from a clean clone, extracts it, characterises it (`make liberty`), runs `make test` and the whole `signoff run`, prints `signoff/pending`, and fails when the sign-off says FAIL.
 
-The runs below were made on clean clones with an empty HOME on the same 8-core machine: the 8-core run on commit c18cb57, and the two-core run, started after it had ended, on 0e88132, which changes only text. The commits after them change text, one refactor of `char` whose decks were compared equal, line for line, to those of the runs, and the setup check of `tests/test_char_figures.py`; `.ci/run` on 8 cores was green again on the last of them. The cells step holds the stick step of every cell, which searches placements in one process per core, and the stick steps of at_dfxtp_ov_1 and at_mux4_2 take most of it. The characterise step runs `char` at tt and ss and writes the Verilog; `build/char/CORNER/cost.txt` gives its ngspice time, 18.2 core-minutes on 8 cores and 19.3 on two. The tests run the stick step again for at_einvp_1 and at_mux2i_1, the placement run of `make rows`, the overlap bench at tt, the comparison bench and the second simulations of the Liberty figures.
+The runs below were made on clean clones with an empty HOME on the same 8-core machine: the 8-core run on commit c18cb57, and the two-core run, started after it had ended, on 0e88132, which changes only text. The commits after them change text, two refactors of `char` (whose decks, and the Liberty groups of at_einvp_1 and at_mux2i_1 at tt, were compared equal to the runs'), and the setup check of `tests/test_char_figures.py`. `.ci/run` on 8 cores was green again at 34f97fc, after which only text changed. The cells step holds the stick step of every cell, which searches placements in one process per core, and the stick steps of at_dfxtp_ov_1 and at_mux4_2 take most of it. The characterise step runs `char` at tt and ss and writes the Verilog; `build/char/CORNER/cost.txt` gives its ngspice time, 18.2 core-minutes on 8 cores and 19.3 on two. The tests run the stick step again for at_einvp_1 and at_mux2i_1, the placement run of `make rows`, the overlap bench at tt, the comparison bench and the second simulations of the Liberty figures.
 
 | Run | Install | Cells | Extraction | Characterise | Tests | Sign-off | Wall time |
 |---|---|---|---|---|---|---|---|
