@@ -8,6 +8,7 @@
 #   make pictures  PNGs of our cells beside the kit's, into build/pictures
 #   make overlap-sf  the overlap bench of at_dfxtp_ov_1 at the sf corner, into build/overlap/sf
 #   make sizing    the sizing study of at_dfxtp_ov_1, into reports/overlap_sizing.txt
+#   make stick-cost  each cell's stick step alone with two search processes, into reports/stick_cost.txt
 #   make mux4-sweep  at_mux4_2's first-level widths on its schematic, into reports/mux4_sweep.txt
 #   make rows      place a small block with at_mux4_2 in ORFS (build/rows) and check that it keeps to even rows
 #   make block     route the block of block/ in ORFS (build/block), with its even-row and CLK slew checks
@@ -21,7 +22,8 @@ CORNERS := tt ss
 CHAR := $(wildcard char/*.py)
 LIBERTY := $(CORNERS:%=build/views/at_sc_%.lib)
 VERILOG := $(CELLS:%=build/views/%.v)
-GENERATOR := cellgen/order.py cellgen/place.py cellgen/route.py cellgen/channel.py cellgen/stick.py cellgen/spice.py attest_rows/kit.py
+GENERATOR := cellgen/__init__.py cellgen/order.py cellgen/place.py cellgen/relax.py cellgen/route.py cellgen/search.py \
+  cellgen/channel.py cellgen/stick.py cellgen/spice.py attest_rows/kit.py
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it names the folder that holds the sky130A kit)
 endif
@@ -30,8 +32,10 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 PYTHON := .venv/bin/python
 HDL21_PYTHON := .venv-hdl21/bin/python
 export PYTHONPATH := $(CURDIR)
+# numba's compiled search and solve, kept out of the source folders
+export NUMBA_CACHE_DIR := $(CURDIR)/build/numba
 
-.PHONY: all lib venv netlists sticks layout views extract liberty check test signoff compare pictures rows block block-picture overlap-sf sizing mux4-sweep clean
+.PHONY: all lib venv netlists sticks layout views extract liberty check test signoff compare pictures rows block block-picture overlap-sf sizing mux4-sweep stick-cost clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -121,6 +125,10 @@ overlap-sf: extract
 # the flop's stack, clock inverter and M6, M7 resized on its extracted netlist, at tt and ss
 sizing: extract
 	$(PYTHON) -m benches.overlap.sizing --out reports/overlap_sizing.txt
+
+# each cell's stick step on its own, one after another, with two search processes
+stick-cost: .venv/stamp
+	$(PYTHON) -m cellgen.cost $(CELLS:%=lib/%.spice) --jobs 2 --work build/stick-cost --out reports/stick_cost.txt
 
 # at_mux4_2's input inverters and S0 gates resized on its schematic, driven by buf_1
 mux4-sweep: .venv/stamp

@@ -12,8 +12,10 @@ from dataclasses import dataclass, field
 import itertools
 import math
 
+import numpy as np
+
 from attest_rows import kit
-from . import channel
+from . import channel, relax
 
 R = kit.RULES
 RAILS = {"p": "VPWR", "n": "VGND"}
@@ -37,6 +39,9 @@ PAD_OFFSETS = {"beyond_left": -0.27, "far_left": -0.21, "left": -0.06, "centre":
                "right": 0.06, "far_right": 0.21, "beyond_right": 0.27}
 MIRRORED_PADS = {"beyond_left": "beyond_right", "far_left": "far_right", "left": "right", "centre": "centre",
                  "right": "left", "far_right": "far_left", "beyond_right": "beyond_left"}
+
+# the rules as the compiled solve reads them
+SOLVE_RULES = relax.rule_array(POLY_SPACE, CROSSING_SPACE, DIFF_END, SIDE_DIFF, SIDE_POLY, CROSSING_SIDE, kit.GRID)
 
 
 class PlaceError(ValueError):
@@ -281,6 +286,9 @@ class Problem:
         for index in self.crossing_index.values():
             self.lower[index] = CROSSING_SIDE
         self._row_constraints()
+        self.options = [pad_options(c) for c in self.components]
+        self._constants = None
+        self._option_table = None
 
     def _row_constraints(self):
         for row, elements in self.rows.items():
@@ -316,21 +324,6 @@ class Problem:
                 if element.kind == "b":
                     self.fixed.append((elements[number - 1].index, elements[number + 1].index, BREAK))
 
-    def _pad_edges(self):
-        """A contact of a crossing net keeps the crossing spacing from the pads of the components
-        on either side of it, so that the pads can still be reached past its li1."""
-        edges = []
-        for element, left, right in beside(self, self.crossing_index):
-            if left is not None and left != right and self.components[left].pad[0] != "inside" \
-                    and self.components[left].net != element.net:
-                stripe, offset = pad_anchor(self.components[left], "right")
-                edges.append((stripe, element.index, offset + CROSSING_SPACE))
-            if right is not None and left != right and self.components[right].pad[0] != "inside" \
-                    and self.components[right].net != element.net:
-                stripe, offset = pad_anchor(self.components[right], "left")
-                edges.append((element.index, stripe, CROSSING_SPACE - offset))
-        return edges
-
     def _wall_edges(self):
         """Two crossing nets whose contacts stand in one order in both rows keep their li1 apart
         on each side of the contact row: every contact and the crossing of the first stay
@@ -354,81 +347,87 @@ class Problem:
         return edges
 
     def solve(self):
-        """Least positions and the right-hand extent, or None when the constraints conflict."""
-        edges = list(self.fixed)
+        """Least positions and the right-hand extent with the components' own pads, or None
+        when the constraints conflict."""
+        table = self._table([[component.pad] for component in self.components])
+        x, extent, feasible = self._solve(table, [[0] * len(self.components)])
+        return (x[0], extent[0]) if feasible[0] else None
+
+    def solve_options(self, assignments):
+        """solve() for each assignment of option numbers into self.options, as lists of x,
+        extents and feasibility."""
+        if self._option_table is None:
+            self._option_table = self._table(self.options)
+        return self._solve(self._option_table, assignments)
+
+    def pads(self, assignment):
+        return [choices[number] for choices, number in zip(self.options, assignment)]
+
+    def _solve(self, table, assignments):
+        codes = np.array(assignments, np.int64).reshape(len(assignments), len(self.components))
+        spots = np.array([self.crossings.get(net, -1) for net in self.crossing_nets], np.int64)
+        x, extent, feasible = relax.solve(codes, spots, *table, *self._arrays())
+        return x.tolist(), extent.tolist(), feasible.tolist()
+
+    def _table(self, options):
+        """Each component's pad options as arrays: band poly extent past the outer stripes,
+        inside or not, and the stripe and offset that bound the pad on each side."""
+        shape = (len(self.components), max((len(choices) for choices in options), default=1))
+        extents, inside = np.zeros(shape + (2,)), np.zeros(shape, np.bool_)
+        anchors, offsets = np.zeros(shape + (2,), np.int64), np.zeros(shape + (2,))
+        for c, (component, choices) in enumerate(zip(self.components, options)):
+            for number, pad in enumerate(choices):
+                trial = Component(component.net, component.stripes, pad)
+                extents[c, number] = pad_extent(trial)
+                inside[c, number] = pad[0] == "inside"
+                for side, name in enumerate(("left", "right")):
+                    anchors[c, number, side], offsets[c, number, side] = pad_anchor(trial, name)
+        return extents, inside, anchors, offsets
+
+    def _arrays(self):
+        """What every solve shares, built on the first: lower bounds, the constant edges (row
+        constraints, stripe chains and for a half the li1 walls), the components' outer
+        stripes, the crossing contacts beside pads, every contact, and the rules."""
+        if self._constants is not None:
+            return self._constants
         lower = list(self.lower)
         for stripe in self.stripes:
             lower[stripe.index] = max(lower[stripe.index], SIDE_POLY + stripe.length / 2)
+        edges = list(self.fixed)
+        bounds = [len(edges)]
         for component in self.components:
-            left, right = pad_extent(component)
-            first = component.stripes[0]
-            lower[first.index] = max(lower[first.index], SIDE_POLY - left)
-            for a, b in zip(component.stripes, component.stripes[1:]):
-                edges.append((a.index, b.index, 0.0))
-            if component.pad[0] == "inside":
-                # the pad between the outer stripes sticks out past neither
-                last = component.stripes[-1]
-                edges.append((first.index, last.index, 2 * channel.PAD_HALF - first.length / 2 - last.length / 2))
-        for a, b in zip(self.components, self.components[1:]):
-            _, right = pad_extent(a)
-            left, _ = pad_extent(b)
-            edges.append((a.stripes[-1].index, b.stripes[0].index, right - left + POLY_SPACE))
-
-        # li1 along the contact row: pads and crossings in one order
-        li1 = []
-        for number, component in enumerate(self.components):
-            for net, before in sorted(self.crossings.items(), key=lambda item: item[0]):
-                if before == number:
-                    li1.append(("x", net))
-            li1.append(("pad", component))
-        for net, before in sorted(self.crossings.items()):
-            if before >= len(self.components):
-                li1.append(("x", net))
-        for a, b in zip(li1, li1[1:]):
-            if a[0] == "pad" and b[0] == "pad":
-                continue
-            if a[0] == "x" and b[0] == "x":
-                edges.append((self.crossing_index[a[1]], self.crossing_index[b[1]], CROSSING_SPACE))
-            elif a[0] == "pad":
-                index, offset = pad_anchor(a[1], "right")
-                edges.append((index, self.crossing_index[b[1]], offset + CROSSING_SPACE))
-            else:
-                index, offset = pad_anchor(b[1], "left")
-                edges.append((self.crossing_index[a[1]], index, CROSSING_SPACE - offset))
-
+            edges += [(a.index, b.index, 0.0) for a, b in zip(component.stripes, component.stripes[1:])]
+            bounds.append(len(edges))
+        # a contact of a crossing net keeps the crossing spacing from the pads of other nets
+        # on either side of it, so that the pads can still be reached past its li1
+        beside_pads = []
         if self.schematic.half:
-            edges += self._wall_edges() + self._pad_edges()
-
-        x = list(lower)
-        for _ in range(self.count + 1):
-            changed = False
-            for i, j, d in edges:
-                if x[j] < x[i] + d - 1e-9:
-                    x[j] = x[i] + d
-                    changed = True
-            if not changed:
-                break
-        else:
-            return None
-        x = [kit.snap(value) for value in x]
-
-        extent = 0.0
-        for row, elements in self.rows.items():
-            for element in elements:
-                if element.kind == "c":
-                    extent = max(extent, x[element.index] + DIFF_END + SIDE_DIFF)
-        for component in self.components:
-            _, right = pad_extent(component)
-            extent = max(extent, x[component.stripes[-1].index] + right + SIDE_POLY)
-        for index in self.crossing_index.values():
-            extent = max(extent, x[index] + CROSSING_SIDE)
-        return x, extent
+            edges += self._wall_edges()
+            for element, left, right in beside(self, self.crossing_index):
+                beside_pads.append((element.index, -1 if left is None else left, -1 if right is None else right,
+                                    left is not None and self.components[left].net != element.net,
+                                    right is not None and self.components[right].net != element.net))
+        ends = [(c.stripes[0].index, c.stripes[-1].index) for c in self.components]
+        # an inside pad sticks out past neither outer stripe
+        inside_gap = [2 * channel.PAD_HALF - c.stripes[0].length / 2 - c.stripes[-1].length / 2
+                      for c in self.components]
+        contacts = [e.index for elements in self.rows.values() for e in elements if e.kind == "c"]
+        self._constants = (np.array(lower, np.float64),
+                           np.array([e[:2] for e in edges], np.int64).reshape(len(edges), 2),
+                           np.array([e[2] for e in edges], np.float64),
+                           np.array(bounds, np.int64),
+                           np.array(ends, np.int64).reshape(len(ends), 2),
+                           np.array(inside_gap, np.float64),
+                           np.array([self.crossing_index[net] for net in self.crossing_nets], np.int64),
+                           np.array(beside_pads, np.int64).reshape(len(beside_pads), 5),
+                           np.array(contacts, np.int64),
+                           SOLVE_RULES)
+        return self._constants
 
     def place(self, x, extent, sites=None):
         """The placement centred in the fewest sites, or in the given number of sites."""
-        site = kit.SITE.width
-        sites = sites or math.ceil(extent / site - 1e-9)
-        width = kit.snap(sites * site)
+        sites = fitted_sites(extent, sites)
+        width = kit.snap(sites * kit.SITE.width)
         shift = math.floor((width - extent) / 2 / kit.GRID + 1e-9) * kit.GRID
         x = [kit.snap(value + shift) for value in x]
         pads = []
@@ -447,6 +446,10 @@ class Problem:
                               ports=ports, crossings=crossings)
         placement.diffusion = {row: diffusion(row, self.rows[row], x) for row in ("p", "n")}
         return placement
+
+
+def fitted_sites(extent, sites=None):
+    return sites or math.ceil(extent / kit.SITE.width - 1e-9)
 
 
 def pad_anchor(component, side):
@@ -512,6 +515,8 @@ class Solved:
         if len(tasks) > ORDER_LIMIT:
             tasks = fewest_components(tasks)
         if workers > 1:
+            # compiled before the fork, so that no worker compiles or loads it again
+            relax.warm()
             with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
                 results = list(pool.map(_solve_order, tasks, chunksize=1))
         else:
@@ -519,13 +524,33 @@ class Solved:
         self.tasks = list(zip(tasks, results))
 
     def candidates(self, limit, sites=None):
-        """As candidates(): the placements in the order of the states that the search solved."""
-        found = [item for task, (records, final) in self.tasks for item in _placed(task, records, final, sites)]
-        if not found:
+        """As candidates(): the placements in the order of the states that the search solved.
+        The states are ranked first and only those kept are placed."""
+        ranked = []
+        for number, (task, (records, _)) in enumerate(self.tasks):
+            components = len(make_stripes(task[3])[2])
+            for record in records:
+                _, _, x, extent = record
+                if sites is not None and extent > sites * kit.SITE.width + 1e-9:
+                    continue
+                ranked.append(((fitted_sites(extent, sites), components, round(sum(x), 4)), number, record))
+        if not ranked:
             fit = f" in {sites} sites" if sites else ""
             raise PlaceError(f"{self.schematic.name}: no placement satisfies the spacing rules{fit}")
-        found.sort(key=lambda item: item[0])
-        return [item[1] for item in found[:limit]]
+        ranked.sort(key=lambda item: item[0])
+        kept = ranked[:limit]
+
+        # one problem per ordering, whose components its placements share
+        by_task = {}
+        for position, (_, number, record) in enumerate(kept):
+            by_task.setdefault(number, []).append((position, record))
+        placements = [None] * len(kept)
+        for number, entries in by_task.items():
+            task, (_, final) = self.tasks[number]
+            placed = _placed(task, [record for _, record in entries], final, sites)
+            for (position, _), placement in zip(entries, placed):
+                placements[position] = placement
+        return placements
 
 
 # past this many stripe orders, each pair keeps only those with the fewest poly components
@@ -548,23 +573,29 @@ def _solve_order(task):
     records = []
     problem = Problem(schematic, ptrail, ntrail, order)
     sides = contact_order(problem)
+    last = None
     for spots in itertools.product(*crossing_spots(problem)):
         problem.crossings = dict(zip(problem.crossing_nets, spots))
         if not planar(problem.crossings, sides):
             continue
-        for assignment in pad_beam(problem):
-            for component, pad in zip(problem.components, assignment):
-                component.pad = pad
-            solved = problem.solve()
-            if solved is None:
-                continue
-            x, extent = solved
-            records.append((dict(problem.crossings), list(assignment), x, extent))
+        beam, tried = pad_beam(problem)
+        if tried is not None:
+            last = tried
+        if not beam:
+            continue
+        x, extent, feasible = problem.solve_options(beam)
+        for number, assignment in enumerate(beam):
+            last = assignment
+            if feasible[number]:
+                records.append((dict(problem.crossings), problem.pads(assignment), x[number], extent[number]))
+    if last is not None:
+        for component, pad in zip(problem.components, problem.pads(last)):
+            component.pad = pad
     return records, [component.pad for component in problem.components]
 
 
 def _placed(task, records, final, sites):
-    """(key, placement) of each solved state that fits in sites (any width when None).
+    """The placement of each solved state, in sites (the fewest when None).
 
     The placements of one ordering share its components, which are left with the pads of
     the search's last state, as the search itself leaves them."""
@@ -572,13 +603,10 @@ def _placed(task, records, final, sites):
     found = []
     problem = Problem(schematic, ptrail, ntrail, order)
     for crossings, pads, x, extent in records:
-        if sites is not None and extent > sites * kit.SITE.width + 1e-9:
-            continue
         problem.crossings = crossings
         for component, pad in zip(problem.components, pads):
             component.pad = pad
-        placement = problem.place(x, extent, sites)
-        found.append(((placement.sites, len(problem.components), round(sum(x), 4)), placement))
+        found.append(problem.place(x, extent, sites))
     for component, pad in zip(problem.components, final):
         component.pad = pad
     return found
@@ -646,21 +674,22 @@ def planar(crossings, sides):
 
 
 def pad_beam(problem):
-    beam = [[("centre", 0) if len(c.stripes) == 1 else ("inside", None) for c in problem.components]]
-    for position, component in enumerate(problem.components):
-        scored = []
-        for assignment in beam:
-            for option in pad_options(component):
-                trial = list(assignment)
-                trial[position] = option
-                for c, pad in zip(problem.components, trial):
-                    c.pad = pad
-                solved = problem.solve()
-                if solved is not None:
-                    scored.append((round(solved[1], 4), sum(solved[0]), trial))
+    """Pad assignments (option numbers) of the narrowest solves, found component by component,
+    and the last assignment tried, or None."""
+    start = [choices.index(("centre", 0) if len(c.stripes) == 1 else ("inside", None))
+             for c, choices in zip(problem.components, problem.options)]
+    beam, tried = [start], None
+    for position, choices in enumerate(problem.options):
+        trials = [assignment[:position] + [number] + assignment[position + 1:]
+                  for assignment in beam for number in range(len(choices))]
+        if not trials:
+            break
+        x, extent, feasible = problem.solve_options(trials)
+        scored = [(round(extent[k], 4), sum(x[k]), trial) for k, trial in enumerate(trials) if feasible[k]]
         scored.sort(key=lambda item: (item[0], item[1]))
         beam = [item[2] for item in scored[:BEAM]]
-    return beam
+        tried = trials[-1]
+    return beam, tried
 
 
 BEAM = 4

@@ -6,14 +6,13 @@ laid, and the finished cell's li1 is checked once more as merged polygons
 a notch that no single pair of rectangles shows.
 """
 
-import heapq
 import itertools
-import math
 
 import klayout.db as db
+import numpy as np
 
 from attest_rows import kit
-from . import channel
+from . import channel, search
 from .channel import LEVELS, LEVEL_NAMES
 
 ROUTE_ORDERS = 12
@@ -91,6 +90,9 @@ class Router:
             self.terminals[net].append(points)
         self.met1_levels = [LEVEL_NAMES.index(name) for name in channel.M1_LEVELS]
         self.allow_met1 = False
+        self._grid_arrays = None
+        self._per_net = {}
+        self._licon_memo = {}
 
     def _grid(self):
         values = set()
@@ -109,11 +111,6 @@ class Router:
             values.update(xs or ())
         low, high = channel.LI_SIDE + channel.LI_HALF, self.width - channel.LI_SIDE - channel.LI_HALF
         return sorted({kit.snap(v) for v in values if low - 1e-9 <= v <= high + 1e-9})
-
-    def _stub_clear(self, net, node, li1_others):
-        """A contact reached at a level outside its diffusion needs li1 down or up to its licon."""
-        stub = self.stubs.get(node)
-        return stub is None or channel.clear(stub, net, li1_others)
 
     def _row_allowed(self, net, point):
         """In a half, a net that the placement gave a place to cross the contact row crosses there."""
@@ -140,28 +137,6 @@ class Router:
         pieces = [r for n, r in channel.rail_li1(self.width, HEIGHT, [x]) if n == "VPWR"]
         return all(r[2] - r[0] >= least - 1e-9 for r in pieces)
 
-    def _crossing_clear(self, net, node, li1_others):
-        if node not in self.crossing_nodes.get(net, ()):
-            return True
-        others = [(n, r) for n, r in li1_others if r is not self.rail_top]
-        return channel.clear(channel.crossing_li1(self.xs[node[1]], HEIGHT), net, others)
-
-    # a node is (layer 0 li1 or 1 met1, x index, level index)
-    def _neighbours(self, node):
-        layer, index, level = node
-        levels = range(len(LEVEL_NAMES)) if layer == 0 else self.met1_levels
-        # met1 never runs along the contact row, where it would cover other nets' pads
-        if layer == 0 or level != ROW_LEVEL:
-            if index > 0:
-                yield (layer, index - 1, level)
-            if index + 1 < len(self.xs):
-                yield (layer, index + 1, level)
-        for step in (-1, 1):
-            if level + step in levels:
-                yield (layer, index, level + step)
-        if self.allow_met1 and level in self.met1_levels:
-            yield (1 - layer, index, level)
-
     def _point(self, node):
         point = self._points.get(node)
         if point is None:
@@ -172,58 +147,61 @@ class Router:
         layer, x, level = point
         return (("li1", "met1").index(layer), self.xs.index(kit.snap(x)), LEVEL_NAMES.index(level))
 
+    def _arrays(self):
+        """The grid and the per-node shapes that every search of this router reads."""
+        count = 2 * len(self.xs) * len(LEVEL_NAMES)
+        stubs = np.zeros((count, 4))
+        has_stub = np.zeros(count, np.bool_)
+        for node, rect in self.stubs.items():
+            stubs[self._id(node)] = rect
+            has_stub[self._id(node)] = True
+        met1_levels = np.zeros(len(LEVEL_NAMES), np.bool_)
+        met1_levels[self.met1_levels] = True
+        return (np.array(self.xs, np.float64), np.array([LEVELS[name] for name in LEVEL_NAMES]),
+                met1_levels, stubs, has_stub)
+
+    def _net_arrays(self, net):
+        """The crossing wires and the contact-row places that one net may use."""
+        count = 2 * len(self.xs) * len(LEVEL_NAMES)
+        crossing = np.zeros((count, 4))
+        has_crossing = np.zeros(count, np.bool_)
+        for node in self.crossing_nodes.get(net, ()):
+            crossing[self._id(node)] = channel.crossing_li1(self.xs[node[1]], HEIGHT)
+            has_crossing[self._id(node)] = True
+        row_ok = np.array([self._row_allowed(net, ("li1", x, "row")) for x in self.xs], np.bool_)
+        return crossing, has_crossing, row_ok
+
+    def _id(self, node):
+        layer, index, level = node
+        return (layer * len(self.xs) + index) * len(LEVEL_NAMES) + level
+
+    def _node_of(self, number):
+        levels = len(LEVEL_NAMES)
+        return (number // (len(self.xs) * levels), (number // levels) % len(self.xs), number % levels)
+
     def _path(self, net, sources, targets, li1, met1, vias=()):
-        li1_others = [(n, r) for n, r in li1 if n != net]
-        met1_others = [(n, r) for n, r in met1 if n != net]
-        li1_near = Bins(li1_others, channel.LI_SPACE)
-        met1_near = Bins(met1_others, channel.M1_SPACE)
-        allowed = {}
-
-        def ok(a, b):
-            key = (a, b) if a <= b else (b, a)
-            if key not in allowed:
-                pa, pb = self._point(a), self._point(b)
-                if pa[0] != pb[0]:
-                    rect = channel.met1_pad(pa[1:])
-                    allowed[key] = channel.clear(rect, net, met1_near.near(rect), channel.M1_SPACE) and \
-                        mcon_clear(pa[1:], vias)
-                elif pa[0] == "li1":
-                    rect = channel.wire(pa[1:], pb[1:])
-                    allowed[key] = channel.clear(rect, net, li1_near.near(rect)) and \
-                        all(self._row_allowed(net, p) for p in (pa, pb))
-                else:
-                    rect = channel.met1_wire(pa[1:], pb[1:])
-                    allowed[key] = channel.clear(rect, net, met1_near.near(rect), channel.M1_SPACE)
-            return allowed[key]
-
-        queue = [(0.0, node, None) for node in sorted(sources)]
-        heapq.heapify(queue)
-        came = {}
-        while queue:
-            cost, node, parent = heapq.heappop(queue)
-            if node in came:
-                continue
-            if parent is None and not self._stub_clear(net, node, li1_others):
-                continue
-            came[node] = parent
-            if node in targets and self._crossing_clear(net, node, li1_others) and \
-                    self._stub_clear(net, node, li1_others):
-                path = [node]
-                while came[path[-1]] is not None:
-                    path.append(came[path[-1]])
-                return cost, path[::-1]
-            for step in self._neighbours(node):
-                if step in came or not ok(node, step):
-                    continue
-                (la, x1, l1), (lb, x2, l2) = self._point(node), self._point(step)
-                if la != lb:
-                    length = VIA_COST
-                else:
-                    length = abs(x2 - x1) + abs(LEVELS[l2] - LEVELS[l1]) + (0.02 if l1 != l2 else 0.0)
-                    if la == "met1":
-                        length *= MET1_COST
-                heapq.heappush(queue, (cost + length, step, node))
-        return None
+        """(cost, nodes) of the cheapest path from the tree to a target that keeps every spacing,
+        or None."""
+        if self._grid_arrays is None:
+            self._grid_arrays = self._arrays()
+        if net not in self._per_net:
+            self._per_net[net] = self._net_arrays(net)
+        xs, ys, met1_levels, stubs, has_stub = self._grid_arrays
+        crossing, has_crossing, row_ok = self._per_net[net]
+        li1_rects, li1_skip, li1_rail = _shape_arrays(li1, net, self.rail_top)
+        met1_rects, met1_skip, _ = _shape_arrays(met1, net)
+        count = 2 * len(self.xs) * len(LEVEL_NAMES)
+        wanted = np.zeros(count, np.bool_)
+        wanted[[self._id(node) for node in targets]] = True
+        starts = np.array(sorted(self._id(node) for node in sources), np.int64)
+        cuts = np.array(sorted((x, LEVELS[level]) for x, level in vias), np.float64).reshape(-1, 2)
+        cost, path = search.shortest(len(self.xs), len(LEVEL_NAMES), xs, ys, met1_levels, ROW_LEVEL,
+                                     self.allow_met1, starts, wanted, stubs, has_stub, crossing, has_crossing,
+                                     li1_rects, li1_skip, li1_rail, met1_rects, met1_skip, cuts, row_ok,
+                                     SIZES, VIA_COST, MET1_COST)
+        if not len(path):
+            return None
+        return cost, [self._node_of(int(number)) for number in path]
 
     def _route_net(self, net, li1, met1):
         """The net's paths and the x where it crosses the rail (None when it does not), or None."""
@@ -361,7 +339,7 @@ class Router:
                 row, x, net, nodes = contact
                 used = {point for points in paths.get(net, []) for point in points}
                 level = ([n for n in nodes if n in used] or nodes[:1])[0][2]
-                placed = place_licon(row, x, net, self.widths[(row, x)], level, shapes, self.blocked)
+                placed = place_licon(row, x, net, self.widths[(row, x)], level, shapes, self.blocked, self._licon_memo)
                 if placed is None:
                     break
                 y, direction, rects = placed
@@ -411,27 +389,18 @@ class Router:
         return pins, contacts
 
 
-class Bins:
-    """Shapes filed into square bins, so that a spacing check reads only the shapes that
-    can come within the spacing of its rectangle."""
+def _shape_arrays(shapes, net, rail=None):
+    """(rectangles, skipped, rail) of a shape list for the compiled search: shapes of the net
+    itself are skipped, and rail marks the one rail rectangle that a crossing wire cuts."""
+    rects = np.array([rect for _, rect in shapes], np.float64).reshape(-1, 4)
+    skip = np.array([other == net for other, _ in shapes], np.bool_)
+    cut = np.array([rect is rail for _, rect in shapes], np.bool_)
+    return rects, skip, cut
 
-    SIZE = 0.5
 
-    def __init__(self, shapes, space):
-        self.bins = {}
-        # a little past the spacing, so that rounding never drops a shape at the limit
-        reach = space + 0.01
-        for shape in shapes:
-            x1, y1, x2, y2 = shape[1]
-            for i in range(math.floor((x1 - reach) / self.SIZE), math.floor((x2 + reach) / self.SIZE) + 1):
-                for j in range(math.floor((y1 - reach) / self.SIZE), math.floor((y2 + reach) / self.SIZE) + 1):
-                    self.bins.setdefault((i, j), []).append(shape)
-
-    def near(self, rect):
-        x1, y1, x2, y2 = (math.floor(value / self.SIZE) for value in rect)
-        if x1 == x2 and y1 == y2:
-            return self.bins.get((x1, y1), ())
-        return [shape for i in range(x1, x2 + 1) for j in range(y1, y2 + 1) for shape in self.bins.get((i, j), ())]
+# half widths of li1 and met1 wires and of a via's met1 pad and mcon, and the three spacings
+SIZES = (channel.LI_HALF, channel.M1_WIRE_HALF, channel.M1_HALF[0], channel.M1_HALF[1],
+         channel.LICON_HALF, channel.LI_SPACE - 1e-6, channel.M1_SPACE - 1e-6, channel.MCON_SPACE - 1e-6)
 
 
 def contact_stub(row, x, width, level, enclosed=False):
@@ -478,12 +447,29 @@ def cell_li1(width, height, contacts, pads, paths, crossings=()):
     return shapes
 
 
-def place_licon(row, x, net, width, level, li1, kept=()):
+# li1 farther than this from a contact's x cannot touch its shapes or come within spacing of them
+LICON_REACH = 0.5
+
+
+def place_licon(row, x, net, width, level, li1, kept=(), memo=None):
     """(y, enclosure, li1 shapes) of a diffusion contact's licon: the position nearest its wire
     that needs no added enclosure, else the nearest that takes one clear of other nets.
 
     kept holds li1 that is only kept clear of other nets and never drawn, so it encloses nothing.
+    Only li1 within LICON_REACH decides, so memo, where given, keeps the answer for that
+    neighbourhood.
     """
+    near = [shape for shape in li1 if shape[1][2] >= x - LICON_REACH and shape[1][0] <= x + LICON_REACH]
+    held = frozenset(shape for shape in near if shape[0] == net and shape in kept)
+    if memo is None:
+        return _place_licon(row, x, net, width, level, near, held)
+    key = (row, x, net, width, level, frozenset(near), held)
+    if key not in memo:
+        memo[key] = _place_licon(row, x, net, width, level, near, held)
+    return memo[key]
+
+
+def _place_licon(row, x, net, width, level, li1, kept):
     low, high = channel.licon_range(row, width)
     wire_y = channel.LEVELS[level]
     steps = round((high - low) / kit.GRID)
@@ -502,7 +488,7 @@ def place_licon(row, x, net, width, level, li1, kept=()):
                 licon = shapes[0]
                 if not any((db.Region(_box(r)) - merged).is_empty() for r in channel.enclosures(licon).values()):
                     continue
-            return y, direction, shapes
+            return y, direction, tuple(shapes)
     return None
 
 

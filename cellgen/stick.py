@@ -6,6 +6,7 @@ decided by committed text.
 
 import argparse
 import concurrent.futures
+import io
 import os
 import pathlib
 import sys
@@ -42,19 +43,49 @@ def build(schematic):
     except (order.OrderError, place.PlaceError) as error:
         raise StickError(str(error)) from None
 
-    # li1 alone over every placement first, then with met1 over the narrowest ones
+    # Sites rank first, so the placements are routed a width at a time, narrowest first, and
+    # a wider one is routed only when no narrower one routes. li1 alone over every width
+    # first, then with met1 over the narrowest.
+    widths = sorted({p.sites for p in placements})
     failures = []
-    for met1 in (False, True):
-        tries = placements if not met1 else [p for p in placements if p.sites == placements[0].sites]
-        with concurrent.futures.ProcessPoolExecutor(max_workers=workers()) as pool:
-            results = list(pool.map(_route, tries, [met1] * len(tries)))
-        routed = [(result[0], number, result) for number, result in enumerate(results) if result[1] is None]
-        failures += [result[1] for result in results if result[1] is not None]
-        if routed:
-            _, number, (_, _, paths, pins, pad_li1, contacts, _) = min(routed, key=lambda item: (item[0], item[1]))
-            return tries[number], Routing(paths, pins, pad_li1, contacts)
+    route.search.warm()
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers()) as pool:
+        for met1 in (False, True):
+            for sites in widths if not met1 else widths[:1]:
+                tries = [p for p in placements if p.sites == sites]
+                scored = _route_each(pool, tries, met1)
+                failures += [result[1] for result in scored if result[1] is not None]
+                routed = [(result[0], number, result) for number, result in enumerate(scored) if result[1] is None]
+                if routed:
+                    _, number, (_, _, paths, pins, pad_li1, contacts, _) = min(routed, key=lambda item: (item[0], item[1]))
+                    return tries[number], Routing(paths, pins, pad_li1, contacts)
     raise StickError(f"{schematic.name}: none of {len(placements)} placements routes; "
                      f"first: {failures[0] if failures else 'none tried'}")
+
+
+def _route_each(pool, placements, met1):
+    """_route's result for each placement. Placements that give the router the same input
+    are routed once, and each keeps its own score."""
+    distinct = {}
+    for placement in placements:
+        distinct.setdefault(router_input(placement), placement)
+    keys = list(distinct)
+    results = dict(zip(keys, pool.map(_route, [distinct[k] for k in keys], [met1] * len(keys))))
+    return [_rescored(placement, results[router_input(placement)]) for placement in placements]
+
+
+def router_input(placement):
+    """Everything of a placement that the router reads."""
+    return (placement.width, tuple(placement.contacts()), tuple(placement.pads), tuple(placement.crossings),
+            tuple(sorted({placement.x[stripe.index] for stripe in placement.stripes()})),
+            tuple(sorted(placement.contact_widths().items())), tuple(placement.ports),
+            tuple(sorted(placement.driven_nets())))
+
+
+def _rescored(placement, result):
+    if result[1] is not None:
+        return result
+    return (score(placement, result[0][1], result[7]),) + result[1:7]
 
 
 class Routing:
@@ -64,15 +95,20 @@ class Routing:
 
 
 def _route(placement, met1, crossings=None):
+    """(score, failure, paths, pins, pad enclosures, contacts, crossings, wire length)."""
     try:
         router = route.Router(placement, crossings)
         router.route(met1=met1)
     except route.RouteError as error:
-        return None, str(error), None, None, None, None, None
+        return None, str(error), None, None, None, None, None, None
     met1, length = route.route_score(router.paths, placement.driven_nets())
+    return (score(placement, met1, length), None, router.paths, router.pins, router.pad_li1,
+            router.contact_licons, router.crossed, length)
+
+
+def score(placement, met1, length):
     diffusion = sum((x2 - x1) * w for rects in placement.diffusion.values() for x1, x2, w in rects)
-    score = (placement.sites, met1, round(diffusion + WIRE_WEIGHT * length, 4))
-    return score, None, router.paths, router.pins, router.pad_li1, router.contact_licons, router.crossed
+    return (placement.sites, met1, round(diffusion + WIRE_WEIGHT * length, 4))
 
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
@@ -121,6 +157,8 @@ def half_tries(placements):
             if candidate.key() not in seen:
                 seen.add(candidate.key())
                 found.append(candidate)
+        if len(found) >= HALF_TRIES:
+            break
     return found[:HALF_TRIES]
 
 
@@ -172,7 +210,7 @@ def _agreed(placed, free):
     if not agreed:
         return None
     _, _, lo, up = min(agreed)
-    found = {name: (placed[name][number], Routing(*dict(free[name])[number][2:]))
+    found = {name: (placed[name][number], Routing(*dict(free[name])[number][2:7]))
              for name, number in (("lower", lo), ("upper", up))}
     return found, dict(found["lower"][1].crossed)
 
@@ -217,8 +255,8 @@ def _taken(pool, placed, free, met1, crossing, failures):
             taken.append(((round(result[0][1] + score[1], 4), round(result[0][2] + score[2], 4)), offer, result))
         if taken:
             _, (_, taker, number, places, giver, given), result = min(taken, key=lambda item: item[0])
-            found = {taker: (placed[taker][number], Routing(*result[2:])),
-                     giver: (placed[giver][given], Routing(*dict(free[giver])[given][2:]))}
+            found = {taker: (placed[taker][number], Routing(*result[2:7])),
+                     giver: (placed[giver][given], Routing(*dict(free[giver])[given][2:7]))}
             return found, dict(places)
     return None
 
@@ -244,6 +282,7 @@ def build_double(schematic):
         raise StickError(str(error)) from None
 
     failures = []
+    route.search.warm()
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers()) as pool:
         for sites in range(least, least + WIDER_TRIES + 1):
             try:
@@ -475,8 +514,10 @@ def main(argv=None):
         try:
             schematic = spice.read(path)
             target = out / f"{schematic.name}.stick"
-            with open(target, "w") as f:
-                write(schematic, path, f)
+            # the file is written only once the whole cell is routed
+            text = io.StringIO()
+            write(schematic, path, text)
+            target.write_text(text.getvalue())
             print(f"wrote {target}")
         except (spice.SpiceError, StickError) as error:
             print(f"cellgen.stick: {error}", file=sys.stderr)

@@ -21,8 +21,8 @@ def test_stick_file_is_regenerated_unchanged(cell, tmp_path):
     assert (tmp_path / "new.stick").read_text() == committed, f"cells/sticks/{cell}.stick is stale: run make views"
 
 
-# stick steps that take minutes: compared with the stick file that make lib has just
-# written instead of being run again
+# the two longest stick steps: compared with the stick file that make lib has just written
+# instead of being run again
 SLOW_CELLS = ["at_mux4_2", "at_dfxtp_ov_1"]
 NETLISTS = BUILT_CELLS + SLOW_CELLS
 
