@@ -36,6 +36,13 @@ def _less(cost, node, parent, a, b):
 
 
 @numba.njit(cache=True)
+def _swap(cost, node, parent, a, b):
+    cost[a], cost[b] = cost[b], cost[a]
+    node[a], node[b] = node[b], node[a]
+    parent[a], parent[b] = parent[b], parent[a]
+
+
+@numba.njit(cache=True)
 def _push(cost, node, parent, size, c, n, p):
     cost[size], node[size], parent[size] = c, n, p
     k = size
@@ -43,9 +50,7 @@ def _push(cost, node, parent, size, c, n, p):
         up = (k - 1) // 2
         if not _less(cost, node, parent, k, up):
             break
-        cost[k], cost[up] = cost[up], cost[k]
-        node[k], node[up] = node[up], node[k]
-        parent[k], parent[up] = parent[up], parent[k]
+        _swap(cost, node, parent, k, up)
         k = up
     return size + 1
 
@@ -65,9 +70,7 @@ def _pop(cost, node, parent, size):
             least = left + 1
         if not _less(cost, node, parent, least, k):
             break
-        cost[k], cost[least] = cost[least], cost[k]
-        node[k], node[least] = node[least], node[k]
-        parent[k], parent[least] = parent[least], parent[k]
+        _swap(cost, node, parent, k, least)
         k = least
     return size, c, n, p
 
@@ -105,8 +108,9 @@ def shortest(nx, nlev, xs, ys, met1_levels, row_level, allow_met1, sources, targ
              vias, row_ok, sizes, via_cost, met1_cost):
     """(cost, nodes) of the cheapest path from any source to a target, or (-1, empty).
 
-    A source is taken only when its contact stub is clear, and a target only when its
-    stub and its rail crossing wire are."""
+    A contact reached at a level outside its diffusion needs li1 down or up to its licon
+    (its stub), so a source is taken only when its stub is clear, and a target only when
+    its stub and its rail crossing wire are."""
     li_limit = sizes[5]
     count = 2 * nx * nlev
     capacity = 8 * count + sources.shape[0] + 8
@@ -147,6 +151,7 @@ def shortest(nx, nlev, xs, ys, met1_levels, row_level, allow_met1, sources, targ
                     k = came[k]
                 return c, path
 
+        # neighbours; met1 never runs along the contact row, where it would cover other nets' pads
         layer, index, level = n // (nx * nlev), (n // nlev) % nx, n % nlev
         found = 0
         if layer == 0 or level != row_level:

@@ -162,9 +162,26 @@ notches, width and area), after the gaps between pieces of one net have been
 filled. Among the narrowest placements that route in li1, the generator
 keeps the one with the least diffusion plus wire, where the wire of the
 output and of inner nets that drive gates counts six times. met1 is offered
-only when no placement routes in li1. The search runs in one process per
-core, so the stick step takes about 15 s on 4 cores and about 25 s on 2 for
-at_mux2i_1. Most of that time goes to placements that do not route.
+only when no placement routes in li1.
+
+The stick step searches in one process per core. Placements are routed a
+width at a time, narrowest first, because sites rank first, and placements
+that give the router the same input (contacts, pads, crossings, stripes and
+widths) are routed once, each keeping its own diffusion in its score. A
+licon's place depends only on the li1 within 0.5 um of its contact, so the
+router remembers it for each such neighbourhood. The placement's constraint
+solve (``cellgen/relax.py``) and the router's path search
+(``cellgen/search.py``) are compiled by numba for plain x86-64 and cached
+under ``build/numba``. The path search keeps the order of a heap of (cost,
+node, parent) tuples, so on equal costs it takes the same path as a Python
+``heapq`` search (``tests/test_search.py``), and the solve keeps the edge
+order of the Python one, which its 1e-9 tolerance needs for identical
+positions (``tests/test_place_fast.py``). None of this changes a stick file.
+``make stick-cost`` runs each cell's stick step on its own with two search
+processes and writes its CPU time to ``reports/stick_cost.txt``. In the run
+of commit a653cdf the four cells took 3.0, 10.2, 32.8 and 41.1 CPU seconds
+(at_einvp_1, at_mux2i_1, at_mux4_2, at_dfxtp_ov_1), against the plan's 2
+core-minutes for each, and all four wrote the committed stick files.
 
 ``make pictures`` draws each of our cells and its kit counterpart with
 KLayout and the kit's layer properties, at 200 pixels per um, into
@@ -429,10 +446,9 @@ besides the rails against the kit's 2.33 um2 (``python -m cellgen.met1``). Both 
 ``signoff/pending``, with the input charges (1.08 to 1.16 of the kit's).
 These are the figures ``at_mux4_2.area_um2`` of ``signoff run
 signoff/at_sc.toml`` on the layout of the commit that adds this text, where
-the cell is clean in drc, lvs, pex, lef, original and abutment. Its stick
-step took 563 s pinned to two cores (18.2 core-minutes) at commit 385d17f,
-which solves each half's placements once for all the widths it tries, and
-it writes the same stick file as on 8 cores.
+the cell is clean in drc, lvs, pex, lef, original and abutment. Each half's
+placements are solved once for all the widths that the step tries, and the
+step writes the same stick file on 2 and on 8 cores.
 
 The overlap flop
 ----------------

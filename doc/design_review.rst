@@ -19,7 +19,9 @@ one fresh reviewer of the same kind, who read the characteriser after it was
 built and ran ngspice where a case needed figures. The B rows were found
 while building the routed block, and the BR rows come from one fresh
 reviewer of the same kind, who read the block after it was built and ran
-OpenSTA, both of its checks and an Icarus testbench on its databases. Work that changes the
+OpenSTA, both of its checks and an Icarus testbench on its databases. The S
+rows were found while bringing the stick step within its budget, from a
+profile of the step in one process. Work that changes the
 architecture is read by one fresh reviewer of the same kind before it is
 built.
 
@@ -465,13 +467,15 @@ built.
        minutes of wall time each), so the cells step is well past the 12
        core-minutes that the plan gives it. Most of the time goes to
        placements that do not route in li1 before met1 is offered.
-     - Commit 385d17f solves each half of at_mux4_2 once for all the widths
-       it tries, where it solved the lower half twice, with the same stick
-       files. The two-core cells step took 1354 s after it, and 2240 s
-       before it in a run that shared the machine. The budget is still not
-       met, and the row ``attest-rows:budget:cells`` stands in
-       ``signoff/pending``.
-     - The README's CI table, from runs on 8 cores and pinned to 2 cores.
+     - Each half of at_mux4_2 is solved once for all the widths it tries.
+       Placements that give the router the same input are routed once, the
+       narrowest width first, licon places are remembered by neighbourhood,
+       and the placement's solve and the router's path search are compiled
+       with numba (rows S-1 to S-4). Every stick file stays the same, and
+       each cell's step takes under 45 CPU seconds with two search
+       processes.
+     - ``reports/stick_cost.txt`` (``make stick-cost``), and the README's CI
+       table from the run pinned to 2 cores.
    * - G-9
      - high
      - The router took a pin's own met1 as no obstacle when it placed the
@@ -531,9 +535,9 @@ built.
      - low
      - The stick search of the first at_mux4_2 took about 7 core-minutes,
        over the 2 core-minutes that the plan then gave all of ``make lib``.
-     - The cells budget is 12 core-minutes, and the 28-device search is
-       timed on two cores.
-     - The README's CI table, from runs of the final commit on 8 cores and
+     - The cells budget is 12 core-minutes, and each cell's stick step is
+       timed with two search processes.
+     - ``reports/stick_cost.txt``, and the README's CI table from the run
        pinned to 2 cores.
    * - H-1
      - high
@@ -781,3 +785,46 @@ built.
        the enables and the bus on the netlist and on the routed netlist.
      - ``tests/test_block_logic.py`` (with three damaged netlists that must
        fail).
+   * - S-1
+     - medium
+     - 28 of at_dfxtp_ov_1's 60 placements differ only where a gate stands
+       between its contacts, and give the router the same input, yet each
+       was routed in li1 and again with met1. at_einvp_1 routed 22 six-site
+       placements although a five-site one routes and sites rank first.
+     - Placements are grouped by the router's whole input (contacts, pads,
+       crossings, stripe positions, contact widths, ports), each group is
+       routed once and each placement keeps its own diffusion in its score.
+       Widths are routed narrowest first, and a wider one only when no
+       narrower one routes.
+     - ``tests/test_stick.py`` (the shuffled schematics),
+       ``tests/test_committed.py`` and signoff's ``rebuilt`` check, which
+       hold every stick file to the committed one.
+   * - S-2
+     - medium
+     - A licon's place was tested against every li1 shape of the cell, and
+       again for each net order and pad mode around an unchanged contact:
+       54% of the flop's profiled time.
+     - Only li1 within 0.5 um of the contact is read (the enclosure reaches
+       0.165 um and the spacing 0.17 um), and the answer is remembered for
+       that neighbourhood within one routing.
+     - ``tests/test_search.py`` (a far change keeps the remembered answer, a
+       near one is placed again, a wall at the spacing and 5 nm nearer).
+   * - S-3
+     - medium
+     - The router's path search ran 73,086 times for the flop with 25.6
+       million step tests in Python, and at_mux4_2's placement solved its
+       difference constraints 640,000 times, each rebuilding its constant
+       edges.
+     - Both run in numba for plain x86-64, the search with the heap order of
+       (cost, node, parent) tuples and the solve with the Python solve's
+       edge order, on constant edges built once per ordering.
+     - ``tests/test_search.py`` (every net of at_mux2i_1 and ties broken both
+       ways against a Python search, steps at the spacing) and
+       ``tests/test_place_fast.py`` (solves against the Python solve,
+       conflicts, a tie at the tolerance, the grid snap).
+   * - S-4
+     - low
+     - ``cellgen.stick`` opened the stick file before routing, so a cell that
+       no placement routes left an empty stick file behind its error.
+     - The file is written only after the whole cell is routed.
+     - ``tests/test_search.py`` (a pull-down with its gate tied to VGND).

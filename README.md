@@ -13,7 +13,7 @@ make test       # the tests (pytest)
 
 The project needs these tools on the machine: GNU make, Python 3.10 or later, Magic, Netgen, ngspice, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT` (both must be set), and `signoff`, the sign-off command. `signoff run signoff/at_sc.toml` ends with one verdict line. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the list of what is not built or not met yet.
 
-The Makefile makes two venvs: `.venv` for our packages (gdstk, klayout, networkx, numpy, pytest) and `.venv-hdl21` for the netlists (hdl21 and sky130-hdl21 7.0.0). If Hdl21 stops being served, the netlists can be written as plain Python with the same device names.
+The Makefile makes two venvs: `.venv` for our packages (gdstk, klayout, networkx, numba, numpy, pytest) and `.venv-hdl21` for the netlists (hdl21 and sky130-hdl21 7.0.0). If Hdl21 stops being served, the netlists can be written as plain Python with the same device names.
 
 ## The checker
 
@@ -42,12 +42,13 @@ Each finding is one line with the check, the rule, the cell, the layer, the shap
 
 `make lib` writes only under `build/` and the uncommitted layouts in `lib/`. The layout is drawn from the committed stick file, so it is decided by committed text. `make views` is the developers' command that copies regenerated schematics, stick files and views into the committed folders. CI never runs it, so a stale committed file fails the tests (`tests/test_committed.py`) or signoff's `rebuilt` check.
 
-The row template, the kit's layer numbers and the rule values live in `attest_rows/kit.py`, which the generator imports, and the channel's y positions and routing levels in `cellgen/channel.py`. The stick step searches in one process per core (`ROUTE_JOBS=N` caps it). The cells and their template are described in `doc/cells.rst`, the overlap flop at_dfxtp_ov_1 and its window in `doc/overlap.rst`, the characterisation and its cost in `doc/characterisation.rst`, the routed block in `doc/block.rst`, and the project's design-review table is `doc/design_review.rst`.
+The row template, the kit's layer numbers and the rule values live in `attest_rows/kit.py`, which the generator imports, and the channel's y positions and routing levels in `cellgen/channel.py`. The stick step searches in one process per core (`ROUTE_JOBS=N` caps it). Its two inner loops, the placement's constraint solve (`cellgen/relax.py`) and the router's path search (`cellgen/search.py`), are compiled by numba for plain x86-64 and cached under `build/numba`, and `make stick-cost` times each cell's step with two search processes into `reports/stick_cost.txt`. The cells and their template are described in `doc/cells.rst`, the overlap flop at_dfxtp_ov_1 and its window in `doc/overlap.rst`, the characterisation and its cost in `doc/characterisation.rst`, the routed block in `doc/block.rst`, and the project's design-review table is `doc/design_review.rst`.
 
 More targets serve the designer:
 
 | Command | Writes |
 |---|---|
+| `make stick-cost` | `reports/stick_cost.txt`: each cell's stick step on its own with two search processes, its CPU and wall time against the 2 core-minute budget, and whether it wrote the committed stick file (fails when a cell is over or differs) |
 | `make sizing` | `reports/overlap_sizing.txt`: at_dfxtp_ov_1's window margins at tt and ss with its stack, clock inverter and M6, M7 resized on its extracted netlist (`doc/overlap.rst`) |
 | `make overlap-sf` | `build/overlap/sf/`: the overlap bench at the sf corner, which the sign-off does not run |
 | `make compare` | `reports/kit_compare.txt`: each of our cells against its kit counterpart in ngspice at tt, on `signoff extract` netlists of both, every input driven by the kit's buf_1 and from an ideal ramp (committed) |
