@@ -46,6 +46,18 @@ def stick_cost(schematic, jobs, out, committed):
     return cell, cpu, wall, same
 
 
+WARM = "from cellgen import relax, search; relax.warm(); search.warm()"
+
+
+def warm_cost():
+    """CPU seconds to compile numba's kernels, or to load them from its cache, before the
+    cells are timed, so that the first cell does not carry them."""
+    cpu, _, status, output = measure([sys.executable, "-c", WARM])
+    if status != 0:
+        raise CostError(f"the numba kernels did not compile: {output.strip()[-400:]}")
+    return cpu
+
+
 def over_budget(rows, budget=BUDGET):
     return [row[0] for row in rows if row[1] > budget]
 
@@ -71,13 +83,14 @@ def revision():
     return f"commit {head.stdout.strip()}" + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def report(rows, jobs, budget=BUDGET):
+def report(rows, jobs, warm=None, budget=BUDGET):
     lines = ["stick_cost: written by python -m cellgen.cost, do not edit",
              f"Run on {revision()}. Each cell's stick step on its own with ROUTE_JOBS={jobs}, one after another, on "
-             f"{os.cpu_count()} cores ({processor()}). CPU is user plus system "
-             f"time of the step and its search processes; the budget is {budget:.0f} CPU seconds a cell.",
-             "",
-             f"{'cell':<16}{'cpu_s':>9}{'wall_s':>9}{'budget':>9}   same as cells/sticks"]
+             f"{os.cpu_count()} cores ({processor()}). CPU is user plus system time of the step and its search "
+             f"processes; the budget is {budget:.0f} CPU seconds a cell."]
+    if warm is not None:
+        lines.append(f"Before the cells, numba's kernels took {warm:.1f} CPU s to compile or to load from its cache.")
+    lines += ["", f"{'cell':<16}{'cpu_s':>9}{'wall_s':>9}{'budget':>9}   same as cells/sticks"]
     for cell, cpu, wall, same in rows:
         verdict = "within" if cpu <= budget else "OVER"
         lines.append(f"{cell:<16}{cpu:>9.1f}{wall:>9.1f}{verdict:>9}   {'yes' if same else 'NO'}")
@@ -97,15 +110,20 @@ def main(argv=None):
         print("cellgen.cost: --jobs must be 1 or more", file=sys.stderr)
         return 2
     pathlib.Path(args.work).mkdir(parents=True, exist_ok=True)
+    missing = [path for path in args.schematics if not pathlib.Path(path).is_file()]
+    if missing:
+        print(f"cellgen.cost: no such schematic: {', '.join(missing)}", file=sys.stderr)
+        return 2
     rows = []
     try:
+        warm = warm_cost()
         for schematic in args.schematics:
             rows.append(stick_cost(schematic, args.jobs, args.work, args.committed))
             print(f"{rows[-1][0]}: {rows[-1][1]:.1f} CPU s", file=sys.stderr)
     except CostError as error:
         print(f"cellgen.cost: {error}", file=sys.stderr)
         return 2
-    pathlib.Path(args.out).write_text(report(rows, args.jobs))
+    pathlib.Path(args.out).write_text(report(rows, args.jobs, warm))
     late = over_budget(rows)
     changed = [row[0] for row in rows if not row[3]]
     if late:
