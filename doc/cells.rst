@@ -178,9 +178,9 @@ node, parent) tuples, so on equal costs it takes the same path as a Python
 order of the Python one, which its 1e-9 tolerance needs for identical
 positions (``tests/test_place_fast.py``). None of this changes a stick file.
 ``make stick-cost`` runs each cell's stick step on its own with two search
-processes and writes its CPU time to ``reports/stick_cost.txt``. In the run
-of commit a653cdf the four cells took 3.0, 10.2, 32.8 and 41.1 CPU seconds
-(at_einvp_1, at_mux2i_1, at_mux4_2, at_dfxtp_ov_1), against the plan's 2
+processes and writes its CPU time to ``reports/stick_cost.txt``. In its run
+on commit 08ceec1 the four cells took 2.5, 7.6, 24.0 and 28.9 CPU seconds
+(at_einvp_1, at_mux2i_1, at_mux4_2, at_dfxtp_ov_1) against the plan's 2
 core-minutes for each, and all four wrote the committed stick files.
 
 ``make pictures`` draws each of our cells and its kit counterpart with

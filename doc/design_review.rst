@@ -472,7 +472,7 @@ built.
        narrowest width first, licon places are remembered by neighbourhood,
        and the placement's solve and the router's path search are compiled
        with numba (rows S-1 to S-4). Every stick file stays the same, and
-       each cell's step takes under 45 CPU seconds with two search
+       each cell's step takes under 30 CPU seconds with two search
        processes.
      - ``reports/stick_cost.txt`` (``make stick-cost``), and the README's CI
        table from the run pinned to 2 cores.
