@@ -63,11 +63,11 @@ More targets serve the designer:
 
 `.ci/run` builds the library from a clean clone, extracts it, characterises it and routes the block at once (`make -j3 liberty block`), runs `make test` and the whole `signoff run`, prints `signoff/pending`, and fails when the sign-off says FAIL.
 
-The runs below were made on clean clones of commit 385d17f with an empty HOME on the same 8-core machine, one after the other: the two-core run first, then the 8-core one. The commits after 385d17f change text, and dae0ec7 folds the ORFS recipes of `make rows` and `make block` into one and makes the OpenSTA set-up of `block/clk_slew.py` a function of its own; `.ci/run` on 8 cores was green again at dae0ec7, in 19 min 4 s, after which only text changed. The cells step holds the stick step of every cell, which searches placements in one process per core; the stick steps of at_dfxtp_ov_1 and at_mux4_2 take most of it. The characterise step runs `char` at tt and ss and writes the Verilog, and routes the block at the same time (`make -j3 liberty block`). `build/char/CORNER/cost.txt` gives the characteriser's ngspice time and `build/block/cost.txt` the block's. The tests run the stick step again for at_einvp_1 and at_mux2i_1, the block's checks on its databases, the overlap bench at tt, the comparison bench and the second simulations of the Liberty figures and of the block's CLK slew.
+The runs below were made on clean clones of commit e6f4afd with an empty HOME on the same 8-core machine, one after the other: the two-core run first, then the 8-core one. Only text changed after e6f4afd. The cells step holds the stick step of every cell (`reports/stick_cost.txt` gives each one's CPU time with two search processes), the drawing, Magic and the LEF writer. The characterise step runs `char` at tt and ss and writes the Verilog, and routes the block at the same time (`make -j3 liberty block`). `build/char/CORNER/cost.txt` gives the characteriser's ngspice time and `build/block/cost.txt` the block's. The tests run the stick step again for at_einvp_1 and at_mux2i_1, the block's checks on its databases, the overlap bench at tt, the comparison bench and the second simulations of the Liberty figures and of the block's CLK slew.
 
 | Run | Install | Cells | Extraction | Characterise and block | Tests | Sign-off | Wall time |
 |---|---|---|---|---|---|---|---|
-| `taskset -c 0,1 bash .ci/run`, 2 cores | 87 s | 1354 s | 9 s | 820 s | 735 s | 213 s | 53 min 38 s |
-| `bash .ci/run`, 8 cores | 84 s | 350 s | 4 s | 245 s | 381 s | 65 s | 18 min 49 s |
+| `taskset -c 0,1 bash .ci/run`, 2 cores | 49 s | 39 s | 4 s | 377 s | 293 s | 125 s | 14 min 47 s |
+| `bash .ci/run`, 8 cores | 53 s | 18 s | 3 s | 157 s | 159 s | 44 s | 7 min 14 s |
 
-In the two-core run the characteriser's ngspice took 24.2 core-minutes (11.1 at tt, 13.1 at ss) and the block's ORFS run 2.6 core-minutes in 350 s; in the 8-core run 21.7 core-minutes, and 4.6 core-minutes in 213 s. The same characteriser took 18.2 core-minutes at commit c18cb57, and the cells step of two-core runs took 1116 s at e324f98 and 1847 s at 0e88132 with the same generator, so this machine's speed differs from run to run by a third or more. The stick steps stay the largest item (`attest-rows:budget:cells`), and the characterise step is past its 20 core-minutes (`attest-rows:budget:characterise`). Before commit 385d17f the stick step solved the placements of at_mux4_2's lower half twice; at 5a9a4e2 the two-core run took 69 minutes, of which the cells step took 2240 s, while other runs shared the machine.
+In the two-core run the whole of `.ci/run` took 26.6 core-minutes (user and system time), the characteriser's ngspice 10.8 core-minutes (4.9 at tt, 5.9 at ss), and the block's ORFS run 1.5 core-minutes in 177 s. In the 8-core run the characteriser's ngspice took 12.4 core-minutes (5.7 at tt, 6.7 at ss), and ORFS 5.2 core-minutes in 153 s. In the two-core run every step is inside its budget in the plan's table. The same characteriser's decks took 24.2 core-minutes of ngspice in a two-core run of commit 385d17f, so this machine's speed can differ from run to run by a factor of two.
