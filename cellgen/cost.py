@@ -31,8 +31,6 @@ def measure(command, env=None):
 def stick_cost(schematic, jobs, out, committed):
     """One cell's row: (cell, CPU s, wall s, same as the committed stick file)."""
     schematic = pathlib.Path(schematic)
-    if not schematic.is_file():
-        raise CostError(f"{schematic}: no such schematic")
     cell = schematic.stem
     target = pathlib.Path(out) / f"{cell}.stick"
     if target.exists():

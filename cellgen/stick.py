@@ -12,7 +12,7 @@ import pathlib
 import sys
 
 from attest_rows import kit
-from . import channel, order, place, route, spice
+from . import channel, order, place, route, search, spice
 
 # placements tried by the router, narrowest first
 ROUTE_TRIES = 60
@@ -48,7 +48,7 @@ def build(schematic):
     # first, then with met1 over the narrowest.
     widths = sorted({p.sites for p in placements})
     failures = []
-    route.search.warm()
+    search.warm()
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers()) as pool:
         for met1 in (False, True):
             for sites in widths if not met1 else widths[:1]:
@@ -282,7 +282,7 @@ def build_double(schematic):
         raise StickError(str(error)) from None
 
     failures = []
-    route.search.warm()
+    search.warm()
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers()) as pool:
         for sites in range(least, least + WIDER_TRIES + 1):
             try:

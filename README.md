@@ -63,7 +63,7 @@ More targets serve the designer:
 
 `.ci/run` builds the library from a clean clone, extracts it, characterises it and routes the block at once (`make -j3 liberty block`), runs `make test` and the whole `signoff run`, prints `signoff/pending`, and fails when the sign-off says FAIL.
 
-The runs below were made on clean clones of commit e6f4afd with an empty HOME on the same 8-core machine, one after the other: the two-core run first, then the 8-core one. Only text changed after e6f4afd. The cells step holds the stick step of every cell (`reports/stick_cost.txt` gives each one's CPU time with two search processes), the drawing, Magic and the LEF writer. The characterise step runs `char` at tt and ss and writes the Verilog, and routes the block at the same time (`make -j3 liberty block`). `build/char/CORNER/cost.txt` gives the characteriser's ngspice time and `build/block/cost.txt` the block's. The tests run the stick step again for at_einvp_1 and at_mux2i_1, the block's checks on its databases, the overlap bench at tt, the comparison bench and the second simulations of the Liberty figures and of the block's CLK slew.
+The runs below were made on clean clones of commit e6f4afd with an empty HOME on the same 8-core machine, one after the other: the two-core run first, then the 8-core one. The later commits change text, and tidy an import in `cellgen/stick.py` and an input check in `cellgen/cost.py` without changing what they do. The cells step holds the stick step of every cell (`reports/stick_cost.txt` gives each one's CPU time with two search processes), the drawing, Magic and the LEF writer. The characterise step runs `char` at tt and ss and writes the Verilog, and routes the block at the same time (`make -j3 liberty block`). `build/char/CORNER/cost.txt` gives the characteriser's ngspice time and `build/block/cost.txt` the block's. The tests run the stick step again for at_einvp_1 and at_mux2i_1, the block's checks on its databases, the overlap bench at tt, the comparison bench and the second simulations of the Liberty figures and of the block's CLK slew.
 
 | Run | Install | Cells | Extraction | Characterise and block | Tests | Sign-off | Wall time |
 |---|---|---|---|---|---|---|---|
