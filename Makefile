@@ -103,7 +103,7 @@ liberty: $(LIBERTY) $(VERILOG)
 build/views/at_sc_%.lib: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=lib/%.lef) $(CHAR) .venv/stamp
 	$(PYTHON) -m char --corner $* --out $@
 
-$(VERILOG) &: build/views/at_sc_tt.lib cellgen/verilog.py cellgen/liberty.py
+$(VERILOG) &: build/views/at_sc_tt.lib cellgen/verilog.py char/libread.py
 	$(PYTHON) -m cellgen.verilog $< --out build/views $(CELLS)
 
 build/extracted/%.spice:

@@ -14,6 +14,7 @@ import subprocess
 import sys
 
 from benches.kit_compare import bench
+from simsetup import SimulationError, cores
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELL = "at_mux4_2"
@@ -87,7 +88,7 @@ def main(argv=None):
     parser.add_argument("--schematic", type=pathlib.Path, default=ROOT / "lib" / f"{CELL}.spice")
     parser.add_argument("--work", type=pathlib.Path, default=ROOT / "build" / "mux4_sweep")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "reports" / "mux4_sweep.txt")
-    parser.add_argument("--jobs", type=int, default=bench.cores())
+    parser.add_argument("--jobs", type=int, default=cores())
     args = parser.parse_args(argv)
     try:
         text, kit = args.schematic.read_text(), bench.kit_subckt(KIT)
@@ -104,7 +105,7 @@ def main(argv=None):
             worst, charges = summary(run(folder, args.jobs))
             lines.append(f"{variant.name:<40} {worst.arc:<12} {worst.ratio(bench.DRIVEN):>6} "
                          + " ".join(f"{ratio:>10}" for ratio in charges))
-    except (OSError, SweepError, bench.BenchError) as error:
+    except (OSError, SweepError, SimulationError) as error:
         print(f"mux4_sweep: {error}", file=sys.stderr)
         return 1
     args.out.write_text("\n".join(lines) + "\n")

@@ -27,7 +27,7 @@ import tempfile
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from cellgen import liberty  # noqa: E402
+from char import libread  # noqa: E402
 
 TYPICAL_LIB = "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 # the axes of a CLK-related table that are the CLK pin's own slew
@@ -41,27 +41,27 @@ class Undecided(Exception):
 
 def clk_axes(cell, pin_name):
     """(where, index) of every table of the cell whose axis is the CLK pin's slew."""
-    pins = liberty.pins(cell)
+    pins = libread.pins(cell)
     found = []
 
     def tables(group, where):
         for table in group.groups:
             if "values" not in table.complex or table.name == "scalar":
                 continue
-            shape = liberty.template(table)
+            shape = libread.template(table)
             if shape is None:
                 raise table.error(f"{where} {table.kind}: template {table.name!r} is not defined")
             for axis in (1, 2):
                 variable = shape.get(f"variable_{axis}")
                 if variable not in CLK_AXES:
                     continue
-                index = liberty.numbers(table, f"index_{axis}") or liberty.numbers(shape, f"index_{axis}")
+                index = libread.numbers(table, f"index_{axis}") or libread.numbers(shape, f"index_{axis}")
                 if not index or not index[0]:
                     raise table.error(f"{where} {table.kind}: no index_{axis}")
                 found.append((f"{where} {table.kind} line {table.line}", index[0]))
 
     for name, pin in pins.items():
-        for timing in liberty.timings(pin):
+        for timing in libread.timings(pin):
             if timing.get("related_pin") == pin_name:
                 tables(timing, f"pin {name} timing {timing.get('timing_type', 'combinational')}")
         for power in pin.children("internal_power"):
@@ -73,11 +73,11 @@ def clk_axes(cell, pin_name):
 
 def stated_range(path, cell_name, pin_name):
     """(low, high, source) of the CLK slew range in ns that the Liberty states for the pin."""
-    library = liberty.read(path)
-    cells = liberty.cells(library)
+    library = libread.read(path)
+    cells = libread.cells(library)
     if cell_name not in cells:
         raise Undecided(f"{path}: no cell {cell_name}")
-    pins = liberty.pins(cells[cell_name])
+    pins = libread.pins(cells[cell_name])
     if pin_name not in pins:
         raise Undecided(f"{path}: {cell_name} has no pin {pin_name}")
     pin = pins[pin_name]
@@ -163,27 +163,58 @@ def sta_script(odb, platform, liberty_path, sdc, spef, cell, pin):
     return sta_setup(odb, platform, liberty_path, sdc, spef) + QUERY_SCRIPT.format(cell=cell, pin=pin)
 
 
+class Annotation:
+    """The SPEF annotation report that SPEF_SCRIPT prints, read line by line."""
+
+    WORDS = ("ANNOTATION", "UNANNOTATED", "UNREAD")
+
+    def __init__(self):
+        self.counts, self.unannotated = {}, []
+
+    def read(self, words, line):
+        """Take one line of the report; False where the line is not one that it knows."""
+        if words[0] == "UNREAD":
+            raise Undecided(f"a line of the annotation report that is not understood: {line[7:]!r}")
+        if words[0] == "ANNOTATION" and len(words) == 3 and words[2].isdigit() and words[1] not in self.counts:
+            self.counts[words[1]] = int(words[2])
+        elif words[0] == "UNANNOTATED" and len(words) == 3 and words[2].isdigit():
+            self.unannotated.append((words[1], int(words[2])))
+        else:
+            return False
+        return True
+
+    def judge(self, spef):
+        """With spef, the report must have been read whole and leave no driver with a load unannotated; without
+        it there must be no report."""
+        if spef:
+            if set(self.counts) != {"unannotated", "partially_unannotated"}:
+                raise Undecided("OpenSTA gave no whole report of the SPEF's annotation")
+            if len(self.unannotated) != sum(self.counts.values()):
+                raise Undecided(f"the annotation report counts {sum(self.counts.values())} drivers but lists "
+                                f"{len(self.unannotated)}")
+            loaded = [name for name, loads in self.unannotated if loads]
+            if loaded:
+                raise Undecided(f"the SPEF leaves {len(loaded)} driven nets without parasitics, such as {loaded[0]}")
+        elif self.counts or self.unannotated:
+            raise Undecided("an annotation report without a SPEF")
+
+
 def parse(text, spef=False):
     """{pin: (min rise, max rise, min fall, max fall)} in ns from the STA script's output. With spef, the
     annotation report must be read whole and leave no driver with a load unannotated."""
     count = None
     slews = {}
     done = False
-    annotation = {}
-    unannotated = []
+    annotation = Annotation()
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0] not in ("CELLS", "SLEW", "DONE", "ANNOTATION", "UNANNOTATED", "UNREAD"):
+        if not words or words[0] not in ("CELLS", "SLEW", "DONE") + Annotation.WORDS:
             continue
         if done:
             raise Undecided(f"output after DONE: {line!r}")
-        if words[0] == "UNREAD":
-            raise Undecided(f"a line of the annotation report that is not understood: {line[7:]!r}")
-        if words[0] == "ANNOTATION" and len(words) == 3 and words[2].isdigit() and words[1] not in annotation:
-            annotation[words[1]] = int(words[2])
-        elif words[0] == "UNANNOTATED" and len(words) == 3 and words[2].isdigit():
-            unannotated.append((words[1], int(words[2])))
-        elif words[0] == "DONE" and len(words) == 1:
+        if annotation.read(words, line):
+            continue
+        if words[0] == "DONE" and len(words) == 1:
             done = True
         elif words[0] == "CELLS" and len(words) == 2 and words[1].isdigit() and count is None:
             count = int(words[1])
@@ -207,31 +238,17 @@ def parse(text, spef=False):
         raise Undecided("the block has no instance of the cell")
     if len(slews) != count:
         raise Undecided(f"{count} instances but {len(slews)} slews")
-    if spef:
-        if set(annotation) != {"unannotated", "partially_unannotated"}:
-            raise Undecided("OpenSTA gave no whole report of the SPEF's annotation")
-        if len(unannotated) != sum(annotation.values()):
-            raise Undecided(f"the annotation report counts {sum(annotation.values())} drivers but lists "
-                            f"{len(unannotated)}")
-        loaded = [name for name, loads in unannotated if loads]
-        if loaded:
-            raise Undecided(f"the SPEF leaves {len(loaded)} driven nets without parasitics, such as {loaded[0]}")
-    elif annotation or unannotated:
-        raise Undecided("an annotation report without a SPEF")
+    annotation.judge(spef)
     return slews
 
 
-def measure(odb, platform, liberty_path, sdc, spef=None, cell="at_dfxtp_ov_1", pin="CLK"):
-    for path in (odb, liberty_path, sdc, platform / TYPICAL_LIB) + ((spef,) if spef else ()):
-        if not pathlib.Path(path).is_file():
-            raise Undecided(f"{path} is missing")
-    odb, platform, liberty_path, sdc = (pathlib.Path(path).resolve() for path in (odb, platform, liberty_path, sdc))
-    spef = pathlib.Path(spef).resolve() if spef else None
+def run_sta(script, name):
+    """OpenSTA's output of a script, run by openroad in a folder of its own; a failed run is undecided."""
     with tempfile.TemporaryDirectory() as work:
-        script = pathlib.Path(work) / "clk_slew.tcl"
-        script.write_text(sta_script(odb, platform, liberty_path, sdc, spef, cell, pin))
+        path = pathlib.Path(work) / name
+        path.write_text(script)
         try:
-            run = subprocess.run(["openroad", "-no_splash", "-exit", str(script)], capture_output=True,
+            run = subprocess.run(["openroad", "-no_splash", "-exit", str(path)], capture_output=True,
                                  text=True, timeout=TIMEOUT_S, cwd=work)
         except FileNotFoundError:
             raise Undecided("openroad is not on PATH") from None
@@ -241,7 +258,17 @@ def measure(odb, platform, liberty_path, sdc, spef=None, cell="at_dfxtp_ov_1", p
         lines = (run.stdout + run.stderr).splitlines()
         errors = [line for line in lines if "Error" in line or "[ERROR" in line] or lines[-1:] or ["no output"]
         raise Undecided(f"openroad ended with status {run.returncode}: {errors[-1].strip()}")
-    return parse(run.stdout, spef is not None)
+    return run.stdout
+
+
+def measure(odb, platform, liberty_path, sdc, spef=None, cell="at_dfxtp_ov_1", pin="CLK"):
+    for path in (odb, liberty_path, sdc, platform / TYPICAL_LIB) + ((spef,) if spef else ()):
+        if not pathlib.Path(path).is_file():
+            raise Undecided(f"{path} is missing")
+    odb, platform, liberty_path, sdc = (pathlib.Path(path).resolve() for path in (odb, platform, liberty_path, sdc))
+    spef = pathlib.Path(spef).resolve() if spef else None
+    text = run_sta(sta_script(odb, platform, liberty_path, sdc, spef, cell, pin), "clk_slew.tcl")
+    return parse(text, spef is not None)
 
 
 def netlist_count(path, cell):
@@ -296,7 +323,7 @@ def main(argv=None):
             expected = netlist_count(args.netlist, args.cell)
             if len(slews) != expected:
                 raise Undecided(f"{len(slews)} instances of {args.cell}, but {args.netlist.name} has {expected}")
-    except (Undecided, liberty.LibertyError) as error:
+    except (Undecided, libread.LibertyError) as error:
         print(f"clk_slew: not decided on {stage}: {error}")
         return 2
     findings = judge(slews, low, high)

@@ -5,8 +5,8 @@ import pathlib
 import re
 import sys
 
-from cellgen import liberty
-from cellgen.liberty import LibertyError
+from char import libread
+from char.libread import LibertyError
 
 # Every delay is the entry of the cell_rise or cell_fall table at the index_1 point
 # nearest 0.1 ns (input slew) and the index_2 point nearest 0.01 pF (output load),
@@ -181,7 +181,7 @@ def delay(timing, kind, scales):
     if len(groups) != 1:
         source = timing.get("related_pin")
         raise timing.error(f"timing group from {source} has {len(groups)} {kind} tables, expected one")
-    table = liberty.table(groups[0])
+    table = libread.table(groups[0])
     time_scale, load_scale = scales
     if len(table.index_1) > 1 and not table.index_2:
         raise groups[0].error(f"{kind} has one index, expected index_1 (slew) and index_2 (load)")
@@ -200,7 +200,7 @@ def constraint(timing, scales):
             source = timing.get("related_pin")
             check = timing.get("timing_type")
             raise timing.error(f"{check} group from {source} has {len(groups)} {kind} tables, expected one")
-        table = liberty.table(groups[0])
+        table = libread.table(groups[0])
         row = nearest(table.index_1, SLEW / scales[0]) if table.index_1 else 0
         column = nearest(table.index_2, SLEW / scales[0]) if table.index_2 else 0
         entries.append(table.values[row][column])
@@ -218,7 +218,7 @@ class Cell:
         self.group = group
         self.name = group.name
         self.scales = scales
-        self.pins = liberty.pins(group)
+        self.pins = libread.pins(group)
         self.inputs = []
         self.outputs = []
         for name, pin in self.pins.items():
@@ -236,7 +236,7 @@ class Cell:
         self.known_as = "an input pin or a state variable" if self.state else "an input pin"
 
     def power_pins(self):
-        found = liberty.pg_pins(self.group)
+        found = libread.pg_pins(self.group)
         for name, pin in found.items():
             if pin.get("pg_type") not in SUPPLIES:
                 raise pin.error(f"pg_pin {name} has pg_type {pin.get('pg_type')!r}", "pg_type")
@@ -335,7 +335,7 @@ class Cell:
         """Map (related pin, pin) to its timing groups by type, in Liberty order."""
         arcs = {}
         for name, pin in self.pins.items():
-            for timing in liberty.timings(pin):
+            for timing in libread.timings(pin):
                 kind = timing.get("timing_type", "combinational")
                 if kind in SKIPPED_TYPES:
                     continue
@@ -447,7 +447,7 @@ class Cell:
         lines += [f"    output {name};" for name in self.outputs]
         lines += [f"    input {name};" for name in self.inputs]
         if self.power:
-            supplies = liberty.pg_pins(self.group)
+            supplies = libread.pg_pins(self.group)
             lines += ["", "`ifdef USE_POWER_PINS"]
             lines += [f"    input {name};" for name in self.power]
             lines += ["`else"]
@@ -466,9 +466,9 @@ class Cell:
 def convert(path, names=None):
     """Return {cell: Verilog text} for the cells of a Liberty file, or raise LibertyError."""
     path = pathlib.Path(path)
-    library = liberty.read(path)
+    library = libread.read(path)
     scales = units(library)
-    found = liberty.cells(library)
+    found = libread.cells(library)
     if names:
         missing = [name for name in names if name not in found]
         if missing:

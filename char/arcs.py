@@ -5,7 +5,8 @@ import pathlib
 
 from char import deck
 from char.logic import side_states, timing_sense
-from char.session import Session, SimulationError, read_values
+from char.session import Session
+from simsetup import read_values
 
 # the end of each window must lie this close to the rail, or the window is doubled
 SETTLED = 0.01

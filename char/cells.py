@@ -2,7 +2,6 @@
 
 import dataclasses
 
-from benches.overlap.bench import SLEW_MAX, SLEW_MIN
 from char.logic import Function
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
@@ -11,7 +10,11 @@ SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 SLEWS = (0.01, 0.025, 0.05, 0.1, 0.25, 0.6, 1.5)
 MAX_TRANSITION = 1.5
 
-# at_dfxtp_ov_1 holds its window only for the CLK edges of the overlap study (doc/overlap.rst)
+# at_dfxtp_ov_1 holds its window only for the CLK edges of the overlap study (doc/overlap.rst): its stated CLK
+# slew range, 20-80% in ps. Above 160 ps the race bound fails at the hot corners and a chain of flops races through
+# (reports/overlap_sizing.txt).
+SLEW_MIN = 20
+SLEW_MAX = 160
 CLOCK_SLEWS = (SLEW_MIN / 1000, 0.035, 0.05, 0.075, 0.1, 0.13, SLEW_MAX / 1000)
 CLOCK_MAX_TRANSITION = SLEW_MAX / 1000
 CONSTRAINT_DATA_SLEWS = (0.01, 0.25, 1.5)

@@ -1,27 +1,20 @@
-"""Deck text shared by the characteriser's jobs."""
+"""Deck text shared by the characteriser's jobs, on the set-up that char and the benches share."""
 
 import pathlib
 
-from char.session import fet_models
+import simsetup
+from simsetup import echo, seconds
 
 MAX_STEP = 10e-12
 
 
 def header(title, corner, netlist, params):
-    values = " ".join(f"{name}={value}" for name, value in params.items())
     return "\n".join([
         f"* char: {title} at {corner.name}",
-        *fet_models(corner.process),
-        ".option seed=1",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g} {values}".rstrip(),
+        *simsetup.corner_lines(corner, params),
         f".include {pathlib.Path(netlist).resolve()}",
         "",
     ])
-
-
-def seconds(value):
-    return f"{value * 1e12:.4f}p"
 
 
 def ramp_points(start, centres, slew_param="slew"):
@@ -48,10 +41,5 @@ def instance(name, cell, ports, nets):
 
 
 def transient(stop):
-    # ngspice can stop with "timestep too small" when the stop time is a whole
-    # number of maximum steps, so each run ends half a step late
-    return f"tran 1p {seconds(stop + MAX_STEP / 2)} 0 {seconds(MAX_STEP)}"
+    return simsetup.transient(stop, MAX_STEP, "1p")
 
-
-def echo(names):
-    return "\n".join(f'echo "@v {name} $&{name}"' for name in names)

@@ -4,7 +4,8 @@ import dataclasses
 import pathlib
 
 from char import deck
-from char.session import Session, read_values, optional_values
+from char.session import Session
+from simsetup import optional_values, read_values
 
 # a capture fails when Q ends further than this from its rail, or when its
 # CLK-to-Q is more than LATE times the one with the data far from the edge

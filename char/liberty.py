@@ -2,7 +2,6 @@
 
 import re
 
-from char.cells import SUPPLIES
 
 TEMPLATES = '''  lu_table_template ("delay_template") {
     variable_1 : input_net_transition;

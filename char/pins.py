@@ -5,7 +5,8 @@ import pathlib
 
 from char import deck
 from char.logic import condition, states
-from char.session import Session, read_values
+from char.session import Session
+from simsetup import read_values
 
 SETTLED = 0.01
 # input-pin energies of all states within this ratio share one table; otherwise each state gets its own

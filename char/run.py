@@ -3,17 +3,14 @@
 import argparse
 import concurrent.futures
 import dataclasses
-import os
 import pathlib
 import resource
 import shutil
-import sys
 import time
 
 from char import arcs, flop, liberty, netlist, pins
 from char.cells import CELLS
-from benches.overlap.bench import CORNERS
-from char.session import SimulationError
+from simsetup import CORNERS, SimulationError, cores
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 ERRORS = (arcs.ArcError, flop.FlopError, pins.PinError, SimulationError, netlist.NetlistError, ValueError)
@@ -72,10 +69,6 @@ def measure(job, corner, netlists, work):
     if job.kind == "pin":
         return pins.characterise(cell, job.pin, ports, corner, path, folder)
     return pins.leakage(cell, ports, corner, path, folder)
-
-
-def cores():
-    return len(os.sched_getaffinity(0))
 
 
 def characterise(corner, cell_names, netlists, work, lef_folder, jobs_at_once):

@@ -2,91 +2,13 @@
 
 import os
 import pathlib
-import re
 import subprocess
 import threading
 
-from benches.kit_compare.bench import NUMBER, SPICEINIT, BenchError, model_library
+from simsetup import SPICEINIT, SimulationError
 
 # a guard against a hung process, far above any job's run
 TIMEOUT = 1800
-
-
-class SimulationError(Exception):
-    pass
-
-
-def kit_models():
-    try:
-        return model_library()[1]
-    except BenchError as error:
-        raise SimulationError(str(error)) from None
-
-
-# the parts of a corner's section that the MOSFET models need; the rest
-# (bipolars, resistors, capacitors, legacy corners) take 7 s of every 7.5 s load
-FET_INCLUDES = re.compile(r"continuous/(parameters_\w+|models_global|models_fet)\.spice$")
-
-
-def fet_models(process):
-    """The lines of the combined library's section for process that set up its MOSFETs: the section's
-    parameters and its parameter and FET model files, each named by absolute path."""
-    path = kit_models()
-    lines, inside, found = [], False, False
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".lib" and len(words) == 2 and words[1] == process:
-            inside = found = True
-            continue
-        if keyword == ".endl" and inside:
-            break
-        if not inside:
-            continue
-        if keyword == ".param":
-            lines.append(line.strip())
-        elif keyword == ".include":
-            name = words[1].strip("\"'")
-            if FET_INCLUDES.search(name):
-                lines.append(f".include {(path.parent / name).resolve()}")
-    if not found:
-        raise SimulationError(f"{path}: no section '.lib {process}'")
-    if not any("models_fet" in line for line in lines):
-        raise SimulationError(f"{path}: section {process} includes no continuous/models_fet.spice")
-    return lines
-
-
-def read_values(text, names, where):
-    """The values echoed as '@v NAME VALUE', one for each name; a missing or garbled one is an error."""
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0] == "@v":
-            if words[1] in found:
-                raise SimulationError(f"{where}: {words[1]} given twice")
-            found[words[1]] = words[2] if len(words) > 2 else ""
-    values = {}
-    for name in names:
-        if name not in found:
-            raise SimulationError(f"{where}: no value for {name}")
-        if not NUMBER.fullmatch(found[name]):
-            notes = [line.strip() for line in text.splitlines() if name in line and "rror" in line]
-            raise SimulationError(f"{where}: {name} is not a number: '{found[name]}'"
-                                  + (f" ({notes[0]})" if notes else ""))
-        values[name] = float(found[name])
-    return values
-
-
-def optional_values(text, names):
-    """As read_values, but a measurement that failed (no crossing) gives None."""
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0] == "@v":
-            found[words[1]] = words[2] if len(words) > 2 else ""
-    return {name: float(found[name]) if NUMBER.fullmatch(found.get(name, "")) else None for name in names}
 
 
 class Session:

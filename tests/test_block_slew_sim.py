@@ -10,7 +10,8 @@ import pytest
 
 from benches.overlap.bench import CORNERS
 from char import deck
-from char.session import Session, read_values
+from char.session import Session
+from simsetup import read_values
 
 from .conftest import ROOT
 

@@ -5,8 +5,9 @@ import stat
 
 import pytest
 
+import simsetup
 from char import arcs, cells, flop, liberty, logic, netlist, pins, run, session
-from cellgen import liberty as reader
+from char import libread as reader
 
 from .conftest import ROOT
 
@@ -176,7 +177,7 @@ def test_pin_states_are_sampled_evenly():
 
 def test_values_are_read_by_name():
     text = "noise\n@v d1 1.5E-10\n@v e1 -3.2e-16\n"
-    assert session.read_values(text, ["d1", "e1"], "here") == {"d1": 1.5e-10, "e1": -3.2e-16}
+    assert simsetup.read_values(text, ["d1", "e1"], "here") == {"d1": 1.5e-10, "e1": -3.2e-16}
 
 
 @pytest.mark.parametrize("text, message", [
@@ -187,8 +188,8 @@ def test_values_are_read_by_name():
     ("@v d1 1e-10\n@v d1 2e-10\n@v e1 1\n", "given twice"),
 ])
 def test_missing_or_garbled_values_fail(text, message):
-    with pytest.raises(session.SimulationError, match=message):
-        session.read_values(text, ["d1", "e1"], "here")
+    with pytest.raises(simsetup.SimulationError, match=message):
+        simsetup.read_values(text, ["d1", "e1"], "here")
 
 
 def fake_ngspice(tmp_path, monkeypatch, body):
@@ -229,18 +230,18 @@ def test_fet_models_keep_only_the_mosfet_files(tmp_path, monkeypatch):
         ".include corners/tt.spice\n.endl tt\n.lib ss\n.include continuous/models_fet.spice\n.endl ss\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     monkeypatch.setenv("PDK", "nokit")
-    lines = session.fet_models("tt")
+    lines = simsetup.fet_models("tt")
     assert lines[0] == ".param corner_factor=1"
     assert [line.rsplit("/", 1)[1] for line in lines[1:]] == ["parameters_fet_tt.spice", "models_fet.spice"]
-    with pytest.raises(session.SimulationError, match="no section"):
-        session.fet_models("ff")
+    with pytest.raises(simsetup.SimulationError, match="no section"):
+        simsetup.fet_models("ff")
 
 
 def test_a_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     monkeypatch.setenv("PDK", "nokit")
-    with pytest.raises(session.SimulationError, match="no combined models"):
-        session.fet_models("tt")
+    with pytest.raises(simsetup.SimulationError, match="no combined models"):
+        simsetup.fet_models("tt")
 
 
 def test_netlist_ports_are_checked(tmp_path):

@@ -8,16 +8,15 @@ import subprocess
 
 import pytest
 
-from cellgen import liberty
+from char import libread
 from char.cells import CONSTRAINT_CLOCK_SLEWS
-from char.session import SimulationError, fet_models
+from simsetup import SPICEINIT, SimulationError, fet_models
 
 from .conftest import ROOT
 
 LIBERTY = ROOT / "lib" / "at_sc_tt.lib"
 NETLISTS = ROOT / "build" / "extracted"
 VDD = 1.8
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 RAILS = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
 
 # gate oxide (toxe) and overlap per side (cgso, per um of width) of the kit's tt model cards
@@ -152,11 +151,11 @@ def spice(tmp_path, models):
 def library():
     if not LIBERTY.is_file():
         pytest.fail(f"no Liberty file {LIBERTY}: run 'make liberty'")
-    return liberty.cells(liberty.read(LIBERTY))
+    return libread.cells(libread.read(LIBERTY))
 
 
 def pin_group(library, cell, name):
-    return liberty.pins(library[cell])[name]
+    return libread.pins(library[cell])[name]
 
 
 def child(group, kind, **attributes):
@@ -173,7 +172,7 @@ def position(index, value):
 
 
 def at(group, kind, first, second=None):
-    table = liberty.table(child(group, kind))
+    table = libread.table(child(group, kind))
     row = table.values[position(table.index_1, first)]
     return row[0] if second is None else row[position(table.index_2, second)]
 
@@ -484,7 +483,7 @@ def least_passing(flop, low, high, step):
 
 def setup_row(library, edge):
     group = child(pin_group(library, "at_dfxtp_ov_1", "D"), "timing", timing_type="setup_rising")
-    found = liberty.table(child(group, f"{edge}_constraint"))
+    found = libread.table(child(group, f"{edge}_constraint"))
     row = found.values[position(found.index_1, DATA_SLEW)]
     return {round(slew, 6): value * 1e-9 for slew, value in zip(found.index_2, row)}
 
@@ -561,7 +560,7 @@ def test_disable_against_own_run(library, spice):
 
     group = child(pin_group(library, "at_einvp_1", "Z"), "timing", related_pin="TE",
                   timing_type="three_state_disable")
-    load = liberty.table(child(group, "cell_rise")).index_2[0]
+    load = libread.table(child(group, "cell_rise")).index_2[0]
     # A high drives Z low, and its release is the cell_rise of the disable arc
     for kind, level in (("cell_rise", 1), ("cell_fall", 0)):
         figure, own = at(group, kind, slew, load) * 1e-9, times[f"t{level}"]

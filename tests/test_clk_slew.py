@@ -9,7 +9,7 @@ import sys
 import pytest
 
 from benches.overlap.bench import SLEW_MAX, SLEW_MIN
-from cellgen import liberty
+from char import libread
 
 from .conftest import ROOT
 
@@ -86,7 +86,7 @@ def flop_edited(path, old, new):
 @pytest.mark.parametrize("old, new, error, message", [
     (f"0.02, 0.1, {HIGH:g}", "0.02, 0.1, 0.15", clk_slew.Undecided, "ends at 0.15"),
     (f"max_transition : {HIGH:g};", "", clk_slew.Undecided, "no max_transition"),
-    ('cell_rise ("delay_template")', 'cell_rise ("delay_templat")', liberty.LibertyError,
+    ('cell_rise ("delay_template")', 'cell_rise ("delay_templat")', libread.LibertyError,
      "'delay_templat' is not defined"),
 ])
 def test_liberty_that_states_no_whole_range_is_undecided(tmp_path, old, new, error, message):

@@ -7,7 +7,7 @@ import pytest
 
 from char.cells import CELLS
 from char.netlist import ports
-from char.session import fet_models
+from simsetup import fet_models
 
 from .conftest import ROOT
 

@@ -7,6 +7,7 @@ import shutil
 import pytest
 
 from benches.kit_compare import bench
+import simsetup
 
 from .conftest import ROOT
 
@@ -230,16 +231,16 @@ def disable_deck(level, move):
 @pytest.mark.parametrize("level", [0, 1])
 def test_disable_threshold_just_past_and_just_short(level, tmp_path):
     move = bench.MOVED * VDD
-    code, log = bench.simulate(tmp_path / "past", disable_deck(level, move + 0.001))
-    delay = bench.parse(code, log, ["c1_d0"], "past")["c1_d0"]
+    code, log = simsetup.simulate(tmp_path / "past", disable_deck(level, move + 0.001))
+    delay = simsetup.parse(code, log, ["c1_d0"], "past")["c1_d0"]
     crossing = 1.2e-9 + 1e-9 * move / (move + 0.001)
     assert delay == pytest.approx(crossing - 1.0625e-9, abs=1e-12)
 
     # the threshold is taken from the held level, 0.15 V off the rail, so a
     # rail-based one would already have been crossed here
-    code, log = bench.simulate(tmp_path / "short", disable_deck(level, move - 0.001))
-    with pytest.raises(bench.BenchError, match="no result for measurement c1_d0"):
-        bench.parse(code, log, ["c1_d0"], "short")
+    code, log = simsetup.simulate(tmp_path / "short", disable_deck(level, move - 0.001))
+    with pytest.raises(simsetup.SimulationError, match="no result for measurement c1_d0"):
+        simsetup.parse(code, log, ["c1_d0"], "short")
 
 
 # parsing
@@ -260,23 +261,23 @@ GOOD = "c1_d0               =  9.699574e-11 targ=  1.159436e-09 trig=  1.062500e
     (1, GOOD + "ERROR: fatal error in ngspice, exit(1)\n", "ngspice exited with code 1"),
 ])
 def test_bad_ngspice_output_fails(code, log, message):
-    with pytest.raises(bench.BenchError, match=message):
-        bench.parse(code, log, ["c1_d0"], "run")
-    assert bench.parse(0, GOOD, ["c1_d0"], "run") == {"c1_d0": 9.699574e-11}
+    with pytest.raises(simsetup.SimulationError, match=message):
+        simsetup.parse(code, log, ["c1_d0"], "run")
+    assert simsetup.parse(0, GOOD, ["c1_d0"], "run") == {"c1_d0": 9.699574e-11}
 
 
 def test_ngspice_failures_are_caught(tmp_path):
     failed = ("* failed measurement\nv1 a 0 1\nr1 a 0 1k\n.tran 1p 1n\n"
               ".meas tran x find v(a) at=0.5n\n.meas tran y find v(b) at=0.5n\n.end\n")
-    code, log = bench.simulate(tmp_path / "failed", failed)
-    assert bench.parse(code, log, ["x"], "run") == {"x": 1.0}
-    with pytest.raises(bench.BenchError, match=r"no result for measurement y \(.*failed!\)"):
-        bench.parse(code, log, ["x", "y"], "run")
+    code, log = simsetup.simulate(tmp_path / "failed", failed)
+    assert simsetup.parse(code, log, ["x"], "run") == {"x": 1.0}
+    with pytest.raises(simsetup.SimulationError, match=r"no result for measurement y \(.*failed!\)"):
+        simsetup.parse(code, log, ["x", "y"], "run")
 
     missing = "* missing include\n.include nothere.spice\nv1 a 0 1\n.end\n"
-    code, log = bench.simulate(tmp_path / "missing", missing)
-    with pytest.raises(bench.BenchError, match="ngspice exited with code 1\nError: Could not find include file"):
-        bench.parse(code, log, ["y"], "run")
+    code, log = simsetup.simulate(tmp_path / "missing", missing)
+    with pytest.raises(simsetup.SimulationError, match="ngspice exited with code 1\nError: Could not find include file"):
+        simsetup.parse(code, log, ["y"], "run")
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -311,10 +312,10 @@ def test_bad_netlist_fails_and_keeps_the_report(damage, message, tmp_path, capsy
 
 def test_wrong_kit_name_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK", "nokit")
-    with pytest.raises(bench.BenchError, match="no combined models at .*/nokit/libs.tech"):
+    with pytest.raises(simsetup.SimulationError, match="no combined models at .*/nokit/libs.tech"):
         bench.measure(NETLISTS, tmp_path)
     monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(bench.BenchError, match="PDK_ROOT is not set"):
+    with pytest.raises(simsetup.SimulationError, match="PDK_ROOT is not set"):
         bench.measure(NETLISTS, tmp_path)
 
 
@@ -339,7 +340,7 @@ def test_driver_is_the_kit_buf_1():
 
 def replay(work, folder):
     """The runs of a bench run planned again in folder, each given the log of its twin in work."""
-    _, models = bench.model_library()
+    _, models = simsetup.model_library()
     sources = {cell: (pair, *bench.read_netlist(work / cell / f"{bench.IDEAL}1", cell, pair))
                for pair in bench.PAIRS for cell in (pair.kit, pair.ours)}
     runs = bench.plan(sources, bench.read_driver(), folder, models)
@@ -375,7 +376,7 @@ def test_missing_or_garbled_ngspice_output_fails(fresh, run, damage, message, tm
     elif action == "truncate":
         log = log[:log.index("Measurements for Transient Analysis")]
     results[folder] = (1 if action == "exit" else 0, log)
-    with pytest.raises(bench.BenchError, match=message):
+    with pytest.raises(simsetup.SimulationError, match=message):
         bench.collect(runs, results)
 
 
@@ -386,13 +387,13 @@ def test_schematic_netlist_works_as_ours(tmp_path):
     driver, driver_ports = bench.read_driver()
     (tmp_path / f"{MUX4.ours}.spice").write_text(text)
     (tmp_path / f"{bench.DRIVER}.spice").write_text(driver)
-    _, models = bench.model_library()
+    _, models = simsetup.model_library()
 
     case = next(case for case in bench.cases(MUX4) if case.pin == "S1")
     deck_text, probes = bench.deck(MUX4.ours, order, MUX4, [case], models, f"{MUX4.ours}.spice",
                                    (f"{bench.DRIVER}.spice", driver_ports))
-    code, log = bench.simulate(tmp_path, deck_text)
-    values = bench.parse(code, log, [probe.name for probe in probes], tmp_path)
+    code, log = simsetup.simulate(tmp_path, deck_text)
+    values = simsetup.parse(code, log, [probe.name for probe in probes], tmp_path)
     figures = bench.cell_figures(MUX4.ours, MUX4, probes, values, tmp_path)
     assert list(figures["delay"]) == ["S1->X rise", "S1->X fall"]
     assert all(50 < delay < 1000 for delay in figures["delay"].values())
@@ -489,11 +490,11 @@ def test_kit_einvp_against_hand_calculation(fresh, tmp_path):
     outside of which twice or half the figure falls.
     """
     comparison, work = fresh
-    _, models = bench.model_library()
+    _, models = simsetup.model_library()
     folder = work / EINVP.kit / f"{bench.IDEAL}1"
     _, order = bench.read_netlist(folder, EINVP.kit, EINVP)
-    code, log = bench.simulate(tmp_path, hand_deck(order, models, folder / f"{EINVP.kit}.spice"))
-    values = bench.parse(code, log, ["sink_half", "sink_full", "c_fall", "c_rise"], tmp_path / "ngspice.log")
+    code, log = simsetup.simulate(tmp_path, hand_deck(order, models, folder / f"{EINVP.kit}.spice"))
+    values = simsetup.parse(code, log, ["sink_half", "sink_full", "c_fall", "c_rise"], tmp_path / "ngspice.log")
     assert values["sink_half"] > 0 and values["sink_full"] > 0
     assert 0.5e-15 < values["c_fall"] < 5e-15 and 0.5e-15 < values["c_rise"] < 5e-15
 
@@ -676,10 +677,10 @@ def test_mux4_driven_a0_against_hand_calculation(fresh, tmp_path):
     path = stages(devices, "A0", MUX4.output)
     assert len(path) >= 2 and path[0][0][0] == "A0" and MUX4.output in path[-1][0]
 
-    _, models = bench.model_library()
+    _, models = simsetup.model_library()
     text, vectors = estimate_deck(body, path, models, "rise")
-    code, log = bench.simulate(tmp_path, text)
-    values = bench.parse(code, log, list(vectors), tmp_path / "ngspice.log")
+    code, log = simsetup.simulate(tmp_path, text)
+    values = simsetup.parse(code, log, list(vectors), tmp_path / "ngspice.log")
     delay, capacitance = elmore(path, values, vectors, MUX4.output, LOAD)
     assert all(0.5e-15 < value < 30e-15 for value in capacitance.values()), capacitance
 

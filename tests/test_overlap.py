@@ -8,7 +8,7 @@ import types
 
 import pytest
 
-from benches.kit_compare.bench import parse, simulate, simulate_all
+from simsetup import SimulationError, parse, simulate, simulate_all
 from benches.overlap import bench
 
 from .conftest import ROOT
@@ -77,7 +77,7 @@ def test_crossing_at_half_vdd_just_past_and_just_short(tmp_path):
     assert delay == pytest.approx(1e-9 + 1e-9 * (VDD / 2) / (VDD / 2 + 0.001) - 1.05e-9, abs=1e-12)
 
     code, log = simulate(tmp_path / "short", crossing_deck(VDD / 2 - 0.001))
-    with pytest.raises(bench.BenchError, match="delay"):
+    with pytest.raises(SimulationError, match="delay"):
         parse(code, log, ["delay"], "short")
 
 
@@ -219,9 +219,9 @@ def test_missing_empty_or_garbled_measurement_raises(damage, message):
     log = good_log(names)
     assert set(parse(0, log, names, "real")) == set(names)
     for name in ("overlap3", "clkq_fall", "tm67", "q4"):
-        with pytest.raises(bench.BenchError, match=message.format(name)):
+        with pytest.raises(SimulationError, match=message.format(name)):
             parse(0, damage(log, name), names, "real")
-    with pytest.raises(bench.BenchError, match="exited with code 1"):
+    with pytest.raises(SimulationError, match="exited with code 1"):
         parse(1, log, names, "real")
 
 

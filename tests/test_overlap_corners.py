@@ -4,7 +4,7 @@ clkbuf_8, V1's least level) against a second simulation."""
 
 import pytest
 
-from benches.kit_compare.bench import parse, simulate
+from simsetup import parse, simulate
 from benches.overlap import bench, corners
 
 from .conftest import ROOT

@@ -7,8 +7,9 @@ import time
 
 import pytest
 
-from cellgen import liberty, verilog
-from cellgen.liberty import LibertyError
+from cellgen import verilog
+from char import libread
+from char.libread import LibertyError
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "verilog"
 LIBRARY = CASES / "at_sc_tt.lib"
@@ -89,19 +90,19 @@ B) | A";
 
 
 def test_reader_continuations_comments_and_quotes():
-    library = liberty.parse(CONTINUED, "continued.lib")
+    library = libread.parse(CONTINUED, "continued.lib")
     assert library.name == "demo" and library.get("time_unit") == "1ns"
     assert library.complex["capacitive_load_unit"][0].value == ["1", "pf"]
-    cell = liberty.cells(library)["at_x"]
-    pins = liberty.pins(cell)
+    cell = libread.cells(library)["at_x"]
+    pins = libread.pins(cell)
     assert list(pins) == ["A", "Y", "B"]
     assert pins["B"].get("direction") == "input"
     output = pins["Y"]
     assert output.get("function") == "(A&B) | A"
-    [timing] = liberty.timings(output)
+    [timing] = libread.timings(output)
     assert timing.get("related_pin") == "A" and timing.get("sim_opt") == "runlvl=5 accurate=1"
     assert timing.get("timing_sense") == "positive_unate"
-    rise = liberty.table(timing.children("cell_rise")[0])
+    rise = libread.table(timing.children("cell_rise")[0])
     assert rise.index_1 == [0.01, 0.1] and rise.index_2 == [0.001, 0.01, 0.1]
     assert rise.values == [[1, 2, 3], [4, 5, 6]]
     assert timing.line == line_of_text(CONTINUED, "timing ()")
@@ -113,7 +114,7 @@ def test_reader_continuations_comments_and_quotes():
 ])
 def test_reader_names_the_line_of_a_garbled_file(path, marker, message):
     with pytest.raises(LibertyError, match=message) as caught:
-        liberty.read(path)
+        libread.read(path)
     assert str(caught.value).startswith(f"{path}:{line_of(path, marker)}:")
 
 
@@ -126,7 +127,7 @@ def test_reader_names_the_line_of_a_garbled_file(path, marker, message):
 ])
 def test_reader_rejects_an_unparsable_line(text, line, message):
     with pytest.raises(LibertyError, match=message) as caught:
-        liberty.parse(text, "snippet.lib")
+        libread.parse(text, "snippet.lib")
     assert str(caught.value).startswith(f"snippet.lib:{line}:")
 
 
@@ -137,10 +138,10 @@ def test_kit_liberty_reads_to_the_end():
     assert path.is_file(), f"the kit's Liberty {path} is missing"
 
     start = time.monotonic()
-    library = liberty.read(path)
+    library = libread.read(path)
     assert time.monotonic() - start < 20
 
-    cells = liberty.cells(library)
+    cells = libread.cells(library)
     last = re.findall(r'^\s*cell\s*\(\s*"?(\w+)"?\s*\)', path.read_text(), re.MULTILINE)[-1]
     assert last in cells and len(cells) > 400
     models = verilog.convert(path, ["sky130_fd_sc_hd__einvp_1", "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__dfxtp_1"])
@@ -157,7 +158,7 @@ def test_kit_liberty_reads_to_the_end():
     ("(TE')", "~TE"),
 ])
 def test_function_precedence(text, expected):
-    group = liberty.Group("pin", ["Y"], "functions.lib", 1)
+    group = libread.Group("pin", ["Y"], "functions.lib", 1)
     assert verilog.Function(text, group, "function").verilog() == expected
 
 

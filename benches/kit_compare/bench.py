@@ -1,7 +1,6 @@
 """Delay and supply charge of our cells against their kit counterparts, in ngspice at tt."""
 
 import argparse
-import concurrent.futures
 import dataclasses
 import decimal
 import hashlib
@@ -9,8 +8,9 @@ import itertools
 import os
 import pathlib
 import re
-import subprocess
 import sys
+
+from simsetup import SimulationError, cores, kit_root, model_library, parse, simulate_all
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
@@ -47,7 +47,6 @@ EDGES = (1e-9, 4e-9)
 STOP = 7e-9
 CHARGE_FROM = 0.5e-9
 SETTLED = 0.1  # of VDD
-TIMEOUT = 300
 # Loading the models takes about 8 s of every run, while the transient of n
 # copies of at_mux4_2 grows faster than n (16 s for 16, 100 s for 64).
 RUN_CASES = 16
@@ -72,13 +71,9 @@ CHARGE_PLACES = 2  # fC
 PENDING_PREFIX = "attest-rows:compare:"
 HEADER = "kit_compare: written by benches/kit_compare, do not edit"
 
-# the kit's own ngspice settings (libs.tech/combined/spinit), and one thread: OMP_NUM_THREADS
-# alone leaves the BSIM4 models of ngspice 45 on more than one
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
-class BenchError(Exception):
+class BenchError(SimulationError):
     pass
 
 
@@ -156,21 +151,6 @@ def pending_key(row):
 
 
 # kit and netlists
-
-def kit_root():
-    if not os.environ.get("PDK_ROOT"):
-        raise BenchError("PDK_ROOT is not set: it names the folder that holds the sky130A kit")
-    kit = os.environ.get("PDK", "sky130A")
-    return kit, pathlib.Path(os.environ["PDK_ROOT"]) / kit
-
-
-def model_library():
-    kit, folder = kit_root()
-    path = folder / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise BenchError(f"no combined models at {path}: is PDK={kit} a kit under PDK_ROOT?")
-    return kit, path
-
 
 def driver_path():
     _, folder = kit_root()
@@ -343,63 +323,6 @@ def deck(cell, ports, pair, case_list, models, netlist, driver=None):
     # time is a whole number of maximum steps, so the run ends half a step late.
     lines += [f".tran 1p {spice_time(STOP + MAX_STEP / 2)} 0 {spice_time(MAX_STEP)}", *statements, ".end", ""]
     return "\n".join(lines), probes
-
-
-# runs
-
-def cores():
-    return len(os.sched_getaffinity(0))
-
-
-def simulate(folder, text):
-    """One ngspice batch run on one thread in its own folder, giving the exit code and the log."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    log = folder / "ngspice.log"
-    with open(log, "w") as stream:
-        try:
-            process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
-                                     stderr=subprocess.STDOUT, timeout=TIMEOUT,
-                                     env=dict(os.environ, OMP_NUM_THREADS="1"))
-        except FileNotFoundError:
-            raise BenchError("ngspice is not on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{folder}: ngspice ran longer than {TIMEOUT} s") from None
-    return process.returncode, log.read_text()
-
-
-def simulate_all(runs, jobs):
-    """Run every deck, at most jobs at a time, and give each folder's exit code and log."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(jobs, len(runs)))) as pool:
-        futures = {folder: pool.submit(simulate, folder, text) for folder, text in runs.items()}
-        return {folder: future.result() for folder, future in futures.items()}
-
-
-def parse(code, log, names, where):
-    """Every named measurement of an ngspice log as a number, or an error."""
-    if code != 0:
-        lines = log.splitlines()
-        errors = [line for line in lines if "error" in line.lower()] or lines[-15:]
-        raise BenchError(f"{where}: ngspice exited with code {code}\n" + "\n".join(errors[:10]))
-    values = {}
-    for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=(.*)$", log, re.MULTILINE | re.IGNORECASE)
-        if not found:
-            notes = [line.strip() for line in log.splitlines()
-                     if re.search(rf"\b{re.escape(name)}\b", line, re.IGNORECASE)]
-            raise BenchError(f"{where}: no result for measurement {name}"
-                             + (f" ({notes[0]})" if notes else ""))
-        if len(found) > 1:
-            raise BenchError(f"{where}: {len(found)} results for measurement {name}")
-        words = found[0].split()
-        if not words or not NUMBER.fullmatch(words[0]):
-            text = words[0] if words else ""
-            if text.lower().startswith("fail"):
-                raise BenchError(f"{where}: measurement {name} failed")
-            raise BenchError(f"{where}: measurement {name} is not a number: '{text}'")
-        values[name] = float(words[0])
-    return values
 
 
 # figures
@@ -721,7 +644,7 @@ def main(argv=None):
     try:
         comparison = measure(args.netlists, args.work, args.jobs, select(args.cells))
         write_report(comparison, args.out)
-    except BenchError as error:
+    except SimulationError as error:
         print(f"kit_compare: {error}", file=sys.stderr)
         return 1
     print(f"kit_compare: wrote {args.out}: {summary(comparison.rows)}")

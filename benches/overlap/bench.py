@@ -11,33 +11,18 @@ import sys
 import threading
 import time
 
-from benches.kit_compare.bench import NUMBER, BenchError, cores, model_library, parse, simulate
+from benches.kit_compare.bench import BenchError
+from char.cells import SLEW_MAX, SLEW_MIN
+import simsetup
+from simsetup import CORNERS, NUMBER, Corner, SimulationError, cores, model_library, parse, simulate
 
 CELL = "at_dfxtp_ov_1"
 CUT = "at_dfxtp_ov_1_cut"
 PORTS = ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q")
 CUT_NET = "clkb_cut"
 
-# CLK slews, 20-80% in ps, over the range that the Liberty states. Above 160 ps the race bound fails at the hot
-# corners and a chain of flops races through (reports/overlap_sizing.txt, doc/overlap.rst).
-SLEW_MIN = 20
-SLEW_MAX = 160
+# CLK slews, 20-80% in ps, over the range that the Liberty states (char.cells)
 SLEWS = (SLEW_MIN, 50, 100, 130, SLEW_MAX)
-
-
-@dataclasses.dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
-CORNERS = {
-    "tt": Corner("tt", "tt", 1.8, 25),
-    "ss": Corner("ss", "ss", 1.6, 100),
-    "sf": Corner("sf", "sf", 1.8, 25),
-}
 
 # clock and data
 PERIOD = 4e-9
@@ -233,15 +218,8 @@ def header_vdd(text):
 def own_header(corner):
     """The MOSFET part of the kit's section for the corner's process, which is all that the extracted cells use,
     with the corner's temperature and supply."""
-    from char.session import SimulationError, fet_models
-
     kit, _ = model_library()
-    try:
-        models = fet_models(corner.process)
-    except SimulationError as error:
-        raise BenchError(str(error)) from None
-    return "\n".join([f"* {kit} MOSFET models at {corner.name}", *models, ".option seed=1",
-                      f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ""])
+    return "\n".join([f"* {kit} MOSFET models at {corner.name}", *simsetup.corner_lines(corner), ""])
 
 
 # waveforms
@@ -250,8 +228,7 @@ def midpoint(edge):
     return FIRST + edge * PERIOD
 
 
-def ps(seconds):
-    return f"{seconds * 1e12:.4f}p"
+ps = simsetup.seconds
 
 
 def points(pairs):
@@ -360,9 +337,7 @@ def before(edge):
 
 
 def tran(stop):
-    # ngspice can stop with "timestep too small" on its last step when the stop
-    # time is a whole number of maximum steps, so the run ends half a step late.
-    return f"tran 0.1p {ps(stop + MAX_STEP / 2)} 0 {ps(MAX_STEP)}"
+    return simsetup.transient(stop, MAX_STEP, "0.1p")
 
 
 def buffer_ports(path):
@@ -833,7 +808,7 @@ def main(argv=None):
         else:
             corner, netlist, folder, header = signoff_corner()
         results, work = measure(corner, netlist, folder, header)
-    except (BenchError, OSError) as error:
+    except (SimulationError, OSError) as error:
         print(f"overlap: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     print("\n".join(report(results, corner, work, time.monotonic() - started)))

@@ -19,7 +19,8 @@ import re
 import sys
 import time
 
-from benches.kit_compare.bench import NUMBER, BenchError, cores, parse
+from benches.kit_compare.bench import BenchError
+from simsetup import NUMBER, SimulationError, cores, parse
 from benches.overlap import bench
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -216,7 +217,7 @@ def sweep(points, netlist, buffer, folder, jobs, reuse=False):
         for point, future in zip(points, futures):
             try:
                 found[point] = future.result()
-            except BenchError as error:
+            except SimulationError as error:
                 errors.append(f"{point.name}: {error}")
     # every point runs, so that one run names every point that could not be measured
     if errors:
@@ -444,7 +445,7 @@ def main(argv=None):
         sha = digest(args.netlist)
         points = grid(args.low, args.high)
         found, (runs, reused) = sweep(points, args.netlist, args.buffer, args.work, args.jobs or cores(), args.reuse)
-    except (BenchError, OSError) as error:
+    except (SimulationError, OSError) as error:
         print(f"corners: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     cost = cost_text(f"{len(points)} points", runs, reused, args.work, started, args.jobs or cores())

@@ -27,7 +27,7 @@ import subprocess
 import sys
 import time
 
-from benches.kit_compare.bench import BenchError, cores
+from simsetup import SimulationError, cores
 from benches.overlap import bench, corners
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -446,7 +446,7 @@ def main(argv=None):
         variants = [resolved(variant, drawn) for variant in STUDY]
         screened, notes, (runs, reused) = screen(variants, points, args.netlist, args.schematic, args.buffer,
                                                  args.work, args.jobs or cores(), args.reuse)
-    except (SizingError, BenchError, OSError) as error:
+    except (SizingError, SimulationError, OSError) as error:
         print(f"sizing: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     cost = corners.cost_text(f"{len(variants)} variants", runs, reused, args.work, started, args.jobs or cores())
