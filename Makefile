@@ -2,7 +2,7 @@
 #   make signoff   build every cell from source and run the sign-off
 #   make test      run the tests
 #   make check     attest-rows grid and lef on our cells
-#   make liberty   characterise the cells at tt and ss into build/views, and write Verilog from the tt Liberty
+#   make liberty   characterise the cells at tt, ss and ff into build/views, and write Verilog from the tt Liberty
 #   make views     (developers) copy regenerated schematics, sticks and views into the committed folders
 #   make compare   our cells against the kit's in ngspice, into reports/kit_compare.txt
 #   make pictures  PNGs of our cells beside the kit's, into build/pictures
@@ -20,7 +20,7 @@ CELLS := at_einvp_1 at_mux2i_1 at_mux4_2 at_dfxtp_ov_1
 DOUBLE_CELLS := at_mux4_2
 DBL := build/dbl
 KIT_CELLS := sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__mux4_2 sky130_fd_sc_hd__dfxtp_1
-CORNERS := tt ss
+CORNERS := tt ss ff
 CHAR := $(wildcard char/*.py)
 LIBERTY := $(CORNERS:%=build/views/at_sc_%.lib)
 VERILOG := $(CELLS:%=build/views/%.v)
@@ -181,17 +181,27 @@ rows: $(CELLS:%=lib/%.lef)
 	python3 block/rows/check_rows.py $(ROWS_DB)
 
 # the block: ORFS on a copy of sky130hd, from the structural netlist to GDS, on our committed LEF
-# and tt Liberty and the GDS that Magic writes; then the even-row check after detailed placement,
-# and on the routed block, and the CLK slew check of every at_dfxtp_ov_1 after clock-tree synthesis
-# and on the routed block.
+# and Liberty and the GDS that Magic writes, timed and repaired at tt and ff; then the even-row check
+# after detailed placement and on the routed block, the CLK slew check of every at_dfxtp_ov_1 after
+# clock-tree synthesis and on the routed block (there at tt and at ff), and the hold check of the
+# routed block at tt and ff, each with its SPEF; the hold gates that the flow put in are counted
+# into cost.txt.
 BLOCK ?= $(CURDIR)/build/block
 BLOCK_RUN := $(BLOCK)/results/sky130hd/at_block/base
-BLOCK_SOURCES := block/config.mk block/at_block.v block/at_block.sdc block/keep.tcl block/clk_slew.py block/rows/check_rows.py
+BLOCK_SOURCES := block/config.mk block/at_block.v block/at_block.sdc block/keep.tcl block/clk_slew.py block/hold.py \
+  block/rows/check_rows.py
 CLK_SLEW := $(PYTHON) block/clk_slew.py --platform $(BLOCK)/platform --liberty lib/at_sc_tt.lib --netlist block/at_block.v
+KIT_LIB := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib
+CLK_SLEW_FF := $(PYTHON) block/clk_slew.py --platform $(BLOCK)/platform --liberty lib/at_sc_ff.lib \
+  --kit-liberty $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib --netlist block/at_block.v
+HOLD := $(PYTHON) block/hold.py $(BLOCK_RUN)/6_final.odb --sdc $(BLOCK_RUN)/6_final.sdc --spef $(BLOCK_RUN)/6_final.spef \
+  --netlist block/at_block.v
+HOLD_TT := --corner tt --liberty $(BLOCK)/platform/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --liberty lib/at_sc_tt.lib
+HOLD_FF := --corner ff --liberty $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib --liberty lib/at_sc_ff.lib
 
 block: $(BLOCK)/6_final.gds
 
-$(BLOCK)/6_final.gds: $(BLOCK_SOURCES) $(CELLS:%=lib/%.lef) $(CELLS:%=lib/%.gds) lib/at_sc_tt.lib .venv/stamp
+$(BLOCK)/6_final.gds: $(BLOCK_SOURCES) $(CELLS:%=lib/%.lef) $(CELLS:%=lib/%.gds) lib/at_sc_tt.lib lib/at_sc_ff.lib .venv/stamp
 	@test -n "$(FLOW_HOME)" || { echo "block: FLOW_HOME is not set: it names the OpenROAD flow scripts"; exit 1; }
 	$(call orfs,$(BLOCK),block/config.mk,)
 	@grep -h -E "DPL-0400" $(BLOCK)/logs/sky130hd/at_block/base/3_5_place_dp.log || true
@@ -199,8 +209,14 @@ $(BLOCK)/6_final.gds: $(BLOCK_SOURCES) $(CELLS:%=lib/%.lef) $(CELLS:%=lib/%.gds)
 	python3 block/rows/check_rows.py $(BLOCK_RUN)/6_final.odb
 	$(CLK_SLEW) $(BLOCK_RUN)/4_1_cts.odb --sdc $(BLOCK_RUN)/4_cts.sdc
 	$(CLK_SLEW) $(BLOCK_RUN)/6_final.odb --sdc $(BLOCK_RUN)/6_final.sdc --spef $(BLOCK_RUN)/6_final.spef
+	$(CLK_SLEW_FF) $(BLOCK_RUN)/6_final.odb --sdc $(BLOCK_RUN)/6_final.sdc --spef $(BLOCK_RUN)/6_final.spef
+	$(HOLD) $(HOLD_TT) > $(BLOCK)/hold_tt.txt; status=$$?; cat $(BLOCK)/hold_tt.txt; exit $$status
+	$(HOLD) $(HOLD_FF) > $(BLOCK)/hold_ff.txt; status=$$?; cat $(BLOCK)/hold_ff.txt; exit $$status
 	awk '{ printf "block: ORFS took %.0f s wall and %.1f core-minutes on %s cores\n", $$1, ($$2 + $$3) / 60, "$(NUM_CORES)" }' \
-	  $(BLOCK)/time.txt | tee $(BLOCK)/cost.txt
+	  $(BLOCK)/time.txt > $(BLOCK)/cost.txt
+	test -s $(BLOCK_RUN)/6_final.v
+	echo "block: $$(grep -c -E '^ *sky130_fd_sc_hd__dlygate[0-9a-z_]+ ' $(BLOCK_RUN)/6_final.v) hold gates" >> $(BLOCK)/cost.txt
+	cat $(BLOCK)/cost.txt
 	cp $(BLOCK_RUN)/6_final.odb $(BLOCK)/6_final.odb
 	cp $(BLOCK_RUN)/6_final.gds $@
 

@@ -1,11 +1,13 @@
 """Check in OpenSTA that every at_dfxtp_ov_1 of a block sees a CLK slew inside the range its Liberty states.
 
-    clk_slew.py DB.odb --platform DIR --liberty LIB --sdc SDC [--spef SPEF] [--netlist V] [--cell CELL] [--pin PIN]
+    clk_slew.py DB.odb --platform DIR --liberty LIB --sdc SDC [--kit-liberty KIT] [--spef SPEF] [--netlist V]
+                [--cell CELL] [--pin PIN]
 
 The range comes from LIB (DR-13): its upper end is the pin's max_transition, and its lower end
 is the lowest CLK slew that every CLK-related table of the cell covers (the first index of each
 table's CLK axis, the greatest of them), and no table may end below max_transition. OpenSTA reads
-the database, the platform's typical Liberty with LIB, and SDC, with the clocks propagated. Without
+the database, the kit's Liberty of the same corner as LIB (by default the platform's typical one), LIB,
+and SDC, with the clocks propagated. Without
 --spef the parasitics are estimated from placement (setRC.tcl of the platform), as after clock-tree
 synthesis; with it they are read from the routed block's SPEF, which must annotate every driver
 that has a load. With --netlist, the database must hold as many instances of the cell as that
@@ -149,18 +151,18 @@ foreach line [split $annotation "\\n"] {{
 """
 
 
-def sta_setup(odb, platform, liberty_path, sdc, spef):
+def sta_setup(odb, platform, liberty_path, sdc, spef, kit=None):
     """OpenSTA's reading of the block: database, Liberty, SDC, propagated clocks and parasitics."""
     if spef is None:
         parasitics = f"source {platform / 'setRC.tcl'}\nestimate_parasitics -placement"
     else:
         parasitics = SPEF_SCRIPT.format(spef=spef)
-    return SETUP_SCRIPT.format(odb=odb, typical=platform / TYPICAL_LIB, liberty=liberty_path, sdc=sdc,
+    return SETUP_SCRIPT.format(odb=odb, typical=kit or platform / TYPICAL_LIB, liberty=liberty_path, sdc=sdc,
                                parasitics=parasitics)
 
 
-def sta_script(odb, platform, liberty_path, sdc, spef, cell, pin):
-    return sta_setup(odb, platform, liberty_path, sdc, spef) + QUERY_SCRIPT.format(cell=cell, pin=pin)
+def sta_script(odb, platform, liberty_path, sdc, spef, cell, pin, kit=None):
+    return sta_setup(odb, platform, liberty_path, sdc, spef, kit) + QUERY_SCRIPT.format(cell=cell, pin=pin)
 
 
 class Annotation:
@@ -261,13 +263,15 @@ def run_sta(script, name):
     return run.stdout
 
 
-def measure(odb, platform, liberty_path, sdc, spef=None, cell="at_dfxtp_ov_1", pin="CLK"):
-    for path in (odb, liberty_path, sdc, platform / TYPICAL_LIB) + ((spef,) if spef else ()):
+def measure(odb, platform, liberty_path, sdc, spef=None, cell="at_dfxtp_ov_1", pin="CLK", kit=None):
+    kit = pathlib.Path(kit) if kit else pathlib.Path(platform) / TYPICAL_LIB
+    for path in (odb, liberty_path, sdc, kit) + ((spef,) if spef else ()):
         if not pathlib.Path(path).is_file():
             raise Undecided(f"{path} is missing")
-    odb, platform, liberty_path, sdc = (pathlib.Path(path).resolve() for path in (odb, platform, liberty_path, sdc))
+    odb, platform, liberty_path, sdc, kit = (pathlib.Path(path).resolve()
+                                             for path in (odb, platform, liberty_path, sdc, kit))
     spef = pathlib.Path(spef).resolve() if spef else None
-    text = run_sta(sta_script(odb, platform, liberty_path, sdc, spef, cell, pin), "clk_slew.tcl")
+    text = run_sta(sta_script(odb, platform, liberty_path, sdc, spef, cell, pin, kit), "clk_slew.tcl")
     return parse(text, spef is not None)
 
 
@@ -309,16 +313,20 @@ def main(argv=None):
     parser.add_argument("odb", type=pathlib.Path)
     parser.add_argument("--platform", type=pathlib.Path, required=True)
     parser.add_argument("--liberty", type=pathlib.Path, required=True)
+    parser.add_argument("--kit-liberty", type=pathlib.Path, help="the kit's Liberty of LIB's corner "
+                                                                 "(default: the platform's typical one)")
     parser.add_argument("--sdc", type=pathlib.Path, required=True)
     parser.add_argument("--spef", type=pathlib.Path)
     parser.add_argument("--netlist", type=pathlib.Path, help="structural netlist whose instances of the cell must all be there")
     parser.add_argument("--cell", default="at_dfxtp_ov_1")
     parser.add_argument("--pin", default="CLK")
     args = parser.parse_args(argv)
-    stage = f"{args.odb.name} with {'parasitics from ' + args.spef.name if args.spef else 'placement parasitics'}"
+    stage = (f"{args.odb.name} with {'parasitics from ' + args.spef.name if args.spef else 'placement parasitics'} "
+             f"and {args.liberty.name}")
     try:
         low, high, source = stated_range(args.liberty, args.cell, args.pin)
-        slews = measure(args.odb, args.platform, args.liberty, args.sdc, args.spef, args.cell, args.pin)
+        slews = measure(args.odb, args.platform, args.liberty, args.sdc, args.spef, args.cell, args.pin,
+                        args.kit_liberty)
         if args.netlist is not None:
             expected = netlist_count(args.netlist, args.cell)
             if len(slews) != expected:

@@ -21,6 +21,15 @@ NEAR_FLOOR = 0.2e-12
 # cell's own capacitance when that time is scaled to the next load
 SETTLE_MARGIN = 1.3
 INTRINSIC = 0.005
+# energy is taken over the window and a tail after it, with the leakage read at the tail's end: inner nodes
+# (the unselected paths of a mux) still draw current when the output has settled. The current above that
+# leakage halfway through the tail, over the tail's second half, must be at most QUIET of the charge that the
+# supply gave (or QUIET_FLOOR), or the window and the tail are widened. A node that creeps to its rail through
+# a weak device draws a current that falls about as 1/t: at_mux2i_1's rising Y at ss gains 3 to 5% of the
+# edge's charge for each doubling of the tail, about 2% in the second half of a 1 ns tail, so the bound is 5%.
+TAIL = 1e-9
+QUIET = 0.05
+QUIET_FLOOR = 1e-18
 
 
 class ArcError(Exception):
@@ -101,19 +110,23 @@ def circuit(cell, ports, pin, copy_list, corner, netlist):
     return "\n".join(lines)
 
 
-def statements(cell, pin, copy_list, times, vdd, run, edge):
-    """Measurements of one edge's run; times holds its window start and end, and the 50% time."""
+def statements(cell, pin, copy_list, times, vdd, run, edge, after):
+    """Measurements of one edge's run; times holds its window start and end, and the 50% time, and the run
+    goes on for a tail of after seconds beyond the window's end."""
     lines, names = [], []
     for copy in copy_list:
         source, output = f"v({copy.tag}_{pin.lower()})", f"v({copy.tag}_{cell.output.lower()})"
         for start, end, _ in times[edge:edge + 1]:
             out = copy.output_edge(edge)
             name = f"{copy.tag}_{edge}_{run}"
+            stop, middle = end + after, end + after / 2
             lines.append(f"meas tran b{name} find {output} at={deck.seconds(start + 1e-12)}")
             lines.append(f"meas tran v{name} find {output} at={deck.seconds(end - 1e-12)}")
-            lines.append(f"meas tran l{name} avg i(v{copy.tag}_vpwr) from={deck.seconds(end - 0.1e-9)} "
-                         f"to={deck.seconds(end)}")
-            names += [f"b{name}", f"v{name}", f"l{name}"]
+            lines.append(f"meas tran l{name} avg i(v{copy.tag}_vpwr) from={deck.seconds(stop - 0.1e-9)} "
+                         f"to={deck.seconds(stop)}")
+            lines.append(f"meas tran m{name} avg i(v{copy.tag}_vpwr) from={deck.seconds(middle - 0.1e-9)} "
+                         f"to={deck.seconds(middle)}")
+            names += [f"b{name}", f"v{name}", f"l{name}", f"m{name}"]
             if out is None:
                 continue
             pin_edge = "rise" if (copy.start == 0) == (edge == 0) else "fall"
@@ -124,7 +137,7 @@ def statements(cell, pin, copy_list, times, vdd, run, edge):
                 f"targ {output} val={vdd / 2:g} {window} {out}=1",
                 f"meas tran s{name} trig {output} val={lower * vdd:g} {window} {out}=1 "
                 f"targ {output} val={upper * vdd:g} {window} {out}=1",
-                f"meas tran e{name} integ i(v{copy.tag}_vpwr) from={deck.seconds(start)} to={deck.seconds(end)}",
+                f"meas tran e{name} integ i(v{copy.tag}_vpwr) from={deck.seconds(start)} to={deck.seconds(stop)}",
             ]
             names += [f"d{name}", f"s{name}", f"e{name}"]
     return lines, names
@@ -152,39 +165,53 @@ def edge_times(slew, load, vdd, scale, edges, need=None):
     return [(centre - slew / 1.2, centre - slew / 1.2 + length, centre)] * edges
 
 
+def tail(scale):
+    return TAIL * scale
+
+
+def quiet(middle, last, charge, after):
+    """The supply current halfway through a tail of after seconds, less the one at its end, moves at most QUIET
+    of the edge's supply charge (or QUIET_FLOOR coulomb) over the tail's second half."""
+    return abs(middle - last) * after / 2 <= max(QUIET * abs(charge), QUIET_FLOOR)
+
+
 def settled(level, expected, vdd):
     return abs(level - expected * vdd) <= SETTLED * vdd
 
 
 def measure_point(session, cell, pin, copy_list, corner, slew, load, run, need=None):
-    """One grid point, widening the windows until every output settles."""
+    """One grid point, widening the windows until every output settles and every copy's supply current is quiet
+    in the tail."""
     vdd = corner.vdd
     edges = 1 if copy_list[0].enable else 2
     for widening in range(WIDENINGS + 1):
         times = edge_times(slew, load, vdd, 2 ** widening, edges, need)
+        after = tail(2 ** widening)
         tag = f"{run}w{widening}"
         text, names = "", []
         start = copy_list[0].start
         for edge in range(edges):
-            lines, edge_names = statements(cell, pin, copy_list, times, vdd, tag, edge)
+            lines, edge_names = statements(cell, pin, copy_list, times, vdd, tag, edge, after)
             before = start if edge == 0 else 1 - start
             text += session.run("\n".join([
                 f"alterparam slew={deck.seconds(slew)}", f"alterparam load={load:g}p",
                 f"alterparam tfirst={deck.seconds(times[edge][2])}", f"alterparam before={before}",
-                f"alterparam after={1 - before}", "reset", deck.transient(times[edge][1]), *lines,
+                f"alterparam after={1 - before}", "reset", deck.transient(times[edge][1] + after), *lines,
                 deck.echo(edge_names), "destroy all"]))
             names += edge_names
         where = f"{session.folder} slew {slew * 1e9:g} ns load {load:g} pF"
-        levels = read_values(text, [name for name in names if name[0] in "bvl"], where)
-        late = [copy for copy in copy_list for edge in range(edges)
+        levels = read_values(text, [name for name in names if name[0] in "bvlme"], where)
+        late = [(copy, "its output did not settle") for copy in copy_list for edge in range(edges)
                 if copy.levels[edge + 1] is not None
                 and not settled(levels[f"v{copy.tag}_{edge}_{tag}"], copy.levels[edge + 1], vdd)]
+        late += [(copy, "its supply current was not quiet in the tail") for copy in copy_list
+                 for edge in range(edges) if copy.output_edge(edge) is not None
+                 and not quiet(levels[f"m{copy.tag}_{edge}_{tag}"], levels[f"l{copy.tag}_{edge}_{tag}"],
+                               levels[f"e{copy.tag}_{edge}_{tag}"], after)]
         if not late:
-            values = read_values(text, names, where)
-        if not late:
-            return values, times, tag
-    raise ArcError(f"{session.folder}: {cell.output} of {late[0].tag} did not settle at slew {slew} ns, load {load} pF "
-                   f"after {WIDENINGS} widenings")
+            return read_values(text, names, where), times, tag, after
+    raise ArcError(f"{session.folder}: {cell.output} of {late[0][0].tag}: {late[0][1]} at slew {slew} ns, load "
+                   f"{load} pF after {WIDENINGS} widenings")
 
 
 def settling(figures):
@@ -206,12 +233,12 @@ def mean(samples):
     return sum(samples) / len(samples)
 
 
-def point_figures(cell, copy_list, values, times, tag, vdd, load):
+def point_figures(cell, copy_list, values, times, tag, vdd, load, after):
     """Worst delay and slew, and mean internal energy, for each output edge at one grid point.
 
-    Energy is what the copy's supply gave in the edge's window, less its leakage
-    over the window and, where the output rises, what the load took from the
-    supply (C VDD dV, the full C VDD^2 once the output has settled)."""
+    Energy is what the copy's supply gave in the edge's window and the tail of after seconds that follows it,
+    less its leakage (read at the tail's end) over that time and, where the output rises, what the load took
+    from the supply (C VDD dV, the full C VDD^2 once the output has settled)."""
     samples = {}
     for copy in copy_list:
         for edge, (start, end, _) in enumerate(times):
@@ -220,7 +247,7 @@ def point_figures(cell, copy_list, values, times, tag, vdd, load):
                 continue
             name = f"{copy.tag}_{edge}_{tag}"
             supplied = -vdd * values[f"e{name}"]
-            leakage = -vdd * values[f"l{name}"] * (end - start)
+            leakage = -vdd * values[f"l{name}"] * (end + after - start)
             charged = load * 1e-12 * vdd * (values[f"v{name}"] - values[f"b{name}"])
             energy = supplied - leakage - (charged if out == "rise" else 0)
             samples.setdefault(("delay", out), []).append(values[f"d{name}"])
@@ -270,9 +297,9 @@ def slowest(copy_list, values_by_point, share=NEAR_SHARE, floor=NEAR_FLOOR):
 def energy_scale(cell, copy_list, kept, point, vdd, load):
     """For each output edge, the mean energy of every side state over that of the kept ones,
     at one screened point: energy is the mean over side states, not the worst."""
-    values, times, tag = point
-    every = point_figures(cell, copy_list, values, times, tag, vdd, load)
-    some = point_figures(cell, kept, values, times, tag, vdd, load)
+    values, times, tag, after = point
+    every = point_figures(cell, copy_list, values, times, tag, vdd, load, after)
+    some = point_figures(cell, kept, values, times, tag, vdd, load, after)
     scale = {}
     for out in ("rise", "fall"):
         if ("energy", out) in every:
@@ -291,7 +318,7 @@ def screen(cell, pin, ports, corner, netlist, folder, copy_list):
         for number, (row, column) in enumerate(points):
             found.append(measure_point(session, cell, pin, copy_list, corner, slews[row] * 1e-9, loads[column],
                                        f"p{number}"))
-    kept, closest = slowest(copy_list, found)
+    kept, closest = slowest(copy_list, [point[:3] for point in found])
     return kept, closest, energy_scale(cell, copy_list, kept, found[-1], corner.vdd, loads[middle[1]])
 
 
@@ -312,9 +339,9 @@ def characterise(cell, pin, ports, corner, netlist, folder, screen_above=SCREEN_
                 if column:
                     # the time the last point took to settle, grown with the load
                     need = SETTLE_MARGIN * settling(figures) * (load + INTRINSIC) / (loads[column - 1] + INTRINSIC)
-                values, times, tag = measure_point(session, cell, pin, copy_list, corner, slew * 1e-9,
-                                                   load, f"r{run}", need)
-                figures = point_figures(cell, copy_list, values, times, tag, corner.vdd, load)
+                values, times, tag, after = measure_point(session, cell, pin, copy_list, corner, slew * 1e-9,
+                                                          load, f"r{run}", need)
+                figures = point_figures(cell, copy_list, values, times, tag, corner.vdd, load, after)
                 for key, figure in figures.items():
                     if key[0] == "energy":
                         figure *= scale.get(key[1], 1.0)

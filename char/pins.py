@@ -261,9 +261,11 @@ def floating_levels(session, cell, nets, corner, state_list):
 def leakage(cell, ports, corner, netlist, folder):
     """Supply current in each static state at DC, as power (W), with its Liberty 'when'.
 
-    A flop's stored nodes float in some states, and DC would lose them, so each
-    such node is held by a source of its own, whose current is not the supply's,
-    at the level that a transient leaves it in that state."""
+    A flop's stored nodes float in some states. Where the DC point with every node free still holds Q, that
+    point is the state's leakage: it is what the flop draws once its clock has stopped there, after a floating
+    node has drifted to where its leakage settles it. Where DC loses Q, the state cannot last, and each floating
+    node is held by a source of its own, whose current is not the supply's, at the level that a transient leaves
+    it in that state."""
     from char.logic import Function
     vdd = corner.vdd
     nets = {port: port.lower() for port in ports}
@@ -278,22 +280,29 @@ def leakage(cell, ports, corner, netlist, folder):
     with Session(pathlib.Path(folder), "\n".join(lines + [".end", ""])) as session:
         levels = floating_levels(session, cell, nets, corner, state_list) if cell.held else None
         for number, state in enumerate(state_list):
-            alters = [f"alter v{pin.lower()} dc={state[pin] * vdd:g}" for pin in cell.inputs]
-            alters += [f"alter v{pin.lower()} pwl = [ 0 {state[pin] * vdd:g} 1 {state[pin] * vdd:g} ]"
-                       for pin in cell.inputs] if cell.held else []
-            for node, floats, _ in cell.held:
-                held = Function(floats).value(state)
-                alters += [f"alter vhold_{node} dc={levels[number][node]:.6g}",
-                           f"alter rhold_{node} = {1 if held else 1e15:g}"]
-            names = [f"l{number}", f"q{number}"]
-            text = session.run("\n".join([*alters, "op", f"let l{number} = i(vvpwr)",
-                                          f"let q{number} = v({nets[cell.output]})", deck.echo(names), "destroy all"]))
-            values = read_values(text, names, f"{session.folder} state {condition(state)}")
             expected = state[cell.output] if cell.flop else cell.logic().value(state)
             if cell.three_state and cell.disabled().value(state):
                 expected = None
-            if expected is not None and abs(values[f"q{number}"] - expected * vdd) > 0.1 * vdd:
-                raise PinError(f"{folder}: {cell.output} is at {values[f'q{number}']:.3f} V at DC in state "
+            alters = [f"alter v{pin.lower()} dc={state[pin] * vdd:g}" for pin in cell.inputs]
+            alters += [f"alter v{pin.lower()} pwl = [ 0 {state[pin] * vdd:g} 1 {state[pin] * vdd:g} ]"
+                       for pin in cell.inputs] if cell.held else []
+            holds = [[f"alter rhold_{node} = 1e15" for node, _, _ in cell.held]] if cell.held else []
+            floating = [(node, Function(floats).value(state)) for node, floats, _ in cell.held]
+            if any(held for _, held in floating):
+                holds.append([line for node, held in floating
+                              for line in (f"alter vhold_{node} dc={levels[number][node]:.6g}",
+                                           f"alter rhold_{node} = {1 if held else 1e15:g}")])
+            for attempt, hold in enumerate(holds or [[]]):
+                names = [f"l{number}_{attempt}", f"q{number}_{attempt}"]
+                text = session.run("\n".join([*alters, *hold, "op", f"let {names[0]} = i(vvpwr)",
+                                              f"let {names[1]} = v({nets[cell.output]})", deck.echo(names),
+                                              "destroy all"]))
+                values = read_values(text, names, f"{session.folder} state {condition(state)}")
+                kept = expected is None or abs(values[names[1]] - expected * vdd) <= 0.1 * vdd
+                if kept:
+                    break
+            if not kept:
+                raise PinError(f"{folder}: {cell.output} is at {values[names[1]]:.3f} V at DC in state "
                                f"{condition(state)}")
-            found.append((condition(state), -vdd * values[f"l{number}"]))
+            found.append((condition(state), -vdd * values[names[0]]))
     return found

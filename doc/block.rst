@@ -68,7 +68,7 @@ outside delay on each side and 0.1 ns of clock uncertainty.
      - 3 and 1
    * - kit hold buffers: dlygate4sd3_1
      -
-     - 0
+     - 15
    * - kit taps: tapvpwrvgnd_1
      -
      - 15
@@ -79,11 +79,13 @@ The flow
 The netlist goes in through ``SYNTH_NETLIST_FILES``, so Yosys only copies it:
 its ``check -assert`` stops on the tri-state bus with "multiple conflicting
 drivers" (DR-2). The flow reads our committed LEF (``lib/CELL.lef``), the
-GDS that Magic writes (``lib/CELL.gds``), and the committed tt Liberty
-(``lib/at_sc_tt.lib``). Because it uses the committed Liberty, it runs
-alongside the characteriser: ``.ci/run`` starts ``make -j3 liberty block``,
-and signoff's ``rebuilt`` check holds the committed Liberty to the new one
-(DR-12).
+GDS that Magic writes (``lib/CELL.gds``), and the committed Liberty of two
+corners: tt (``lib/at_sc_tt.lib`` with the platform's tt Liberty) and ff
+(``lib/at_sc_ff.lib`` with the kit's ``sky130_fd_sc_hd__ff_100C_1v95.lib``,
+read where it lies under ``$PDK_ROOT``). Because it uses the committed
+Liberty, it runs alongside the characteriser: ``.ci/run`` starts
+``make -j3 liberty block``, and signoff's ``rebuilt`` check holds the
+committed Liberty to the new one (DR-12).
 
 .. list-table::
    :header-rows: 1
@@ -110,6 +112,10 @@ and signoff's ``rebuilt`` check holds the committed Liberty to the new one
        clkbuf_8's tree at two leaves of eight.
    * - ``ENABLE_DPO``
      - 1, the ORFS default: the block does not meet DPL-0400 (DR-9).
+   * - ``CORNERS``, ``TT_LIB_FILES``, ``FF_LIB_FILES``
+     - ``tt ff``: OpenSTA in every OpenROAD step times both corners, so the
+       flow's setup and hold repair works against both. at_dfxtp_ov_1's
+       hold is longest against its CLK-to-Q at ff (see Hold buffers).
 
 The platform copy is made with ``cp -rL``. The platform's
 ``rcx_patterns.rules`` is a relative link to sky130hs, and a plain copy
@@ -134,7 +140,7 @@ reads ``3_5_place_dp.odb`` and fails if a double-height instance does not
 start on an even row. It reads the routed ``6_final.odb`` again, because
 hold repair moves cells after detailed placement.
 
-After clock-tree synthesis, and again on the routed block,
+After clock-tree synthesis, and again on the routed block at tt and at ff,
 ``block/clk_slew.py`` runs OpenSTA and fails if any at_dfxtp_ov_1 sees a CLK
 slew outside the range that its Liberty states (DR-13):
 
@@ -144,8 +150,9 @@ slew outside the range that its Liberty states (DR-13):
   power on CLK), the greatest of them. A table that ends below
   ``max_transition`` leaves the range undecided. For ``lib/at_sc_tt.lib``
   the range is 20 to 160 ps, the overlap study's.
-- OpenSTA reads the database, the platform's tt Liberty with ours, and the
-  stage's SDC, with the clocks propagated. After clock-tree synthesis the
+- OpenSTA reads the database, the kit's Liberty of the corner with ours
+  (the platform's tt Liberty by default, the kit's ff_100C_1v95 with
+  ``--kit-liberty``), and the stage's SDC, with the clocks propagated. After clock-tree synthesis the
   parasitics are estimated from placement with the platform's
   ``setRC.tcl``. On the routed block they are read from ``6_final.spef``,
   and OpenSTA's annotation report must leave no driver with a load
@@ -162,9 +169,7 @@ slew outside the range that its Liberty states (DR-13):
   that OpenSTA does not give, an error from OpenROAD, or a line of its
   output that it does not understand.
 
-The block is judged at tt only, because it is timed with the tt Liberty
-alone. A faster corner gives faster CLK edges, and the lower end is not
-checked there.
+At ff the CLK edges are faster, so the lower end is checked there too.
 
 ``tests/test_clk_slew.py`` holds its tests:
 
@@ -222,18 +227,81 @@ Hold buffers
 ------------
 
 The Liberty hold of at_dfxtp_ov_1 is no less than its overlap TOV, so that
-it carries the race margin (DR-13). With the drawing whose clock inverter
-NMOS was 1.6 um long, the hold was 0.24 ns, and with the SDC's 0.1 ns of
-uncertainty every direct link missed it: clock-tree synthesis's hold repair
-put a kit dlygate4sd3_1 on each of the 15 links between stages (the CI run
-of commit 385d17f). With the inverter NMOS at 1.45 um (``doc/overlap.rst``)
-the overlap is shorter and the block needs no hold gate. On the routed
-block the tightest link, stage14 to stage15, arrives at 0.64 ns against a
-required 0.63 ns: a 0.34 ns clock latency and a 0.29 ns CLK-to-Q rise,
-against a 0.19 ns hold and 0.1 ns of uncertainty, 10 ps of slack (``make
-block`` on the commit that redraws the flop, ``6_finish.rpt``). The block
-is timed at tt only; its hold at the fast corner is not checked yet (CR-2).
+it carries the race margin (DR-13). TOV is longest against the flop's
+CLK-to-Q where the supply is high and the die hot, so the block's hold is
+checked at tt and at ff, 1.95 V and 100 C, on the routed SPEF, and the flow
+repairs hold against both corners (``CORNERS``).
+
+``block/hold.py`` runs OpenSTA on the routed database with the kit's and
+our Liberty of one corner, the final SDC with the clocks propagated and the
+routed SPEF, whose annotation report must leave no loaded driver
+unannotated. It lists the worst hold path to every endpoint and the clock's
+worst hold skew, and fails on any hold slack below 0. With ``--netlist``
+every at_dfxtp_ov_1 of ``block/at_block.v`` must have a hold check on D. It
+exits 0 when every slack is at least 0, 1 on findings, and 2 when it cannot
+decide: a missing file, one that OpenSTA cannot read, a SPEF that leaves a
+loaded net unannotated, a flop without a hold check, a slack that is not a
+number, an error from OpenROAD, or a line of output that it does not
+understand. ``make block`` runs it at both corners and writes
+``build/block/hold_tt.txt`` and ``hold_ff.txt``, and ``build/block/cost.txt``
+counts the hold gates in the routed netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hold repair against
+     - Hold gates
+     - Worst hold slack at tt
+     - Worst hold slack at ff
+   * - tt alone
+     - 0
+     - 7.6 ps, stage14 to stage15
+     - -60.1 ps, stage14 to stage15; 15 of the 15 direct links below 0
+   * - tt and ff
+     - 15 dlygate4sd3_1, one on each direct link
+     - 262.1 ps, stage15 to stage0
+     - 140.1 ps, stage15 to stage0
+
+The first row is ``block/hold.py`` on the block that the flow routed with
+the tt Liberty alone (``make block`` on commit 88c8036); the second is the
+same check on the block routed with ``CORNERS = tt ff`` (``make block`` on
+the commit that adds the corner). At ff the flop's hold at the block's
+101.7 ps CLK slew is 0.162 ns and its CLK-to-Q into one D pin 0.172 ns, so a
+direct link keeps 10 ps before the SDC's 0.1 ns of uncertainty and the
+2.3 ps of skew; at tt its hold is 0.19 ns against a 0.29 ns CLK-to-Q rise.
+Each hold gate is 10.01 um2, so the race margin of the overlap flop costs
+this block 150 um2, 17% of its 865 um2 of cells after clock-tree synthesis.
 A register of kit flops was not routed to compare.
+
+``tests/test_block_hold.py`` holds the hold check's tests:
+
+- a slack of 0, just above and just below it;
+- the worst slack with two endpoints in both orders, and one endpoint given
+  twice in both orders, which keeps its least slack;
+- the clock skew report, whose target latency OpenSTA prints negated;
+- sixteen kinds of garbled OpenSTA output, among them a slack that is not a
+  number or not finite, a count that does not match, a skew report cut
+  short, an annotation report cut short and a loaded unannotated driver;
+- a netlist flop without a hold check, and an unreadable netlist;
+- the routed block at tt and at ff, which pass;
+- a missing ff Liberty of ours, the kit's ff Liberty alone, a SPEF of
+  garbage and an empty SPEF, and no openroad on PATH, each exit 2;
+- a copy of our ff Liberty with every hold of at_dfxtp_ov_1 1 ns longer,
+  which gives 16 findings;
+- the second simulation of the ff hold: two extracted at_dfxtp_ov_1 linked
+  directly, with a third as the load, at ff, 1.95 V and 100 C, CLK a ramp of
+  the slowest ff CLK slew that OpenSTA gives at the capturing pin of the
+  block's worst hold skew, and the capturing flop's CLK that skew later. The
+  capturing flop's overlap in the link (its greatest over eight edges) must
+  be the Liberty's hold within 10%, and the launching flop's least CLK-to-Q
+  the Liberty's within 10%; the link must shift every bit at the block's
+  skew and at a skew that takes up the Liberty's whole margin (CLK-to-Q less
+  hold, so OpenSTA's slack is 0 without the uncertainty), and must race
+  through with the skew at the Liberty's CLK-to-Q. On the run of the commit
+  that adds the corner, at 2.3 ps of skew and a 101.7 ps CLK, the overlap
+  was 134.0 to 169.2 ps against a 162.2 ps hold, the CLK-to-Q 174.0 ps
+  against 172.3 ps, and the link raced at three of the eight edges with the
+  skew at 172.3 ps.
 
 The run
 -------

@@ -1,10 +1,10 @@
 Characterisation
 ================
 
-``char`` writes the Liberty files ``lib/at_sc_tt.lib`` and
-``lib/at_sc_ss.lib`` from the netlists that ``signoff extract`` writes into
-``build/extracted/``, and ``cellgen.verilog`` writes ``lib/CELL.v`` from the
-tt file. ``make liberty`` runs both into ``build/views/``, and ``make views``
+``char`` writes the Liberty files ``lib/at_sc_tt.lib``, ``lib/at_sc_ss.lib``
+and ``lib/at_sc_ff.lib`` from the netlists that ``signoff extract`` writes
+into ``build/extracted/``, and ``cellgen.verilog`` writes ``lib/CELL.v`` from
+the tt file. ``make liberty`` runs both into ``build/views/``, and ``make views``
 copies them into ``lib/``. The signoff configuration names the committed files
 as the corners' libraries and compares them with the rebuilt ones in its
 ``rebuilt`` check.
@@ -27,9 +27,26 @@ as the corners' libraries and compares them with the rebuilt ones in its
      - 1.60 V
      - 100 C
      - ``lib/at_sc_ss.lib``
+   * - ff
+     - ff
+     - 1.95 V
+     - 100 C
+     - ``lib/at_sc_ff.lib``
 
-``python -m char --corner sf --out FILE`` also runs the sf corner, which no
-committed file holds.
+The ff file is the one that the block's hold is checked against, beside the
+kit's ``sky130_fd_sc_hd__ff_100C_1v95`` Liberty for the kit's cells
+(``doc/block.rst``), so it holds every drawn cell. signoff judges all three
+files in one configuration, ``signoff/at_sc.toml``: logic, liberty and arcs
+run for every cell at tt, ss and ff, and so do the spec rows of the overlap
+study. ``python -m char --corner sf --out FILE`` also runs the sf corner,
+which no committed file holds.
+
+The corners, the kit's model library and its MOSFET subset, the ngspice
+start-up file, the batch runner, the deck helpers and the output parsers are
+in ``simsetup.py``, which ``char`` and every bench import; ``char`` imports
+no bench. The Liberty reader, ``char/libread.py``, sits beside the writer,
+``char/liberty.py``, and the Verilog writer, the block's checks and the tests
+read Liberty through it.
 
 How a corner is run
 -------------------
@@ -124,11 +141,18 @@ Window
    its rail doubles the window, up to three times, and then the job fails.
 
 Internal energy
-   Energy from VPWR (VPB is tied to it) in the edge's window, less leakage
-   over the window, and for a rising output less the load's share, C times
-   VDD times the output's change. Output tables are the mean over the side
-   states that the grid runs, scaled by the mean of every side state over
-   theirs at the screened middle point.
+   Energy from VPWR (VPB is tied to it) over the edge's window and a 1 ns
+   tail after it, less leakage over both, and for a rising output less the
+   load's share, C times VDD times the output's change. The leakage is the
+   supply current over the last 0.1 ns of the tail. Inner nodes still draw
+   current after the output has settled: at_mux4_2's unselected paths drew
+   31 uA at the end of a 0.32 ns window at ff, and taking that as leakage
+   left A0's energy into X at 49 fJ where a 3 ns window gives 80 fJ. The
+   current above the leakage halfway through the tail may move at most 5% of
+   the edge's supply charge over the tail's second half; otherwise the window
+   and the tail double, up to three times, and then the job fails. Output
+   tables are the mean over the side states that the grid runs, scaled by the
+   mean of every side state over theirs at the screened middle point.
 
 Pin energy and capacitance
    Each input pin rises and falls from its DC point (the flop's pins pulse
@@ -147,12 +171,17 @@ Leakage
    Supply power at DC in every state of the inputs (and of Q for the flop),
    one ``leakage_power`` group each, and their mean as
    ``cell_leakage_power``. The flop's QI while CLK is low and V1 while CLK is
-   high float, so each is held by a source of its own, whose current is not
+   high float. Where the DC point with every node free still holds Q, that
+   point is the state's leakage: it is what the flop draws once its clock has
+   stopped in that state and the floating node has drifted to where its own
+   leakage settles it. Where DC loses Q, the state cannot last, and each
+   floating node is held by a source of its own, whose current is not
    counted, at the level that a transient leaves it 5 ns after the state is
    set. The transient reaches each state by a capture of the other value and
    then of its own. After a capture of 0 that follows a 1, V1 sits near
-   1.1 V at tt rather than VDD (``doc/overlap.rst``), and the states
-   ``CLK&!D&!Q`` and ``CLK&D&!Q`` draw 94 and 52 nW at tt.
+   1.1 V at tt rather than VDD (``doc/overlap.rst``); DC loses Q in the
+   states ``CLK&!D&!Q`` and ``CLK&D&!Q``, which take the held level and draw
+   89 and 49 nW at tt.
 
 Three-state disable
    Z is held at VDD/2 by a source, and the delay runs from TE at 50% until
@@ -254,5 +283,11 @@ at_dfxtp_ov_1's CLK pin is 12.2 fF at tt, about seven times the kit's
 dfxtp_1 (1.8 fF). The clock inverter's NMOS gate, 0.42 by 1.45 um, sets TOV
 and is most of it, so a clock tree drives fewer of these flops per buffer.
 The worst setup and hold come with D at 1.5 ns. The mean leakage of the
-three combinational cells is 9 to 84 pW at tt. at_dfxtp_ov_1's is 17 nW,
-from the two states with CLK high and Q low in which V1 has been pulled down.
+three combinational cells is 9 to 84 pW at tt. at_dfxtp_ov_1's is 84 nW at
+tt and 1.33 uW at ff, where the kit's dfxtp_1 gives 8.4 pW and 27.5 nW in
+its own Liberty. With its clock stopped, a floating node drifts until the
+gates that it drives conduct: at tt, with CLK high and Q at 1, the flop
+draws 233 nW with D at 1 and 256 nW with D at 0, and with CLK low and Q at
+0 about 21 nW; at ff, with CLK and D high, 5.49 uW with Q at 1 and 4.94 uW
+with Q at 0. The overlap flop therefore suits a clock that runs, and
+its leakage is a cost to set beside its speed.

@@ -23,7 +23,9 @@ OpenSTA, both of its checks and an Icarus testbench on its databases. The S
 rows were found while bringing the stick step within its budget, from a
 profile of the step in one process. The CR rows come from the plan's
 review of the overlap flop across the kit's corners, and the CB rows were
-found while building that corner sweep and the joint sizing. Work that
+found while building that corner sweep and the joint sizing. The FF rows
+were found while characterising the cells at ff and checking the block's
+hold there. Work that
 changes the architecture is read by one fresh reviewer of the same kind
 before it is built.
 
@@ -847,11 +849,16 @@ before it is built.
      - high
      - The tt Liberty's hold cannot carry what the hot corners lose, so the
        block's hold is timed where the race is least severe.
-     - Not built yet: the ff corner issue characterises the cells at ff,
-       1.95 V and 100 C and checks the block's hold there. The flop is
-       redrawn with a shorter overlap, and the block at tt now needs no
-       hold gate (15 before).
-     - Not built yet (the ff corner issue).
+     - Every drawn cell is characterised at ff, 1.95 V and 100 C
+       (``lib/at_sc_ff.lib``), and signoff judges it there. The block's
+       hold is checked on its routed SPEF at tt and at ff, with the kit's
+       ff_100C_1v95 Liberty for the kit's cells, and the flow repairs hold
+       against both corners. Repaired at tt alone, all 15 direct links
+       missed hold at ff (worst -60.1 ps); repaired at both, 15
+       dlygate4sd3_1 hold them.
+     - ``block/hold.py`` in ``make block``, ``tests/test_block_hold.py``
+       (with a second simulation of a direct link at ff), and the whole
+       signoff run at tt, ss and ff.
    * - CR-3
      - medium-high
      - The grid's worst point is not one point, it goes stale when the
@@ -936,3 +943,62 @@ before it is built.
      - ``tests/test_overlap_sizing.py`` (a better variant below the floor
        is passed over, at 0.01, 0, -0.01 ps and a failed flop) and
        signoff's spec rows in the whole signoff run.
+   * - FF-1
+     - high
+     - An arc's energy took the supply current over the last 0.1 ns of its
+       window as leakage, but inner nodes still draw current once the
+       output has settled. At ff at_mux4_2's unselected paths drew 31 uA at
+       the end of a 0.32 ns window, and A0's energy into X came out at
+       49 fJ where signoff's ngspice run and a 3 ns window of our own gave
+       80 fJ. At tt the same point's fall energy was 3.2 fJ against 31 fJ;
+       signoff's check at tt took the arc from A2, whose sum was 49.3 fJ
+       against 58.6 fJ, inside its factor of 1.35.
+     - Energy runs over the window and a 1 ns tail, with the leakage read
+       at the tail's end; where the current above it halfway through the
+       tail moves more than 5% of the edge's charge over the tail's second
+       half, the window and the tail double, up to three times. The tables
+       of every corner changed with it.
+     - ``tests/test_char.py`` (the leakage over window and tail, and the
+       quiet rule just inside and past its bound in both signs), and
+       signoff's ``arcs`` check at tt, ss and ff.
+   * - FF-2
+     - high
+     - A flop state whose floating node DC would move was taken with the
+       node held where a transient leaves it 5 ns after the state is set.
+       At ff, with CLK high and D and Q at 1, that gave 670 pW, while the DC
+       point, where Q holds and V1 has drifted up, draws 5.49 uW: the
+       figure of a clock that stops high. Four states at tt moved from pW to
+       21 to 256 nW the same way.
+     - Where DC with every node free still holds Q, the DC point is the
+       state's leakage; the held node stands only where DC loses Q.
+     - signoff's ``arcs`` check (leakage states) at tt, ss and ff.
+   * - FF-3
+     - medium
+     - The CLK slew check ran at tt only, and at ff the clock edges are
+       faster, nearer the range's lower end of 20 ps.
+     - ``block/clk_slew.py`` takes the kit's Liberty of the corner
+       (``--kit-liberty``), and ``make block`` runs it on the routed block
+       at ff too: 79.4 to 101.7 ps.
+     - ``make block``.
+   * - FF-4
+     - low
+     - A pin's own energy also takes the supply current at its window's end
+       as leakage. In the states where the output holds, at_mux4_2's A0 at
+       ff drew 5 to 17 nA there against about 1 nA of leakage, which moves
+       its energy by at most 0.02 fJ of 0.8 to 9 fJ.
+     - None: the error is below 3% of the smallest figure. The pin's
+       capacitance runs, where the output switches and 6.4 uA still flow at
+       the window's end, give only charge, not energy.
+     - signoff's ``arcs`` check (pin energy) at tt, ss and ff.
+   * - FF-5
+     - low
+     - signoff's ``arcs`` check at ss compares at_mux4_2's mean S0 energy
+       into X, 62.3 fJ at 10 ps and 0.5 fF, with 81.95 fJ from its own run
+       (a 2.4 ns window and a 119 ps maximum step), a ratio of 1.32 against
+       its bound of 1.35. Sixteen runs of our own, one for each side state,
+       with 5 ns windows and a 2 ps step, give a mean of 62.5 fJ and at most
+       73.4 fJ.
+     - None in the cell: our figure agrees with the fine-step runs. The item
+       passes, and a change that moves it past 1.35 would fail signoff's
+       check and bring the comparison back.
+     - signoff's ``arcs`` check at ss.

@@ -326,7 +326,7 @@ screens the race bound's binding points at 20 to 300 ps in the same way.
 Results
 -------
 
-The figures at tt and ss are those of the spec rows in ``signoff run
+The figures at tt, ss and ff are those of the spec rows in ``signoff run
 signoff/at_sc.toml --only spec`` on the drawn layout, and sf is ``make
 overlap-sf`` on the same layout. At a capture of 1 the falling V1 pulls
 CLKB down through M2's gate, so the overlap at a capture of 0 is the longer
@@ -359,6 +359,14 @@ one, and it is the one a race runs into.
      - 0.9
      - 122.9
      - 31.6
+   * - ff
+     - 110.8
+     - 112.1
+     - 183.5
+     - 161.6
+     - 14.8
+     - 6.8
+     - 64.2
    * - sf
      - 119.0
      - 113.1
@@ -372,7 +380,10 @@ TC1 is the greatest over the slews and the other window figures the least,
 so the margins are not differences of the columns. The least capture and
 M6, M7 margins are at 20 ps, the least race margin at 160 ps. The capture
 margin at ss, 0.9 ps, is the thinnest of the spec rows: a variant with a
-shorter inverter NMOS would lose it (CB-5).
+shorter inverter NMOS would lose it (CB-5). The race row binds at ff, with
+6.8 ps at a 160 ps ramp, where TOV is 155.8 ps against a TCL of 199.1 ps;
+in the block the Liberty's hold carries that margin, and holding it at ff
+takes 15 hold gates (``doc/block.rst``).
 
 Checks of the figures
 ---------------------

@@ -8,7 +8,7 @@ import tempfile
 
 import pytest
 
-from benches.overlap.bench import CORNERS
+from simsetup import CORNERS
 from char import deck
 from char.session import Session
 from simsetup import read_values

@@ -2,6 +2,8 @@
 
 import os
 import stat
+import subprocess
+import sys
 
 import pytest
 
@@ -120,16 +122,38 @@ def figures_of(delays):
 @pytest.mark.parametrize("first, second", [(100e-12, 120e-12), (120e-12, 100e-12)])
 def test_delay_is_the_slowest_side_state(first, second):
     copy_list, values, times = figures_of({"c0": (first, 80e-12), "c1": (second, 90e-12)})
-    found = arcs.point_figures(MUX2I, copy_list, values, times, "r", VDD, 0.001)
+    found = arcs.point_figures(MUX2I, copy_list, values, times, "r", VDD, 0.001, 1e-9)
     assert found[("delay", "fall")] == max(first, second)
     assert found[("delay", "rise")] == 90e-12
 
 
 def test_rise_energy_takes_off_what_the_load_took():
     copy_list, values, times = figures_of({"c0": (1e-10, 1e-10), "c1": (1e-10, 1e-10)})
-    found = arcs.point_figures(MUX2I, copy_list, values, times, "r", VDD, 0.001)
+    found = arcs.point_figures(MUX2I, copy_list, values, times, "r", VDD, 0.001, 1e-9)
     assert found[("energy", "fall")] == pytest.approx(VDD * 1e-15)
     assert found[("energy", "rise")] == pytest.approx(VDD * 1e-15 - 1e-15 * VDD * VDD)
+
+
+def test_leakage_is_taken_off_over_the_window_and_its_tail():
+    # 1 nA of leakage over a 1 ns window and a 1 ns tail is 2e-18 C; a subtraction over the window alone
+    # would leave 1e-18 C in the energy
+    copy_list, values, times = figures_of({"c0": (1e-10, 1e-10), "c1": (1e-10, 1e-10)})
+    for name in list(values):
+        if name.startswith("l"):
+            values[name] = -1e-9
+    found = arcs.point_figures(MUX2I, copy_list, values, times, "r", VDD, 0.001, 1e-9)
+    assert found[("energy", "fall")] == pytest.approx(VDD * (1e-15 - 2e-18))
+
+
+@pytest.mark.parametrize("charge", [-5e-15, -2e-17])
+def test_tail_current_just_inside_and_just_past_quiet(charge):
+    # what the current above the leakage moves over the tail's second half, against QUIET of the edge's
+    # charge, or QUIET_FLOOR where that charge is small
+    after, last = 1e-9, -1e-10
+    allowed = max(arcs.QUIET * abs(charge), arcs.QUIET_FLOOR) / (after / 2)
+    for sign in (1, -1):
+        assert arcs.quiet(last + sign * allowed * 0.999, last, charge, after)
+        assert not arcs.quiet(last + sign * allowed * 1.001, last, charge, after)
 
 
 def screened(points):
@@ -321,3 +345,13 @@ def test_max_capacitance_is_where_the_worst_transition_reaches_the_limit(rows, e
 def test_max_capacitance_fails_when_even_the_lightest_load_is_too_slow():
     with pytest.raises(ValueError, match="lightest"):
         liberty.max_capacitance([0.001, 0.01, 0.1], [[[1.6e-9, 1.8e-9, 2.0e-9]]])
+
+
+def test_char_imports_no_bench():
+    # the simulation set-up that char and the benches share lives in simsetup.py
+    code = ("import sys, char.run, char.libread\n"
+            "print(' '.join(name for name in sys.modules if name.split('.')[0] == 'benches'))")
+    done = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, timeout=120,
+                          env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "", f"char imports {done.stdout.strip()}"

@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from benches.overlap.bench import SLEW_MAX, SLEW_MIN
+from char.cells import SLEW_MAX, SLEW_MIN
 from char import libread
 
 from .conftest import ROOT

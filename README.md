@@ -37,12 +37,12 @@ Each finding is one line with the check, the rule, the cell, the layer, the shap
 | Magic | `cellgen/magic/import.tcl` | `lib/CELL.mag`, `lib/CELL.gds` (not committed) |
 | LEF | `python -m cellgen.lef lib/CELL.gds` | `build/views/CELL.lef`, committed as `lib/CELL.lef` |
 | extraction | `signoff extract signoff/at_sc.toml CELL` (`make extract`) | `build/extracted/CELL.spice` |
-| Liberty | `python -m char --corner tt --out build/views/at_sc_tt.lib` (`make liberty`, tt and ss) | `build/views/at_sc_CORNER.lib`, committed in `lib/` |
+| Liberty | `python -m char --corner tt --out build/views/at_sc_tt.lib` (`make liberty`, tt, ss and ff) | `build/views/at_sc_CORNER.lib`, committed in `lib/` |
 | Verilog | `python -m cellgen.verilog build/views/at_sc_tt.lib --out build/views` | `build/views/CELL.v`, committed as `lib/CELL.v` |
 
 `make lib` writes only under `build/` and the uncommitted layouts in `lib/`. The layout is drawn from the committed stick file, so it is decided by committed text. `make views` is the developers' command that copies regenerated schematics, stick files and views into the committed folders. CI never runs it, so a stale committed file fails the tests (`tests/test_committed.py`) or signoff's `rebuilt` check.
 
-The row template, the kit's layer numbers and the rule values live in `attest_rows/kit.py`, which the generator imports, and the channel's y positions and routing levels in `cellgen/channel.py`. The stick step searches in one process per core (`ROUTE_JOBS=N` caps it). Its two inner loops, the placement's constraint solve (`cellgen/relax.py`) and the router's path search (`cellgen/search.py`), are compiled by numba for plain x86-64 and cached under `build/numba`, and `make stick-cost` times each cell's step with two search processes into `reports/stick_cost.txt`. The cells and their template are described in `doc/cells.rst`, the overlap flop at_dfxtp_ov_1 and its window in `doc/overlap.rst`, the characterisation and its cost in `doc/characterisation.rst`, the routed block in `doc/block.rst`, and the project's design-review table is `doc/design_review.rst`.
+The row template, the kit's layer numbers and the rule values live in `attest_rows/kit.py`, which the generator imports, and the channel's y positions and routing levels in `cellgen/channel.py`. The stick step searches in one process per core (`ROUTE_JOBS=N` caps it). Its two inner loops, the placement's constraint solve (`cellgen/relax.py`) and the router's path search (`cellgen/search.py`), are compiled by numba for plain x86-64 and cached under `build/numba`, and `make stick-cost` times each cell's step with two search processes into `reports/stick_cost.txt`. The cells and their template are described in `doc/cells.rst`, the overlap flop at_dfxtp_ov_1 and its window in `doc/overlap.rst`, the characterisation, its shared simulation set-up (`simsetup.py`) and its cost in `doc/characterisation.rst`, the routed block in `doc/block.rst`, and the project's design-review table is `doc/design_review.rst`.
 
 More targets serve the designer:
 
@@ -56,7 +56,7 @@ More targets serve the designer:
 | `make mux4-sweep` | `reports/mux4_sweep.txt`: at_mux4_2's input inverters and S0 gates resized on its schematic, driven by buf_1 against the kit's mux4_2 |
 | `python -m cellgen.met1 CELL...` | prints each cell's met1 besides the rails beside its kit counterpart's |
 | `make pictures` | `build/pictures/CELL.png`: our cells and their kit counterparts drawn by KLayout with the kit's layer properties |
-| `make block` | `build/block/`: the block of `block/` (a 16-stage shift register of at_dfxtp_ov_1, at_mux2i_1, four at_mux4_2 and four at_einvp_1 on a tri-state bus) routed by ORFS on our committed LEF and tt Liberty, with the even-row check after detailed placement and the CLK slew check of every flop after clock-tree synthesis and on the routed block (`doc/block.rst`); `make test` and `make signoff` run it first, and signoff's `routed` check judges its GDS |
+| `make block` | `build/block/`: the block of `block/` (a 16-stage shift register of at_dfxtp_ov_1, at_mux2i_1, four at_mux4_2 and four at_einvp_1 on a tri-state bus) routed by ORFS on our committed LEF and tt and ff Liberty, its setup and hold repaired at both corners, with the even-row check after detailed placement, the CLK slew check of every flop after clock-tree synthesis and on the routed block at tt and ff, and the hold check of the routed block at tt and ff with its SPEF (`doc/block.rst`); `make test` and `make signoff` run it first, and signoff's `routed` check judges its GDS |
 | `make block-picture` | `doc/block.png`: the routed block drawn by KLayout (committed) |
 | `make rows` | `build/rows/`: a small block with eight double-height cells among kit cells placed by ORFS through detailed placement, and the check that none starts on an odd row (`doc/rows.rst`) |
 
