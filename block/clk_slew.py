@@ -201,24 +201,35 @@ class Annotation:
             raise Undecided("an annotation report without a SPEF")
 
 
-def parse(text, spef=False):
-    """{pin: (min rise, max rise, min fall, max fall)} in ns from the STA script's output. With spef, the
-    annotation report must be read whole and leave no driver with a load unannotated."""
-    count = None
-    slews = {}
+def tagged(text, tags, annotation, what):
+    """The words and text of each line of an STA script's output that starts with one of tags, up to the
+    line DONE; the annotation report's lines go to annotation. A tagged line after DONE, or no DONE, is
+    undecided."""
     done = False
-    annotation = Annotation()
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0] not in ("CELLS", "SLEW", "DONE") + Annotation.WORDS:
+        if not words or words[0] not in tuple(tags) + ("DONE",) + Annotation.WORDS:
             continue
         if done:
             raise Undecided(f"output after DONE: {line!r}")
         if annotation.read(words, line):
             continue
-        if words[0] == "DONE" and len(words) == 1:
+        if words == ["DONE"]:
             done = True
-        elif words[0] == "CELLS" and len(words) == 2 and words[1].isdigit() and count is None:
+            continue
+        yield words, line
+    if not done:
+        raise Undecided(f"OpenSTA stopped before it gave {what}")
+
+
+def parse(text, spef=False):
+    """{pin: (min rise, max rise, min fall, max fall)} in ns from the STA script's output. With spef, the
+    annotation report must be read whole and leave no driver with a load unannotated."""
+    count = None
+    slews = {}
+    annotation = Annotation()
+    for words, line in tagged(text, ("CELLS", "SLEW"), annotation, "every slew"):
+        if words[0] == "CELLS" and len(words) == 2 and words[1].isdigit() and count is None:
             count = int(words[1])
         elif words[0] == "SLEW" and len(words) == 6 and count is not None:
             try:
@@ -232,8 +243,6 @@ def parse(text, spef=False):
             slews[words[1]] = values
         else:
             raise Undecided(f"a line that is not understood: {line!r}")
-    if not done:
-        raise Undecided("OpenSTA stopped before it gave every slew")
     if count is None:
         raise Undecided("OpenSTA gave no count of instances")
     if count == 0:
@@ -275,16 +284,21 @@ def measure(odb, platform, liberty_path, sdc, spef=None, cell="at_dfxtp_ov_1", p
     return parse(text, spef is not None)
 
 
-def netlist_count(path, cell):
-    """Instances of cell in a structural Verilog netlist."""
+def netlist_instances(path, cell):
+    """The names of the instances of cell in a structural Verilog netlist."""
     try:
         text = pathlib.Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise Undecided(f"cannot read {path}: {error}") from None
-    found = re.findall(rf"^\s*{re.escape(cell)}\s+\\?\S+\s*\(", text, re.MULTILINE)
+    found = re.findall(rf"^\s*{re.escape(cell)}\s+\\?(\S+)\s*\(", text, re.MULTILINE)
     if not found:
         raise Undecided(f"{path} has no instance of {cell}")
-    return len(found)
+    return found
+
+
+def netlist_count(path, cell):
+    """Instances of cell in a structural Verilog netlist."""
+    return len(netlist_instances(path, cell))
 
 
 def judge(slews, low, high):

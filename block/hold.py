@@ -111,19 +111,9 @@ def parse(text):
     count = None
     slacks = {}
     skew_lines = []
-    done = False
     annotation = Annotation()
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] not in ("PATHS", "HOLD", "SKEW", "DONE") + Annotation.WORDS:
-            continue
-        if done:
-            raise Undecided(f"output after DONE: {line!r}")
-        if annotation.read(words, line):
-            continue
-        if words[0] == "DONE" and len(words) == 1:
-            done = True
-        elif words[0] == "PATHS" and len(words) == 2 and words[1].isdigit() and count is None:
+    for words, line in clk_slew.tagged(text, ("PATHS", "HOLD", "SKEW"), annotation, "every hold check"):
+        if words[0] == "PATHS" and len(words) == 2 and words[1].isdigit() and count is None:
             count = int(words[1])
         elif words[0] == "HOLD" and len(words) == 4 and count is not None:
             slack = number(words[3], line)
@@ -133,8 +123,6 @@ def parse(text):
             skew_lines.append(line[len("SKEW "):])
         else:
             raise Undecided(f"a line that is not understood: {line!r}")
-    if not done:
-        raise Undecided("OpenSTA stopped before it gave every hold check")
     if count is None:
         raise Undecided("OpenSTA gave no count of hold paths")
     if count == 0:
@@ -173,13 +161,7 @@ def worst(slacks):
 
 def checked(slacks, netlist, cell, pin):
     """Every instance of cell in the netlist must have a hold check on pin."""
-    try:
-        text = pathlib.Path(netlist).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise Undecided(f"cannot read {netlist}: {error}") from None
-    names = re.findall(rf"^\s*{re.escape(cell)}\s+\\?(\S+)\s*\(", text, re.MULTILINE)
-    if not names:
-        raise Undecided(f"{netlist} has no instance of {cell}")
+    names = clk_slew.netlist_instances(netlist, cell)
     missing = [name for name in names if f"{name}/{pin}" not in slacks]
     if missing:
         raise Undecided(f"{len(missing)} of the {len(names)} instances of {cell} in {pathlib.Path(netlist).name} "
