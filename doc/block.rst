@@ -263,9 +263,10 @@ counts the hold gates in the routed netlist.
      - 140.1 ps, stage15 to stage0
 
 The first row is ``block/hold.py`` on the block that the flow routed with
-the tt Liberty alone (``make block`` on commit 88c8036); the second is the
+the tt Liberty alone (``make block`` with the layout and Liberty of commit
+88c8036); the second is the
 same check on the block routed with ``CORNERS = tt ff`` (``make block`` on
-the commit that adds the corner). At ff the flop's hold at the block's
+commit 4814b3f, and its CI run). At ff the flop's hold at the block's
 101.7 ps CLK slew is 0.162 ns and its CLK-to-Q into one D pin 0.172 ns, so a
 direct link keeps 10 ps before the SDC's 0.1 ns of uncertainty and the
 2.3 ps of skew; at tt its hold is 0.19 ns against a 0.29 ns CLK-to-Q rise.
@@ -297,8 +298,8 @@ A register of kit flops was not routed to compare.
   the Liberty's within 10%; the link must shift every bit at the block's
   skew and at a skew that takes up the Liberty's whole margin (CLK-to-Q less
   hold, so OpenSTA's slack is 0 without the uncertainty), and must race
-  through with the skew at the Liberty's CLK-to-Q. On the run of the commit
-  that adds the corner, at 2.3 ps of skew and a 101.7 ps CLK, the overlap
+  through with the skew at the Liberty's CLK-to-Q. On the block of commit
+  4814b3f, at 2.3 ps of skew and a 101.7 ps CLK, the overlap
   was 134.0 to 169.2 ps against a 162.2 ps hold, the CLK-to-Q 174.0 ps
   against 172.3 ps, and the link raced at three of the eight edges with the
   skew at 172.3 ps.
@@ -306,23 +307,26 @@ A register of kit flops was not routed to compare.
 The run
 -------
 
-The two-core CI run of commit 385d17f (``taskset -c 0,1 bash .ci/run`` on a
-clean clone, README), where ``make block`` ran beside the characteriser:
+The 8-core CI run of commit 4814b3f (``bash .ci/run`` on a clean clone,
+README), where ``make block`` ran beside the characteriser:
 
-- ORFS took 350 s of wall time and 2.6 core-minutes, against the plan's
-  budget of 8 (``build/block/cost.txt``). In the 8-core CI run of the same
-  commit it took 213 s and 4.6 core-minutes;
+- ORFS took 83 s of wall time and 2.1 core-minutes, against the plan's
+  budget of 8 (``build/block/cost.txt``), and put in 15 hold gates;
 - the even-row check: 4 double-height instances, 0 findings, 14 row edges
   showing the expected rail, after detailed placement and on the routed
   block;
-- the CLK slew check after clock-tree synthesis: 16 pins, 130.6 to
-  217.6 ps, 0 findings; on the routed block with its SPEF, 129.6 to
-  216.2 ps, 0 findings;
+- the CLK slew check after clock-tree synthesis: 16 pins, 86.2 to
+  130.7 ps, 0 findings; on the routed block with its SPEF, 86.3 to
+  130.4 ps at tt and 79.4 to 101.7 ps at ff, 0 findings;
+- the hold check on the routed block with its SPEF: 18 hold checks, 16 of
+  them on at_dfxtp_ov_1/D, worst slack 262.1 ps at tt and 140.1 ps at ff
+  (stage15 to stage0), 0 findings; the worst hold skew 2.7 ps at tt and
+  2.3 ps at ff (stage8 to stage9);
 - the flow's final report: no setup or hold violation, worst setup slack
-  1.81 ns at 5 ns, no slew, capacitance or fanout violation, and 0 antenna
+  1.80 ns at 5 ns, no slew, capacitance or fanout violation, and 0 antenna
   violations;
 - signoff's ``routed`` check: the block uses at_dfxtp_ov_1, at_einvp_1,
-  at_mux2i_1 and at_mux4_2 as now drawn, LVS matches 634 devices, and Magic
+  at_mux2i_1 and at_mux4_2 as now drawn, LVS matches 690 devices, and Magic
   and the kit's KLayout deck find no DRC violation. Its six other items are
-  the undrawn cells, each a row of ``signoff/pending``. signoff reports 161
+  the undrawn cells, each a row of ``signoff/pending``. signoff reports 172
   routed instances, fill and taps included.

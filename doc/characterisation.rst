@@ -111,8 +111,8 @@ Tables
 Each output's ``max_capacitance`` is the load at which its worst output
 transition, over every arc and input slew of the corner, reaches the
 1.5 ns ``max_transition``, by linear interpolation, or the top of the load
-index where none does. The tt and ss files differ there: at_einvp_1 takes
-0.069 pF at tt and 0.048 pF at ss.
+index where none does. The corners' files differ there: at_einvp_1 takes
+0.069 pF at tt, 0.048 pF at ss and the top of its index, 0.075 pF, at ff.
 
 The CLK index of at_dfxtp_ov_1 spans the slew range of the overlap study
 (``doc/overlap.rst``), 20 to 160 ps, and ``max_transition`` on CLK is 0.16 ns,
@@ -220,8 +220,9 @@ Hold and the race margin
 Cost
 ----
 
-The characterise step of ``.ci/run`` on a clean clone of commit c18cb57, on
-8 cores (``build/char/CORNER/cost.txt``):
+The characterise step of ``.ci/run`` on a clean clone of commit 4814b3f, on
+8 cores, where the three corners and the block ran at once
+(``build/char/CORNER/cost.txt``):
 
 .. list-table::
    :header-rows: 1
@@ -232,20 +233,26 @@ The characterise step of ``.ci/run`` on a clean clone of commit c18cb57, on
      - Wall time on 8 workers
    * - tt
      - 35
-     - 8.6
-     - 1.8 minutes
+     - 9.0
+     - 3.9 minutes
    * - ss
      - 35
-     - 9.6
-     - 2.2 minutes
+     - 10.9
+     - 4.5 minutes
+   * - ff
+     - 35
+     - 8.3
+     - 3.8 minutes
 
-The two corners take 18.2 core-minutes, inside the plan's 20 for the first
-four cells, and the whole step with the Verilog writer took 243 s. at_mux4_2's
-six arcs take about half of the jobs' time (S0 alone 82 s at tt and 107 s
-at ss). The first version of ``char`` loaded the whole combined section in
-every process and ran every side state over the whole grid, which took
-24.8 core-minutes at tt alone (H-4). The README gives the step's time pinned
-to two cores.
+The three corners take 28.2 core-minutes, and the whole step, with the
+Verilog writer and the block, took 317 s. The ff corner adds 8.3
+core-minutes, and the plan's budget is 45 core-minutes for all ten cells at
+three corners. at_mux4_2's six arcs take about half of the jobs' time (S0
+alone 126 s at ss in ``make liberty`` of the same code on 8 cores, one
+corner at a time). The first
+version of ``char`` loaded the whole combined section in every process and
+ran every side state over the whole grid, which took 24.8 core-minutes at tt
+alone (H-4). The README gives the step's time pinned to two cores.
 
 Results
 -------
