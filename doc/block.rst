@@ -296,13 +296,14 @@ A register of kit flops was not routed to compare.
   capturing flop's overlap in the link (its greatest over eight edges) must
   be the Liberty's hold within 10%, and the launching flop's least CLK-to-Q
   the Liberty's within 10%; the link must shift every bit at the block's
-  skew and at a skew that takes up the Liberty's whole margin (CLK-to-Q less
-  hold, so OpenSTA's slack is 0 without the uncertainty), and must race
+  skew and with the Liberty's whole margin (CLK-to-Q less hold) added to
+  that skew, where OpenSTA's slack without the uncertainty is minus the
+  block's skew, and must race
   through with the skew at the Liberty's CLK-to-Q. On the block of commit
   4814b3f, at 2.3 ps of skew and a 101.7 ps CLK, the overlap
   was 134.0 to 169.2 ps against a 162.2 ps hold, the CLK-to-Q 174.0 ps
-  against 172.3 ps, and the link raced at three of the eight edges with the
-  skew at 172.3 ps.
+  against 172.3 ps; the link shifted every bit with 2.3 and 12.5 ps of skew,
+  and raced at three of the eight edges with 172.3 ps.
 
 The run
 -------

@@ -304,8 +304,9 @@ def block_ff():
 
 def test_ff_hold_against_a_direct_link(block_ff, tmp_path):
     """At the block's worst skew and slowest capturing CLK slew at ff, the Liberty's hold is b's overlap in the
-    link within 10%, the link shifts every bit, and so it does where the skew takes up all of the Liberty's
-    margin (CLK-to-Q less hold, with no uncertainty); with the skew at the Liberty's CLK-to-Q, b races."""
+    link within 10%, the link shifts every bit, and so it does with the Liberty's whole margin (CLK-to-Q less
+    hold) added to the block's skew, where OpenSTA's slack without the uncertainty is minus that skew; with the
+    skew at the Liberty's CLK-to-Q, b races."""
     skew, target, clock_slew = block_ff
     assert 0 <= skew < 50e-12, f"the block's worst hold skew at ff is {skew * 1e12:.1f} ps ({target})"
     ports = netlist.ports(EXTRACTED, CELLS[FLOP])
@@ -332,6 +333,7 @@ def test_ff_hold_against_a_direct_link(block_ff, tmp_path):
         f"a's CLK-to-Q in the link is {tcq * 1e12:.1f} ps, the ff Liberty's {tcq_lib * 1e12:.1f} ps"
     assert not raced(at_block, vdd), f"at the block's skew {skew * 1e12:.1f} ps b took the wrong bit"
     assert not raced(found["margin"], vdd), \
-        f"with the skew at {(skew + margin) * 1e12:.1f} ps, where OpenSTA's slack is 0 without uncertainty, b raced"
+        f"with the skew at {(skew + margin) * 1e12:.1f} ps, where OpenSTA's slack without uncertainty is " \
+        f"{-skew * 1e12:.1f} ps, b raced"
     assert raced(found["race"], vdd), f"with the skew at the Liberty's CLK-to-Q {tcq_lib * 1e12:.1f} ps, b did not race"
     assert math.isfinite(overlap)
