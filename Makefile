@@ -215,7 +215,7 @@ $(BLOCK)/6_final.gds: $(BLOCK_SOURCES) $(CELLS:%=lib/%.lef) $(CELLS:%=lib/%.gds)
 	awk '{ printf "block: ORFS took %.0f s wall and %.1f core-minutes on %s cores\n", $$1, ($$2 + $$3) / 60, "$(NUM_CORES)" }' \
 	  $(BLOCK)/time.txt > $(BLOCK)/cost.txt
 	test -s $(BLOCK_RUN)/6_final.v
-	echo "block: $$(grep -c -E '^ *sky130_fd_sc_hd__dlygate[0-9a-z_]+ ' $(BLOCK_RUN)/6_final.v) hold gates" >> $(BLOCK)/cost.txt
+	echo "block: $$(grep -c -E '^ *sky130_fd_sc_hd__[0-9a-z_]+ +hold[0-9]+ ' $(BLOCK_RUN)/6_final.v) hold gates" >> $(BLOCK)/cost.txt
 	cat $(BLOCK)/cost.txt
 	cp $(BLOCK_RUN)/6_final.odb $(BLOCK)/6_final.odb
 	cp $(BLOCK_RUN)/6_final.gds $@

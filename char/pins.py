@@ -286,13 +286,14 @@ def leakage(cell, ports, corner, netlist, folder):
             alters = [f"alter v{pin.lower()} dc={state[pin] * vdd:g}" for pin in cell.inputs]
             alters += [f"alter v{pin.lower()} pwl = [ 0 {state[pin] * vdd:g} 1 {state[pin] * vdd:g} ]"
                        for pin in cell.inputs] if cell.held else []
-            holds = [[f"alter rhold_{node} = 1e15" for node, _, _ in cell.held]] if cell.held else []
-            floating = [(node, Function(floats).value(state)) for node, floats, _ in cell.held]
-            if any(held for _, held in floating):
-                holds.append([line for node, held in floating
-                              for line in (f"alter vhold_{node} dc={levels[number][node]:.6g}",
-                                           f"alter rhold_{node} = {1 if held else 1e15:g}")])
-            for attempt, hold in enumerate(holds or [[]]):
+            # first every node free, then, where one floats, the floating nodes held
+            floating = {node: Function(floats).value(state) for node, floats, _ in cell.held}
+            attempts = [[f"alter rhold_{node} = 1e15" for node in floating]]
+            if any(floating.values()):
+                attempts.append([line for node, held in floating.items()
+                                 for line in (f"alter vhold_{node} dc={levels[number][node]:.6g}",
+                                              f"alter rhold_{node} = {1 if held else 1e15:g}")])
+            for attempt, hold in enumerate(attempts):
                 names = [f"l{number}_{attempt}", f"q{number}_{attempt}"]
                 text = session.run("\n".join([*alters, *hold, "op", f"let {names[0]} = i(vvpwr)",
                                               f"let {names[1]} = v({nets[cell.output]})", deck.echo(names),
