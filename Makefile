@@ -88,10 +88,11 @@ views: netlists sticks $(CELLS:%=build/views/%.lef) liberty
 	cp $(LIBERTY) $(VERILOG) lib/
 
 # the kit's counterparts too, for the comparison bench; the block's leaf clock buffer, for the
-# second simulation of its CLK slew (tests/test_block_slew_sim.py); and clkbuf_8, which drives
-# CLK in the overlap flop's corner sweep
+# second simulation of its CLK slew (tests/test_block_slew_sim.py); clkbuf_8, which drives CLK in
+# the overlap flop's corner sweep; and the register bench's clock buffers, driver and receiver
 extract: lib
-	signoff extract signoff/at_sc.toml $(CELLS) $(KIT_CELLS) sky130_fd_sc_hd__clkbuf_16 sky130_fd_sc_hd__clkbuf_8
+	signoff extract signoff/at_sc.toml $(CELLS) $(KIT_CELLS) sky130_fd_sc_hd__clkbuf_16 sky130_fd_sc_hd__clkbuf_8 \
+	  sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__inv_1
 
 test: lib block $(DBL)/dbl_buf.lef
 	$(PYTHON) -m pytest -q tests

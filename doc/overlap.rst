@@ -385,6 +385,32 @@ shorter inverter NMOS would lose it (CB-5). The race row binds at ff, with
 in the block the Liberty's hold carries that margin, and holding it at ff
 takes 15 hold gates (``doc/block.rst``).
 
+The register against OpenSTA
+----------------------------
+
+The window bounds are conservative rules, and the Liberty's hold is what a
+block is timed with, so ``benches/overlap/race.py`` checks the flop the way
+a block uses it. Eight extracted flops form a shift register with each Q
+straight into the next D. The first D comes from the kit's buf_1, whose
+input moves a quarter period before each edge, and the last Q drives the
+kit's inv_1. CLK is a straight ramp, or comes from an extracted kit clock
+buffer (clkbuf_2, clkbuf_8 or clkbuf_16) whose input is a 100 ps ramp and
+whose output carries the eight CLK pins and a capacitor. The capacitor is
+chosen for the first edge's slew. The register runs 24 bits at 5 ns after
+two zeros, and a capture is wrong when a flop's Q before the next edge is
+not the level that its D held before the edge, or lies between the rails.
+
+The same register goes through OpenSTA on the corner's Liberty with an
+ideal clock, no skew and no wire, and each wrong capture is set against the
+hold slack of its path at the CLK slew of its own edge as run. The spec row
+``race_chain`` of ``signoff/at_sc.toml`` counts the wrong captures on paths
+that OpenSTA passes and must find none. It runs at ff, behind clkbuf_8 at
+140, 145 and 150 ps and from a 160 ps ramp.
+
+On the drawn cell the row fails. Behind clkbuf_8 with CLK at 138 to 142 ps,
+f6 takes f5's new 1 at two edges while OpenSTA's hold slack of that path is
++0.17 ps, and that stands in ``signoff/pending``.
+
 Checks of the figures
 ---------------------
 
