@@ -9,6 +9,7 @@
 #   make overlap-sf  the overlap bench of at_dfxtp_ov_1 at the sf corner, into build/overlap/sf
 #   make overlap-corners  the overlap bench of at_dfxtp_ov_1 over every process corner, temperature, supply
 #                  and CLK slew, with a chain run at each, into reports/overlap_corners.txt
+#   make race      the eight-flop register against OpenSTA at tt, ss and ff, into reports/race_chain.txt
 #   make sizing    the joint sizing of at_dfxtp_ov_1 at the binding points of SWEEP, into reports/overlap_sizing.txt
 #   make stick-cost  each cell's stick step alone with two search processes, into reports/stick_cost.txt
 #   make mux4-sweep  at_mux4_2's first-level widths on its schematic, into reports/mux4_sweep.txt
@@ -37,7 +38,7 @@ export PYTHONPATH := $(CURDIR)
 # numba's compiled search and solve, kept out of the source folders
 export NUMBA_CACHE_DIR := $(CURDIR)/build/numba
 
-.PHONY: all lib venv netlists sticks layout views extract liberty check test signoff compare pictures rows block block-picture overlap-sf overlap-corners sizing mux4-sweep stick-cost clean
+.PHONY: all lib venv netlists sticks layout views extract liberty check test signoff compare pictures rows block block-picture overlap-sf overlap-corners race sizing mux4-sweep stick-cost clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -92,7 +93,7 @@ views: netlists sticks $(CELLS:%=build/views/%.lef) liberty
 # the overlap flop's corner sweep; and the register bench's clock buffers, driver and receiver
 extract: lib
 	signoff extract signoff/at_sc.toml $(CELLS) $(KIT_CELLS) sky130_fd_sc_hd__clkbuf_16 sky130_fd_sc_hd__clkbuf_8 \
-	  sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__inv_1
+	  sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__inv_1
 
 test: lib block $(DBL)/dbl_buf.lef
 	$(PYTHON) -m pytest -q tests
@@ -125,6 +126,11 @@ compare: extract
 # the overlap window at the sf corner, which signoff does not run
 overlap-sf: extract
 	$(PYTHON) -m benches.overlap --corner sf --netlist build/extracted/at_dfxtp_ov_1.spice --out build/overlap/sf
+
+# the eight-flop register against OpenSTA on the committed Liberty at tt, ss and ff, from ramps and kit clock
+# buffers, outside CI: tests/test_race.py holds the report to the netlist and the Liberty
+race: extract
+	$(PYTHON) -m benches.overlap.race --corner tt --corner ss --corner ff --work build/race --out reports/race_chain.txt
 
 # the overlap window over the kit's corners, outside CI: tests/test_overlap_corners.py reruns its worst points
 overlap-corners: extract

@@ -32,7 +32,7 @@ export PLACE_DENSITY = 0.65
 export PRE_FLOORPLAN_TCL = $(DESIGN_DIR)/keep.tcl
 export DONT_BUFFER_PORTS = 1
 
-# clock tree: at_dfxtp_ov_1's CLK pin is 12.2 fF and its Liberty stops at 0.16 ns. With the
+# clock tree: at_dfxtp_ov_1's CLK pin is 12.7 fF and its Liberty stops at 0.16 ns. With the
 # platform's clkbuf_4 its CLK rose in 0.36 ns; with clkbuf_8, whose leaves each took eight
 # flops, in up to 0.20 ns. clkbuf_16 drives the same leaves.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_16

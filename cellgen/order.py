@@ -119,7 +119,7 @@ def _search(links, count, extra):
 
 # extra breaks allowed when both rows then carry their gates in the same order
 EXTRA_BREAKS = 2
-PAIR_LIMIT = 40
+PAIR_LIMIT = 60
 
 
 def row_pairs(devices, keep=()):

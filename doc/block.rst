@@ -104,7 +104,7 @@ committed Liberty to the new one (DR-12).
        unbuffered
    * - ``CTS_BUF_LIST``
      - ``sky130_fd_sc_hd__clkbuf_16``. Each of the tree's two leaves drives
-       eight CLK pins of 12.2 fF. With the platform's list the leaves were
+       eight CLK pins of 12.7 fF. With the platform's list the leaves were
        clkbuf_4 and CLK rose in 0.36 ns; with clkbuf_8 in up to 0.20 ns,
        past the 0.16 ns ``max_transition`` of at_dfxtp_ov_1's CLK. A
        cluster size of 4 or a cluster diameter of 15 um (``CTS_CLUSTER_SIZE``,
@@ -255,21 +255,21 @@ counts the hold gates in the routed netlist.
      - Worst hold slack at ff
    * - tt alone
      - 0
-     - 7.6 ps, stage14 to stage15
-     - -60.1 ps, stage14 to stage15; 15 of the 15 direct links below 0
+     - 27.0 ps, stage7 to stage8
+     - -41.0 ps, stage7 to stage8; 15 of the 15 direct links below 0
    * - tt and ff
      - 15 dlygate4sd3_1, one on each direct link
-     - 262.1 ps, stage15 to stage0
-     - 140.1 ps, stage15 to stage0
+     - 302.1 ps, stage15 to stage0
+     - 175.2 ps, stage15 to stage0
 
 The first row is ``block/hold.py`` on the block that the flow routed with
-the tt Liberty alone (``make block`` with the layout and Liberty of commit
-88c8036); the second is the
-same check on the block routed with ``CORNERS = tt ff`` (``make block`` on
-commit 4814b3f, and its CI run). At ff the flop's hold at the block's
-101.7 ps CLK slew is 0.162 ns and its CLK-to-Q into one D pin 0.172 ns, so a
-direct link keeps 10 ps before the SDC's 0.1 ns of uncertainty and the
-2.3 ps of skew; at tt its hold is 0.19 ns against a 0.29 ns CLK-to-Q rise.
+the tt Liberty alone (the flow of ``make block`` with ``CORNERS=tt``, on
+the layout and Liberty of the commit that adds this text); the second is
+the same check on the block routed with ``CORNERS = tt ff`` (``make block``
+on the same commit). At ff the flop's hold at the block's 105.6 ps CLK slew
+is 0.182 ns and its CLK-to-Q into one D pin 0.211 ns, so a direct link
+keeps 28 ps before the SDC's 0.1 ns of uncertainty and the skew; at tt its
+hold is 0.21 ns against a 0.30 ns CLK-to-Q rise.
 Each hold gate is 10.01 um2, so the race margin of the overlap flop costs
 this block 150 um2, 17% of its 865 um2 of cells after clock-tree synthesis.
 A register of kit flops was not routed to compare.
@@ -299,11 +299,11 @@ A register of kit flops was not routed to compare.
   skew and with the Liberty's whole margin (CLK-to-Q less hold) added to
   that skew, where OpenSTA's slack without the uncertainty is minus the
   block's skew, and must race
-  through with the skew at the Liberty's CLK-to-Q. On the block of commit
-  4814b3f, at 2.3 ps of skew and a 101.7 ps CLK, the overlap
-  was 134.0 to 169.2 ps against a 162.2 ps hold, the CLK-to-Q 174.0 ps
-  against 172.3 ps; the link shifted every bit with 2.3 and 12.5 ps of skew,
-  and raced at three of the eight edges with 172.3 ps.
+  through with the skew at the Liberty's CLK-to-Q. On the block of the
+  commit that adds this text, at 0.8 ps of skew and a 105.3 ps CLK, the
+  overlap was 148.3 to 182.9 ps against a 182.3 ps hold, the CLK-to-Q
+  210.4 ps against 210.6 ps; the link shifted every bit with 0.8 and
+  29.1 ps of skew, and raced at three of the eight edges with 210.6 ps.
 
 The run
 -------

@@ -88,15 +88,16 @@ The generator works in four stages, one module each.
 Ordering takes the trails with the fewest breaks, and also trails with up to
 two more breaks in a row where both rows then carry their gates in the same
 order, so that every column can share one stripe. Pairs are ranked by the
-columns whose nets differ, then by breaks.
+columns whose nets differ, then by breaks, and the first 60 go on to
+placement.
 
 A row whose trails outnumber the search's limit of 20,000 is searched again
 with its series chains kept whole. A chain is a run of devices joined by
 nets that only two of them reach and that nothing else uses (no gate, no
 pin, not the other row), such as one finger of the flop's M2 to M4 stack. A
 chain then goes into the row in its own order, either way round, which
-leaves the flop's N row with a few hundred trails instead of more than the
-limit. Rows under the limit are searched as before, so the earlier cells'
+leaves the flop's N row with 17,760 trails within two extra breaks instead
+of more than the limit. Rows under the limit are searched as before, so the earlier cells'
 stick files are unchanged.
 
 Placement solves difference constraints by longest paths, so every position
@@ -179,12 +180,13 @@ order of the Python one, which its 1e-9 tolerance needs for identical
 positions (``tests/test_place_fast.py``). None of this changes a stick file.
 ``make stick-cost`` runs each cell's stick step on its own with two search
 processes and writes its CPU time to ``reports/stick_cost.txt``. In its run
-on commit 6712c9d the four cells took 2.9, 11.6, 32.5 and 33.5 CPU seconds
+on commit 6b6e33a with the flop's present netlist and stick file (not yet
+committed then) the four cells took 1.9, 6.5, 19.5 and 14.8 CPU seconds
 (at_einvp_1, at_mux2i_1, at_mux4_2, at_dfxtp_ov_1) against the plan's 2
 core-minutes for each, and all four wrote the committed stick files. The
-same steps took 2.5, 7.6, 24.0 and 28.9 CPU seconds in its run on commit
-08ceec1, with the same stick files for the first three, so this machine's
-speed differs from run to run.
+first three took 2.9, 11.6 and 32.5 CPU seconds, with the same stick files,
+in its run on commit 6712c9d, so this machine's speed differs from run to
+run.
 
 ``make pictures`` draws each of our cells and its kit counterpart with
 KLayout and the kit's layer properties, at 200 pixels per um, into
@@ -458,12 +460,14 @@ The overlap flop
 
 at_dfxtp_ov_1 is described with its window and sizing in
 ``doc/overlap.rst``. It is one row of 16 devices. Its N row holds the clock
-inverter's NMOS with a 1.45 um gate, the M2 to M4 stack in two fingers of
-0.65 um, M6 and M7 with 0.85 um gates, and the two output inverters' NMOS,
-with one diffusion break. The five P devices fill less than half of the P
-row. The ordering found the stack only through its series chains (above),
-and the router needs met1 for CLK, D and CLKB, because no placement routes
-in li1 alone. Its area is the figure ``at_dfxtp_ov_1.area_um2`` of the whole
+inverter's NMOS with a 1.7 um gate, the M2 to M4 stack in two fingers of
+0.65 um, M6 and M7 with 1.0 and 0.7 um gates, and the two output inverters'
+NMOS, with one diffusion break. The five P devices fill less than half of
+the P row. The ordering found the stack only through its series chains
+(above), and the router needs met1 for CLK, D, QI and its complement,
+because no placement routes in li1 alone. That is 1.49 um2 of met1 besides
+the rails, against 1.27 um2 in the kit's dfxtp_1 (``python -m cellgen.met1
+at_dfxtp_ov_1``). Its area is the figure ``at_dfxtp_ov_1.area_um2`` of the whole
 signoff run on the layout of the commit that adds it, 1.19 times the kit's
 dfxtp_1, and stands in ``signoff/pending``.
 

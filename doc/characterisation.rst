@@ -178,10 +178,8 @@ Leakage
    floating node is held by a source of its own, whose current is not
    counted, at the level that a transient leaves it 5 ns after the state is
    set. The transient reaches each state by a capture of the other value and
-   then of its own. After a capture of 0 that follows a 1, V1 sits near
-   1.1 V at tt rather than VDD (``doc/overlap.rst``); DC loses Q in the
-   states ``CLK&!D&!Q`` and ``CLK&D&!Q``, which take the held level and draw
-   89 and 49 nW at tt.
+   then of its own. DC loses Q in the four states with Q at 0, which take
+   the held levels and draw under 0.1 nW each at tt.
 
 Three-state disable
    Z is held at VDD/2 by a source, and the delay runs from TE at 50% until
@@ -212,7 +210,7 @@ Hold and the race margin
    TCL + TCOMB - TOV less the skew, the conservative race bound of
    ``doc/overlap.rst``. The bisected hold lies below it wherever a fast D edge
    meets the window: at CLK 100 ps and D 10 ps the falling-D hold is
-   bisected at 72 ps at tt, and TOV is 164 ps. The signoff configuration
+   bisected at 70 ps at tt, and TOV is 161 ps. The signoff configuration
    therefore sets ``[models] differs.hold``, so signoff prints the holds and
    does not compare them, and ``tests/test_char_figures.py`` checks the
    table against TOV and the bisected threshold.
@@ -261,7 +259,7 @@ The specify delays in ``lib/CELL.v`` are the tt tables at 0.1 ns and
 0.01 pF, and give the cells' speed at a glance (ns, rise then fall). The
 ``$setuphold`` limits are the tables' entries at 0.01 ns of D slew (the
 point nearest 0.1 ns) and 0.1 ns of CLK slew, the greater of rise and fall:
-0.078 ns of setup and 0.176 ns of hold. Both lie below the flop's own
+-0.032 ns of setup and 0.196 ns of hold. Both lie below the flop's own
 CLK-to-Q, so a shift register of these flops meets them in simulation.
 
 .. list-table::
@@ -284,17 +282,19 @@ CLK-to-Q, so a shift register of these flops meets them in simulation.
      - 0.253 to 0.255, 0.350 to 0.364; 0.319, 0.377 and 0.247, 0.272
    * - at_dfxtp_ov_1
      - CLK to Q
-     - 0.301, 0.419
+     - 0.344, 0.392
 
-at_dfxtp_ov_1's CLK pin is 12.2 fF at tt, about seven times the kit's
-dfxtp_1 (1.8 fF). The clock inverter's NMOS gate, 0.42 by 1.45 um, sets TOV
+at_dfxtp_ov_1's CLK pin is 12.7 fF at tt, about seven times the kit's
+dfxtp_1 (1.8 fF). The clock inverter's NMOS gate, 0.42 by 1.7 um, sets TOV
 and is most of it, so a clock tree drives fewer of these flops per buffer.
 The worst setup and hold come with D at 1.5 ns. The mean leakage of the
-three combinational cells is 9 to 84 pW at tt. at_dfxtp_ov_1's is 84 nW at
-tt and 1.33 uW at ff, where the kit's dfxtp_1 gives 8.4 pW and 27.5 nW in
+three combinational cells is 9 to 84 pW at tt. at_dfxtp_ov_1's is 2.37 uW
+at tt and 943 nW at ff, where the kit's dfxtp_1 gives 8.4 pW and 27.5 nW in
 its own Liberty. With its clock stopped, a floating node drifts until the
-gates that it drives conduct: at tt, with CLK high and Q at 1, the flop
-draws 233 nW with D at 1 and 256 nW with D at 0, and with CLK low and Q at
-0 about 21 nW; at ff, with CLK and D high, 5.49 uW with Q at 1 and 4.94 uW
-with Q at 0. The overlap flop therefore suits a clock that runs, and
+gates that it drives conduct. At tt, with CLK low and Q at 1, QI drifts to
+0.86 V, where the off currents of M5 and M6 balance, and the first output
+inverter draws 9.26 uW; with CLK high and Q at 1, the flop draws 215 nW with
+D at 1 and 237 nW with D at 0; every state with Q at 0 draws under 0.1 nW.
+At ff, with CLK and D high and Q at 1, it draws 7.53 uW, and every other
+state under 8 nW. The overlap flop therefore suits a clock that runs, and
 its leakage is a cost to set beside its speed.

@@ -1002,3 +1002,9 @@ before it is built.
        passes, and a change that moves it past 1.35 would fail signoff's
        check and bring the comparison back.
      - signoff's ``arcs`` check at ss.
+   * - RC-1
+     - high
+     - At ff behind clkbuf_8, eight flops raced where OpenSTA passed: a
+       capture of 0 after 1 left QI above 0 V.
+     - M6 at QI, M7 at the rail; window resized.
+     - Spec row ``race_chain``; ``make race``.

@@ -20,7 +20,7 @@ Circuit
      - Role
    * - clock inverter
      - mp0, mn0
-     - P 0.42 / 0.15, N 0.42 / 1.45
+     - P 0.42 / 0.15, N 0.42 / 1.7
      - makes CLKB; the NMOS length sets TOV
    * - M1 (P, gate CLK)
      - mp1
@@ -35,9 +35,9 @@ Circuit
      - mp5
      - 0.42 / 0.15
      - pulls QI up once V1 has fallen
-   * - M7 (N, gate V1), M6 (N, gate CLK)
-     - mn7, mn6
-     - 0.42 / 0.85 each, M7 at QI
+   * - M6 (N, gate CLK), M7 (N, gate V1)
+     - mn6, mn7
+     - 0.42 / 1.0 and 0.42 / 0.7, M6 at QI and M7 at the rail
      - pull QI down while CLK is high and V1 stays high
    * - output inverters
      - mp8, mn8 and mp9, mn9
@@ -49,16 +49,26 @@ both off. When CLK rises, M3 and M6 turn on while CLKB is still high. If D is
 high, the stack discharges V1 until CLKB falls and M2 turns off; V1 then
 floats at its new level for the rest of the high phase, and the second stage
 makes QI the complement of V1. With D low, the stack leaves V1 high and M6
-and M7 pull QI down. V1 floats once CLKB has fallen, though, and when QI
-falls from 1 (a capture of 0 after a capture of 1) it pulls V1 down to
-1.11 V at tt through the gates of M7 and M5. M5 then conducts against M6 and
-M7, 62 nA, for the rest of the high phase (``tests/test_flop_nodes.py``).
-Over the corner sweep V1's least level in that state is 0.97 to 1.26 V. Q is
-still right, and this is a listed miss with its cases in
-``tests/test_flop_nodes.py``. The stack keeps CLK at the rail and CLKB at V1, so the node between
-M2 and M4 is charged through M2 before the edge (CLKB high, CLK low). The
-node between M4 and M3 is charged only when D is high, and is cut from V1 by
-M4 when D is low, so a low D shares no charge with V1.
+and M7 pull QI down.
+
+V1 floats once CLKB has fallen, so charge coupled into it stays there for
+the rest of the high phase. M6 therefore sits at QI and M7 at the rail: when
+QI falls from 1 (a capture of 0 after a capture of 1), its fall reaches V1
+only through M5's gate, and V1 stays near VDD (1.69 V at tt, 25 C, 1.80 V with a 160 ps ramp, and
+no lower than 0.93 of VDD anywhere in the corner sweep below). M5 stays off, and
+QI reaches 0 V before CLK falls, so the next capture of 1 starts from a
+clean 0 and takes the CLK-to-Q of the Liberty. A QI left a few tenths of a
+volt above 0 V would float there through the low phase and bring the next
+capture of 1 to Q early enough to race through the next flop of a shift
+register at ff (see The register against OpenSTA).
+``tests/test_flop_nodes.py`` checks V1, the supply current and QI in that
+state at tt and ff, and QI again at the end of the low phase.
+
+With M6 at QI, QI is also cut from n67 while CLK is low, so a stored 1 shares
+no charge with it. The stack keeps CLK at the rail and CLKB at V1, so the
+node between M2 and M4 is charged through M2 before the edge (CLKB high, CLK
+low). The node between M4 and M3 is charged only when D is high, and is cut
+from V1 by M4 when D is low, so a low D shares no charge with V1.
 
 The three bounds
 ----------------
@@ -89,7 +99,7 @@ fallen far enough to turn M7 off. If QI reaches the first output inverter's
 threshold first, Q glitches low and the next flop may capture the glitch. In
 the reference the load of this stage is the output pin, which is much larger
 than C1. In our cell QI drives only the first output inverter, so M6 and M7
-are drawn at 0.85 um length and that inverter at full width, which holds
+are drawn 1.0 and 0.7 um long and that inverter at full width, which holds
 TM6 + TM7 above TC1.
 
 TM6 + TM7 is measured from CLK's midpoint to QI's falling midpoint while V1
@@ -192,18 +202,18 @@ the three margins, V1's least level and the supply current in a capture of
 bits.
 
 From ``make overlap-corners`` on the drawn cell (the report's cost line:
-270 points, 240.5 core-minutes, 41 minutes with 8 jobs, beside the
-characteriser and the block for part of it):
+270 points, 176.3 core-minutes, 26.2 minutes with 7 jobs, beside runs of
+the characteriser for part of it):
 
-- the chain captured every bit at all 270 points, with straight ramps and
-  behind clkbuf_8;
-- the M6, M7 margin is positive everywhere, least 16.7 ps (fs, -40 C,
+- the chain of three flops captured every bit at all 270 points, with
+  straight ramps and behind clkbuf_8;
+- the M6, M7 margin is positive everywhere, least 26.8 ps (fs, -40 C,
   1.60 V, 20 ps ramp);
-- the race margin is negative at 4 points, all behind clkbuf_8 at ff or fs,
-  100 C, 1.80 or 1.95 V, least -9.1 ps (fs, 100 C, 1.95 V, 160 ps);
-- the capture margin is negative at 32 points, least -13.7 ps (fs, -40 C,
-  1.60 V, 20 ps ramp): 21 of them at 1.60 V and 25 at fs, 25 with straight
-  ramps.
+- the race margin is negative at 3 points, all behind clkbuf_8 at 160 ps
+  and 100 C: -8.6 ps at fs and 1.95 V, -4.9 ps at ff and 1.95 V, and
+  -0.1 ps at fs and 1.80 V;
+- the capture margin is negative at 5 points, all at fs and 1.60 V with
+  straight ramps, least -2.5 ps (fs, -40 C, 1.60 V, 90 ps ramp).
 
 So all three bounds do not hold at every point, and that stands in
 ``signoff/pending`` (``attest-rows:miss:overlap_corners``). Both misses are
@@ -211,16 +221,17 @@ of the conservative rules, not of the flop's function: where the capture
 margin is negative the flop still captures, with a CLK-to-Q more than 10%
 above that of the widest window, and the race margin takes TCOMB = 0 and
 leaves out the TC1 that the receiving flop needs after its D moves (DR-6).
-The two bounds pull apart across the grid: capture binds at the fs corner
-and low supply, where TC1 is long beside TOV, and race at the hot,
-high-supply corners behind a slow buffered edge, where the race overlap is
-long beside TCL.
+At ff the eight-flop register of the next section shifts every bit behind
+clkbuf_8 up to 160 ps, where OpenSTA passes the path. The two bounds pull
+apart across the grid: capture binds at the fs corner and low supply, where
+TC1 is long beside TOV, and race at the hot, high-supply corners behind a
+slow buffered edge, where the race overlap is long beside TCL.
 
 The buffer's edge is not a ramp's. At the same 20-80% slew, behind
-clkbuf_8 TOV was 3.5 to 28.6 ps longer than with a ramp (15.7 ps on
-average over the 86 points where the buffer was loaded to the slew), and
-the race margin 14.4 ps lower on average. The buffer with the three flops
-and no other load gave 51 to 112 ps across the grid, so its 20 ps points
+clkbuf_8 TOV was 2.0 to 29.5 ps longer than with a ramp (16.5 ps on
+average over the 85 points where the buffer was loaded to the slew), and
+the race margin 14.7 ps lower on average. The buffer with the three flops
+and no other load gave 53 to 120 ps across the grid, so its 20 ps points
 run at that fastest edge.
 
 ``tests/test_overlap_corners.py`` runs the bench and the chain again at the
@@ -235,19 +246,20 @@ Sizing
 ------
 
 The stack width, the clock inverter NMOS's length and the lengths of M6 and
-M7 were sized jointly. ``make sizing`` resizes them in copies of the
+M7 are sized jointly. ``make sizing`` resizes them in copies of the
 extracted netlist (the stack's junction areas scale with its width, the
 wiring stays as drawn) and runs the bench at the binding points of a full
 corner sweep: each bound's worst point and every point within 20 ps of it.
-It also runs each variant at signoff's two corners over the bench's slews,
-because the locked spec rows take the three margins there, and a variant
-that does not hold them is not drawn. The table is
-``reports/overlap_sizing.txt``: the 58 binding points of the first
-drawing's sweep (``reports/overlap_corners_linv16.txt``), moved to the range
-20 to 160 ps, on that drawing's extracted netlist (``make sizing
-SWEEP=reports/overlap_corners_linv16.txt`` on the commit before the
-redraw). The margins are the least over each bound's points, in ps, and the
-last column the least capture margin at tt and ss.
+It also runs each variant at signoff's tt and ss corners over the bench's
+slews, because the locked spec rows take the three margins there, and a
+variant that does not hold them is not drawn. The table is
+``reports/overlap_sizing.txt``: 128 binding points (60 of capture, 6 of race
+and 62 of M6, M7) of the sweep of the cell with M6 at QI, the inverter NMOS
+at 1.45 um and M7 at 0.85 um (``reports/overlap_corners_linv145.txt``), on
+that drawing's extracted netlist (``make sizing
+SWEEP=reports/overlap_corners_linv145.txt``). The margins are the least over
+each bound's points, in ps, and the fifth column is the least capture margin
+at tt and ss.
 
 .. list-table::
    :header-rows: 1
@@ -258,79 +270,83 @@ last column the least capture margin at tt and ss.
      - M6, M7
      - Capture at tt and ss
      - Sites
-   * - 0.65, 1.6, 0.85, 0.85 (first drawing)
-     - the flop races through at one point
-     -
-     -
-     - 13.5
+   * - 0.65, 1.45, 1.0, 0.85 (swept)
+     - -20.2
+     - 40.0
+     - 45.6
+     - -6.8
      - 19
-   * - 0.65, 1.55, 0.85, 0.85
-     - the flop races through at one point
-     -
-     -
-     - 9.9
+   * - 0.65, 1.55, 1.0, 0.85
+     - -15.8
+     - 27.1
+     - 42.7
+     - -0.6
      - 19
-   * - 0.65, 1.5, 0.85, 0.85
-     - -10.3
-     - -15.2
-     - 13.1
-     - 6.3
-     - 19
-   * - 0.65, 1.45, 0.85, 0.85 (drawn)
-     - -12.5
-     - -10.4
-     - 16.3
-     - 2.8
-     - 19
-   * - 0.65, 1.4, 0.85, 0.85
-     - -14.5
-     - -4.9
-     - 19.5
-     - -1.2
-     - 19
-   * - 0.65, 1.5, 0.85, 1.1
-     - -16.2
-     - -8.5
-     - 45.3
-     - -4.4
+   * - 0.65, 1.6, 1.0, 0.85
+     - -13.7
+     - 18.3
+     - 40.5
+     - 2.0
      - 20
-   * - 0.80, 1.35, 0.85, 1.1
-     - -12.7
-     - -4.3
-     - 60.7
-     - 1.6
-     - not drawn
-   * - 0.80, 1.4, 0.85, 1.1
-     - -10.8
+   * - 0.65, 1.65, 1.0, 0.85
+     - -11.6
+     - 8.0
+     - 38.4
+     - 5.1
+     - 20
+   * - 0.65, 1.7, 1.0, 0.85
+     - -9.7
+     - 0.7
+     - 35.5
+     - 7.8
+     - 20
+   * - 0.65, 1.7, 0.85, 0.85
      - -9.5
-     - 58.6
-     - 5.2
-     - not drawn
+     - 0.2
+     - 17.8
+     - 8.2
+     - 19
+   * - 0.65, 1.7, 0.85, 0.7
+     - -4.8
+     - -6.0
+     - 10.5
+     - 14.3
+     - 19
+   * - 0.65, 1.7, 1.0, 0.7 (drawn)
+     - -5.1
+     - -5.7
+     - 27.5
+     - 14.0
+     - 19
+   * - 0.65, 1.8, 0.85, 0.7
+     - -1.4
+     - -14.8
+     - 4.6
+     - 20.1
+     - 19
 
-The other seven rows of the report lie between these. No variant holds all
-three bounds at every binding point. A shorter inverter NMOS gains more
-race margin at the hot corners than it costs capture at the cold ones, but
-below 1.45 um the capture margin at ss, 100 C and 20 ps goes below zero and
-with it the locked spec row. A wider stack buys capture and M6, M7 margin
-back, and a longer M7 adds to TCL and to TM6 + TM7 but costs capture. A
-stack wider than two fingers of 0.65 um needs a third finger, and the
-generator's stick step gives up on that row (more than 20000 orderings), so
-those rows are resized netlists that no layout stands behind and were not
-chosen. Of the variants that can be drawn and hold signoff's corners,
-0.65, 1.45, 0.85, 0.85 has the greatest least margin and is drawn. It keeps
-19 sites. Each row of the report also gives the variant's CLK capacitance,
-V1's least level and the supply current in a capture of 0 after a 1 at tt,
-25 C, 1.80 V and a 160 ps ramp. ``reports/overlap_sizing_race300.txt``
-screens the race bound's binding points at 20 to 300 ps in the same way.
+No variant holds all three bounds at every binding point. A longer inverter
+NMOS buys capture with race margin, about 2 ps of the one for 8 ps of the
+other per 0.05 um, and from 1.6 um it costs a site unless M6 or M7 gives
+the length back. A shorter M7 takes gate charge off V1, which shortens TC1
+and gains capture, and costs race margin and TM6 + TM7. A shorter M6 costs
+TM6 + TM7 alone. Of the variants that can be drawn and hold signoff's
+corners, 0.65, 1.7, 1.0, 0.7 has the greatest least margin, -5.7 ps, and is
+drawn in 19 sites. Each row of the report also gives the variant's CLK
+capacitance, V1's least level and the supply current in a capture of 0
+after a 1 at tt, 25 C, 1.80 V and a 160 ps ramp.
+``reports/overlap_sizing_race300.txt`` screens the race bound's binding
+points of the cell with M7 at QI at 20 to 300 ps in the same way.
 
 Results
 -------
 
-The figures at tt, ss and ff are those of the spec rows in ``signoff run
-signoff/at_sc.toml --only spec`` on the drawn layout, and sf is ``make
-overlap-sf`` on the same layout. At a capture of 1 the falling V1 pulls
-CLKB down through M2's gate, so the overlap at a capture of 0 is the longer
-one, and it is the one a race runs into.
+The figures at tt, ss and ff are those of the spec rows, from
+``python -m benches.overlap`` at each corner on the drawn layout's
+extracted netlist, and sf is ``make overlap-sf`` on the same layout. At a
+capture of 1 the falling V1 pulls CLKB down through M2's gate, so the
+overlap at a capture of 0 is the longer one, and it is the one a race runs
+into.
 
 .. list-table::
    :header-rows: 1
@@ -344,46 +360,45 @@ one, and it is the one a race runs into.
      - Race margin (ps)
      - M6, M7 margin (ps)
    * - tt
-     - 145.1
-     - 121.9
-     - 247.8
-     - 153.1
-     - 4.8
-     - 76.1
-     - 36.0
+     - 145.3
+     - 135.4
+     - 288.5
+     - 170.2
+     - 19.5
+     - 89.0
+     - 54.2
    * - ss
-     - 249.1
-     - 214.1
-     - 408.6
-     - 244.8
-     - 0.9
-     - 122.9
-     - 31.6
+     - 252.4
+     - 230.4
+     - 474.0
+     - 296.1
+     - 17.8
+     - 149.5
+     - 81.7
    * - ff
-     - 110.8
-     - 112.1
-     - 183.5
-     - 161.6
-     - 14.8
-     - 6.8
-     - 64.2
+     - 113.8
+     - 122.5
+     - 205.6
+     - 174.2
+     - 23.2
+     - 4.2
+     - 75.0
    * - sf
-     - 119.0
-     - 113.1
-     - 277.5
-     - 146.1
-     - 13.7
-     - 105.1
-     - 46.7
+     - 116.7
+     - 126.5
+     - 324.6
+     - 157.2
+     - 30.5
+     - 119.5
+     - 61.1
 
 TC1 is the greatest over the slews and the other window figures the least,
-so the margins are not differences of the columns. The least capture and
-M6, M7 margins are at 20 ps, the least race margin at 160 ps. The capture
-margin at ss, 0.9 ps, is the thinnest of the spec rows: a variant with a
-shorter inverter NMOS would lose it (CB-5). The race row binds at ff, with
-6.8 ps at a 160 ps ramp, where TOV is 155.8 ps against a TCL of 199.1 ps;
-in the block the Liberty's hold carries that margin, and holding it at ff
-takes 15 hold gates (``doc/block.rst``).
+so the margins are not differences of the columns. The least capture
+margins are at 20 ps, the least race margins at 160 ps, and the least M6,
+M7 margins at 20 ps, at ss at 50 ps. The race row binds at ff, with 4.2 ps
+at a 160 ps ramp, where the race overlap is 209.1 ps against a TCL of
+213.3 ps; in the block the Liberty's hold carries that margin, and holding
+it at ff takes 15 hold gates (``doc/block.rst``).
 
 The register against OpenSTA
 ----------------------------
@@ -394,22 +409,32 @@ a block uses it. Eight extracted flops form a shift register with each Q
 straight into the next D. The first D comes from the kit's buf_1, whose
 input moves a quarter period before each edge, and the last Q drives the
 kit's inv_1. CLK is a straight ramp, or comes from an extracted kit clock
-buffer (clkbuf_2, clkbuf_8 or clkbuf_16) whose input is a 100 ps ramp and
-whose output carries the eight CLK pins and a capacitor. The capacitor is
-chosen for the first edge's slew. The register runs 24 bits at 5 ns after
-two zeros, and a capture is wrong when a flop's Q before the next edge is
-not the level that its D held before the edge, or lies between the rails.
+buffer (clkbuf_8 or clkbuf_16) whose input is a 100 ps ramp and whose output
+carries the eight CLK pins and a capacitor. The capacitor brings the mean
+rise of the judged edges within 3% of the slew asked for, and is left out
+where the buffer alone is slower. clkbuf_4 alone gives 245 to 368 ps with
+eight of these flops, past the Liberty's range. The register runs 24 bits
+at 5 ns after two zeros, and a capture is wrong when a flop's Q before the
+next edge is not the level that its D held before the edge, or lies between
+the rails.
 
 The same register goes through OpenSTA on the corner's Liberty with an
 ideal clock, no skew and no wire, and each wrong capture is set against the
-hold slack of its path at the CLK slew of its own edge as run. The spec row
-``race_chain`` of ``signoff/at_sc.toml`` counts the wrong captures on paths
-that OpenSTA passes and must find none. It runs at ff, behind clkbuf_8 at
-140, 145 and 150 ps and from a 160 ps ramp.
+hold slack of its path at the CLK slew of its own edge as run. A wrong
+capture counts when OpenSTA passes the path, that is, when the slack is 0
+or more and the slew lies inside the Liberty's CLK range. The spec row
+``race_chain`` of ``signoff/at_sc.toml`` runs at ff, behind clkbuf_8 at
+140 and 150 ps and from a 160 ps ramp, and must count none.
 
-On the drawn cell the row fails. Behind clkbuf_8 with CLK at 138 to 142 ps,
-f6 takes f5's new 1 at two edges while OpenSTA's hold slack of that path is
-+0.17 ps, and that stands in ``signoff/pending``.
+``make race`` runs the register at tt, ss and ff, from ramps and from both
+buffers at 20, 50, 100, 130, 140, 150 and 160 ps: 63 points. The report,
+``reports/race_chain.txt``, names the sha256 of the extracted netlist and
+of each Liberty, and ``tests/test_race.py`` fails when either differs. On
+the drawn cell and the committed Liberty no capture went wrong at any point.
+OpenSTA's least hold slack was 10.95 ps (ff, 160 ps ramp), and 11.56 ps
+behind clkbuf_8 at 154.9 to 158.1 ps at ff. With eight flops and no
+capacitor, clkbuf_8 gives 147 to 152 ps at tt and 194 to 206 ps at ss, so
+its points below those slews run at that edge, and at ss outside the range.
 
 Checks of the figures
 ---------------------
@@ -446,10 +471,9 @@ expected failure with its row in ``signoff/pending``.
 Area
 ----
 
-The N row carries eleven gates, among them the inverter's 1.45 um gate and
-the two 0.85 um gates of M6 and M7, and sets the width. The P row holds
+The N row carries eleven gates, among them the inverter's 1.7 um gate and
+the 1.0 and 0.7 um gates of M6 and M7, and sets the width. The P row holds
 five devices and ends near the middle of the cell. At 19 sites the cell is
 1.19 times the kit's dfxtp_1 (20.02 um2), and that stands in
-``signoff/pending``. Its stick step took 33.5 CPU seconds with two search
-processes in the run of ``make stick-cost`` on commit 6712c9d
-(``reports/stick_cost.txt``).
+``signoff/pending``. Its stick step took 14.8 CPU seconds with two search
+processes in the run of ``make stick-cost`` in ``reports/stick_cost.txt``.

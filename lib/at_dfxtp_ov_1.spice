@@ -1,9 +1,9 @@
 * at_dfxtp_ov_1: written by cells/netlists from its Hdl21 module, do not edit
 *.PININFO CLK:I D:I VGND:B VNB:B VPB:B VPWR:B Q:O
 .subckt at_dfxtp_ov_1 CLK D VGND VNB VPB VPWR Q
-Xmn0 clkb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.45
-Xmn6 n67 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.85
-Xmn7 qi v1 n67 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.85
+Xmn0 clkb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.7
+Xmn6 qi CLK n67 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1
+Xmn7 n67 v1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.7
 Xmn8 qb qi VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 Xmn9 Q qb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 Xmp0 clkb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

@@ -40,8 +40,8 @@ module at_dfxtp_ov_1 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.301, 0.419);
-        $setuphold (posedge CLK, D, 0.078, 0.176, notifier);
+        (posedge CLK => (Q +: D)) = (0.344, 0.392);
+        $setuphold (posedge CLK, D, -0.032, 0.196, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -27,7 +27,7 @@ def test_the_report_is_of_this_netlist(report):
 
 
 @pytest.mark.xfail(strict=True, reason="every bit of the chain is captured at every point, but the capture margin "
-                                       "is at or below zero at 32 points and the race margin at 4 "
+                                       "is at or below zero at 5 points and the race margin at 3 "
                                        "(attest-rows:miss:overlap_corners)")
 def test_every_point_holds(report):
     failing = [point.name for point, figures in report.points.items() if not corners.holds(figures)]

@@ -37,6 +37,15 @@ def test_roles_are_found_by_their_nets():
     assert names["inverter"] == ["X9"] and names["m7"] == ["X0"] and names["m6"] == ["X4"]
 
 
+def test_roles_with_m6_at_qi_and_m7_at_the_rail():
+    swapped = (NETLIST.replace("X0 n67 v1 qi VNB", "X0 n67 v1 VGND VNB")
+               .replace("X4 VGND CLK n67 VNB", "X4 qi CLK n67 VNB"))
+    found = sizing.roles(swapped)
+    names = {role: [swapped.splitlines()[n].split()[0] for n in numbers] for role, numbers in found.items()}
+    assert names["m7"] == ["X0"] and names["m6"] == ["X4"] and names["inverter"] == ["X9"]
+    assert sorted(names["stack"]) == ["X1", "X2", "X5", "X6", "X7", "X8"]
+
+
 def test_stack_width_scales_the_junctions():
     edited = sizing.variant_netlist(NETLIST, sizing.Variant("narrow", stack_w=0.325))
     line = lines_of(edited, {"X5"})["X5"]
@@ -129,8 +138,8 @@ def test_the_schematic_takes_the_variant_sizes():
     text = (ROOT / "lib" / "at_dfxtp_ov_1.spice").read_text()
     edited = sizing.variant_schematic(text, sizing.Variant("x", 0.5, 1.4, 0.6, 1.1))
     assert "Xmn0 clkb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.4" in edited
-    assert "Xmn6 n67 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.6" in edited
-    assert "Xmn7 qi v1 n67 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.1" in edited
+    assert "Xmn6 qi CLK n67 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.6" in edited
+    assert "Xmn7 n67 v1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.1" in edited
     assert "Xmn4b n1b D n2b VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15" in edited
 
 

@@ -54,11 +54,18 @@ def test_a_stage_that_takes_its_neighbours_new_bit_is_wrong_once(monkeypatch):
     assert race.wrong_captures(levels_of(rows), VDD) == [(1, edge)]
 
 
-def test_a_level_between_the_rails_is_wrong_on_either_side(monkeypatch):
+def test_a_level_between_the_rails_is_one_wrong_capture(monkeypatch):
     edge = race.LEAD + 2
     rows = shifted(monkeypatch, 3, (1, 0, 1, 1, 0), {(1, edge): None})
-    # wrong as stage 1's capture at edge, and as stage 2's D at the next edge
-    assert race.wrong_captures(levels_of(rows), VDD) == [(1, edge), (2, edge + 1)]
+    # stage 1's capture, and not again as stage 2's D at the next edge
+    assert race.wrong_captures(levels_of(rows), VDD) == [(1, edge)]
+
+
+def test_a_d_between_the_rails_counts_where_no_capture_made_it(monkeypatch):
+    rows = shifted(monkeypatch, 3, (1, 0, 1, 1, 0))
+    edge = race.LEAD + 2
+    rows[0][edge - 1] = None  # the first flop's D from buf_1
+    assert race.wrong_captures(levels_of(rows), VDD) == [(0, edge)]
 
 
 def test_bit_of_takes_ten_percent_of_vdd_and_no_more():
@@ -70,14 +77,36 @@ def test_bit_of_takes_ten_percent_of_vdd_and_no_more():
     assert race.bit_of(-band, VDD) == 0
 
 
-def result(wrong, slacks):
-    return race.Result(race.Point("ff", race.RAMP, 160), 0.0, (160.0,) * race.edges(), tuple(wrong), slacks)
+def result(wrong, slacks, rises=None, allowed=(20.0, 160.0)):
+    return race.Result(race.Point("ff", race.RAMP, 160), 0.0, rises or (160.0,) * race.edges(), tuple(wrong), slacks,
+                       allowed)
 
 
 def test_a_wrong_capture_counts_where_the_slack_is_zero_and_not_just_below():
     slacks = {(1, 5): 0.0, (2, 5): -0.01, (3, 5): 0.01}
     found = result([(1, 5), (2, 5), (3, 5)], slacks)
     assert found.passed_wrong() == [(1, 5), (3, 5)]
+
+
+def test_a_wrong_capture_at_a_slew_the_liberty_does_not_allow_does_not_count():
+    rises = [150.0] * race.edges()
+    rises[6], rises[7] = 160.04, 160.06
+    found = result([(1, 6), (1, 7)], {(1, 6): 1.0, (1, 7): 1.0}, tuple(rises))
+    # 160.06 ps is given to OpenSTA as 160.1 ps, above the max_transition of 160 ps
+    assert found.passed_wrong() == [(1, 6)]
+    assert found.outside() == [7]
+
+
+def test_each_capture_takes_the_slack_at_its_own_edges_slew(monkeypatch):
+    monkeypatch.setattr(race, "STAGES", 2)
+    monkeypatch.setattr(race, "BITS", (1, 0, 1, 1))
+    rows = shifted(monkeypatch, 2, (1, 0, 1, 1))
+    values = levels_of(rows)
+    slews = [130.0 + edge for edge in range(race.edges())]
+    values.update({f"clk{edge}": slew * 1e-12 for edge, slew in enumerate(slews)})
+    by_slew = {(slew, 1): slew - 200.0 for slew in slews}
+    found = race.judge(race.Point("ff", race.RAMP, 130), 0.0, values, VDD, by_slew, (20.0, 160.0))
+    assert found.slacks == {(1, edge): slews[edge] - 200.0 for edge in range(race.LEAD, race.edges())}
 
 
 def test_the_first_stage_always_counts():
@@ -107,7 +136,8 @@ def sta_text(stages=race.STAGES, slews=("0.140000",), extra=(), done=True):
     for slew in slews:
         lines.append(f"PATHS {slew} {stages}")
         lines.append(f"HOLD {slew} f0/D D 0.5")
-        lines += [f"HOLD {slew} f{stage}/D f{stage - 1}/CLK 0.00{stage}" for stage in range(1, stages)]
+        lines += [f"HOLD {slew} f{stage}/D f{stage - 1}/{'Q' if stage % 2 else 'CLK'} 0.00{stage}"
+                  for stage in range(1, stages)]
     return "\n".join(lines + list(extra) + (["DONE"] if done else [])) + "\n"
 
 
@@ -119,7 +149,8 @@ def test_read_sta_gives_each_flop_to_flop_path():
 @pytest.mark.parametrize("text, message", [
     (sta_text(done=False), "ends before DONE"),
     (sta_text() + "HOLD 0.140000 f1/D f0/CLK 0.1\n", "after DONE"),
-    (sta_text(extra=["HOLD 0.140000 f3/D f0/CLK 0.1"]), "given twice|from f0/CLK"),
+    (sta_text(extra=["HOLD 0.140000 f3/D f0/CLK 0.1"]), "from f0/CLK"),
+    (sta_text(extra=["HOLD 0.140000 f3/D f2/Q 0.1"]), "given twice"),
     (sta_text(extra=["HOLD 0.140000 f7/D f5/CLK 0.1"]), "from f5/CLK"),
     (sta_text().replace("0.002", "nan"), "not a number"),
     (sta_text().replace("0.002", "0.0x2"), "not a number"),
@@ -196,13 +227,20 @@ def test_sta_without_the_liberty_fails(tmp_path):
 def test_sta_of_a_garbled_liberty_fails(tmp_path):
     garbled = tmp_path / "garbled.lib"
     garbled.write_text((ROOT / "lib" / "at_sc_ff.lib").read_text()[:5000])
-    with pytest.raises(BenchError):
+    with pytest.raises(BenchError, match="OpenSTA ended with status|Error"):
         race.sta(garbled, race.kit_liberty("ff"), [140.0], tmp_path / "sta")
 
 
 def test_no_kit_liberty_for_a_corner_it_lacks():
     with pytest.raises(BenchError, match="sf"):
         race.kit_liberty("sf")
+
+
+def test_a_header_of_another_supply_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    with pytest.raises(BenchError, match="1.95"):
+        race.prepare(CORNERS["ff"], NETLIST, EXTRACTED, tmp_path / "work", header)
 
 
 def test_a_missing_netlist_fails(tmp_path):
@@ -249,8 +287,8 @@ def planted(tmp_path_factory):
     patch.setattr(race, "STAGES", 4)
     patch.setattr(race, "BITS", (1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1))
     try:
-        [found] = race.measure([race.Point("ff", race.RAMP, 100)], netlist, EXTRACTED,
-                               {"ff": ROOT / "lib" / "at_sc_ff.lib"}, folder / "work", 1)
+        [found], _ = race.measure([race.Point("ff", race.RAMP, 100)], netlist, EXTRACTED,
+                                  {"ff": ROOT / "lib" / "at_sc_ff.lib"}, folder / "work", 1)
         yield found, race.STAGES, race.edges()
     finally:
         patch.undo()
@@ -272,3 +310,60 @@ def test_the_clock_slew_as_run_is_the_ramps(planted):
     found, _, _ = planted
     # a straight ramp's 20-80% time; one measured 10-90% or 0-100% would be a third longer or more
     assert all(rise == pytest.approx(100.0, abs=0.5) for rise in found.rises)
+
+
+# the committed report of make race
+
+REPORT = ROOT / "reports" / "race_chain.txt"
+
+
+@pytest.fixture(scope="module")
+def report():
+    return race.read_report(REPORT)
+
+
+def test_the_report_is_of_this_netlist_and_liberty(report):
+    assert race.digest(NETLIST) == report.netlist, f"{NETLIST} changed: run make race again"
+    for corner in ("tt", "ss", "ff"):
+        liberty = ROOT / "lib" / f"at_sc_{corner}.lib"
+        assert race.digest(liberty) == report.liberties.get(corner), f"{liberty} changed: run make race again"
+
+
+def test_no_wrong_capture_on_a_path_that_openSTA_passes(report):
+    assert report.points > 0
+    assert report.passed_wrong == 0
+
+
+def sample_report(points=1):
+    rows = "\n".join(f"ff ramp 160 0.0 160.0 160.0 0 -4.69 none 0" for _ in range(points))
+    return "\n".join([race.HEADER, f"netlist x sha256 {'a' * 64}", f"liberty ff y sha256 {'b' * 64}", "", "[points]",
+                      "corner clock slew load_ff clk_min_ps clk_max_ps outside slack_ps wrong passed", rows, "",
+                      "[verdict]",
+                      "points 1", "wrong captures 0", "wrong captures on a path that OpenSTA passes 0", ""])
+
+
+def test_read_report_reads_a_whole_report(tmp_path):
+    path = tmp_path / "report.txt"
+    path.write_text(sample_report())
+    found = race.read_report(path)
+    assert (found.netlist, found.liberties, found.points, found.passed_wrong) == ("a" * 64, {"ff": "b" * 64}, 1, 0)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace(race.HEADER, "race"), "first line"),
+    (lambda text: text.replace("sha256 " + "a" * 64, "sha256 xyz"), "no 'netlist"),
+    (lambda text: text.replace("liberty ff", "lib ff"), "no 'liberty"),
+    (lambda text: text.replace("[verdict]", "[verdicts]"), "verdict"),
+    (lambda text: text.replace("passes 0", "passes none"), "OpenSTA passes"),
+    (lambda text: text.replace("points 1", "points 2"), r"\[points\]"),
+])
+def test_read_report_refuses_a_garbled_report(tmp_path, edit, message):
+    path = tmp_path / "report.txt"
+    path.write_text(edit(sample_report()))
+    with pytest.raises(BenchError, match=message):
+        race.read_report(path)
+
+
+def test_read_report_without_a_report_fails(tmp_path):
+    with pytest.raises(BenchError, match="make race"):
+        race.read_report(tmp_path / "none.txt")

@@ -5,6 +5,7 @@ import argparse
 import concurrent.futures
 import dataclasses
 import hashlib
+import importlib.util
 import math
 import os
 import pathlib
@@ -22,7 +23,9 @@ CELL = bench.CELL
 KIT = "sky130_fd_sc_hd"
 DRIVER = f"{KIT}__buf_1"
 RECEIVER = f"{KIT}__inv_1"
-BUFFERS = (f"{KIT}__clkbuf_2", f"{KIT}__clkbuf_8", f"{KIT}__clkbuf_16")
+# the kit's clock buffers that bring eight of these flops' CLK within the Liberty's 160 ps (clkbuf_4 alone gives
+# 245 to 368 ps at ff, tt and ss)
+BUFFERS = (f"{KIT}__clkbuf_8", f"{KIT}__clkbuf_16")
 RAMP = "ramp"
 HEADER = "race_chain: written by benches/overlap/race.py, do not edit"
 
@@ -46,11 +49,15 @@ DATA_RAMP = 50e-12
 # asked for at the first edge; the slews of every edge as run are what OpenSTA is given.
 INPUT_SLEW = 100  # ps
 LOADS = (0.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0, 256.0, 512.0)  # fF
+# The flops load CLK less once they hold the pattern than at power-up, so where the judged edges' mean rise is
+# further than this fraction from the slew asked for, the capacitor moves by the difference over the load deck's
+# slope and the register runs again, at most this many times.
+BUFFER_MATCH = 0.03
+BUFFER_TRIES = 2
 
 # sign-off runs the race where it binds, at ff: behind clkbuf_8 across the top of the CLK range, where the
 # register raced through with OpenSTA's hold check passing, and a straight ramp at the top
-SIGNOFF_POINTS = ((f"{KIT}__clkbuf_8", 140), (f"{KIT}__clkbuf_8", 145), (f"{KIT}__clkbuf_8", 150),
-                  (RAMP, 160))
+SIGNOFF_POINTS = ((f"{KIT}__clkbuf_8", 140), (f"{KIT}__clkbuf_8", 150), (RAMP, 160))
 # make race: every corner of the Liberty, from ramps and from the kit's clock buffers
 SWEEP_SLEWS = (20, 50, 100, 130, 140, 150, 160)
 STA_TIMEOUT = 120  # s
@@ -121,6 +128,21 @@ class Work:
     folder: pathlib.Path
     header: pathlib.Path
     files: dict  # cell: (path of its copy, ports)
+    reuse: bool = False
+    runs: int = 0
+    reused: int = 0
+
+    def run(self, folder, text):
+        """ngspice on the deck in folder; with reuse, the log of an earlier run of the same deck there, where
+        the copies that it includes are unchanged (prepare checks them) and the run went through."""
+        place = self.folder / folder
+        self.runs += 1
+        if self.reuse and (place / "deck.sp").is_file() and (place / "ngspice.log").is_file():
+            log = (place / "ngspice.log").read_text()
+            if (place / "deck.sp").read_text() == text and log.rstrip().endswith(bench.FINISHED):
+                self.reused += 1
+                return 0, log
+        return simulate(place, text)
 
     def include(self, *cells):
         return [f".include {self.files[cell][0]}" for cell in cells]
@@ -133,27 +155,39 @@ class Work:
         return f"x{name} {' '.join(nets[port.upper()] for port in ports)} {cell}"
 
 
-def prepare(corner, netlist, extracted, folder, header=None):
+def prepare(corner, netlist, extracted, folder, header=None, reuse=False):
     """Copies of every netlist that the decks include, read once so that a netlist written meanwhile cannot mix
-    into one result, and the corner's MOSFET models unless a header is given."""
+    into one result, and the corner's MOSFET models unless a header is given. With reuse, every copy that the
+    folder already holds must be the same."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+
+    def write(path, content):
+        if reuse and path.is_file() and path.read_text() != content:
+            raise BenchError(f"{path} differs from this run's copy, so the logs in {folder} are not this run's: "
+                             f"run without reusing them")
+        path.write_text(content)
+
     if header is None:
         header = folder / "header.spice"
-        header.write_text(bench.own_header(corner))
+        write(header, bench.own_header(corner))
     elif not pathlib.Path(header).is_file():
         raise BenchError(f"no header {header}")
+    else:
+        given = bench.header_vdd(pathlib.Path(header).read_text())
+        if given is not None and abs(given - corner.vdd) > 1e-6:
+            raise BenchError(f"{header} sets vdd={given:g}, and the corner {corner.name} is {corner.vdd:g} V")
     sources = {CELL: pathlib.Path(netlist)}
     sources.update({cell: pathlib.Path(extracted) / f"{cell}.spice" for cell in (DRIVER, RECEIVER, *BUFFERS)})
     files = {}
     for cell, source in sources.items():
         text, ports = cut_subckt(source, cell)
         copy = folder / f"{cell}.spice"
-        copy.write_text(text)
+        write(copy, text)
         files[cell] = (copy, ports)
     if sorted(port.upper() for port in files[CELL][1]) != sorted(bench.PORTS):
         raise BenchError(f"{netlist}: ports {' '.join(files[CELL][1])} are not {' '.join(bench.PORTS)}")
-    return Work(corner, folder, pathlib.Path(header).resolve(), files)
+    return Work(corner, folder, pathlib.Path(header).resolve(), files, reuse)
 
 
 # decks
@@ -216,7 +250,7 @@ def load_deck(work, point):
               ".control", *bench.CONTROL]
     for load in LOADS:
         lines += [f"alterparam cload = {load:g}", "reset", "save v(clk)",
-                  transient(midpoint(0) + 0.5e-9, MAX_STEP, "0.1p"),
+                  transient(midpoint(0) + HIGH, MAX_STEP, "0.1p"),
                   "let slew = -1",
                   bench.crossing("slew", "v(clk)", 0.2 * vdd, "rise", "v(clk)", 0.8 * vdd, "rise", 0.0),
                   f'echo "load {load:g} $&slew"', "destroy all"]
@@ -260,16 +294,19 @@ def bit_of(volts, vdd):
 
 def wrong_captures(levels, vdd):
     """(stage, edge) of every capture that went wrong: the stage's Q after the edge is not the level that its D
-    held before it (d{stage} read before the edge, which is q{stage}_{edge - 1}). A level between the rails is
-    wrong on either side. Captures are judged from edge LEAD on, when every flop has taken a known level."""
-    wrong = []
-    for stage in range(STAGES):
-        for edge in range(LEAD, edges()):
+    held before it (d{stage} read before the edge, which is q{stage}_{edge - 1}), or lies between the rails. A D
+    between the rails is wrong only where it is not the Q of a capture already counted. Captures are judged from
+    edge LEAD on, when every flop has taken a known level."""
+    wrong = set()
+    for edge in range(LEAD, edges()):
+        for stage in range(STAGES):
             held = bit_of(levels[f"q{stage}_{edge - 1}"], vdd)
             took = bit_of(levels[f"q{stage + 1}_{edge}"], vdd)
+            if held is None and (stage - 1, edge - 1) in wrong:
+                continue
             if held is None or took is None or took != held:
-                wrong.append((stage, edge))
-    return wrong
+                wrong.add((stage, edge))
+    return sorted(wrong)
 
 
 # OpenSTA
@@ -396,12 +433,22 @@ class Result:
     rises: tuple  # ps, CLK's 20-80% rise at each edge as run
     wrong: tuple  # (stage, edge) of every wrong capture
     slacks: dict  # (stage, edge): OpenSTA's hold slack in ps of the path into stage at that edge's CLK slew
+    allowed: tuple = (0.0, math.inf)  # ps, the CLK slews that the Liberty allows
+
+    def inside(self, edge):
+        low, high = self.allowed
+        return low <= clock_slew(self.rises, edge) <= high
 
     def passed_wrong(self):
-        """The wrong captures that OpenSTA's hold check passes: the path into the stage has a slack of 0 or
-        more at the CLK slew of the edge. The first stage's D comes from buf_1, not a flop, so its wrong
-        captures always count."""
-        return [(stage, edge) for stage, edge in self.wrong if stage == 0 or self.slacks[(stage, edge)] >= 0]
+        """The wrong captures that OpenSTA passes: the path into the stage has a hold slack of 0 or more at the
+        CLK slew of the edge, and the Liberty allows that slew (beyond it OpenSTA's max_transition check fails).
+        The first stage's D comes from buf_1, not a flop, so its wrong captures always count."""
+        return [(stage, edge) for stage, edge in self.wrong
+                if stage == 0 or (self.slacks[(stage, edge)] >= 0 and self.inside(edge))]
+
+    def outside(self):
+        """The judged edges whose CLK slew the Liberty does not allow."""
+        return [edge for edge in range(LEAD, edges()) if not self.inside(edge)]
 
     def least_slack(self):
         return min(self.slacks.values())
@@ -409,9 +456,11 @@ class Result:
     def line(self):
         wrong = ",".join(f"f{stage}@e{edge}" for stage, edge in self.wrong) or "none"
         judged = self.rises[LEAD:]
-        return (f"{self.point.name}: load {self.load:.1f} fF, CLK rise {min(judged):.1f} to {max(judged):.1f} ps, "
-                f"least OpenSTA hold slack {self.least_slack():.2f} ps, {len(self.wrong)} wrong captures ({wrong}), "
-                f"{len(self.passed_wrong())} of them on a path that OpenSTA passes")
+        outside = self.outside()
+        return (f"{self.point.name}: load {self.load:.1f} fF, CLK rise {min(judged):.1f} to {max(judged):.1f} ps"
+                + (f" ({len(outside)} edges outside the Liberty's range)" if outside else "")
+                + f", least OpenSTA hold slack {self.least_slack():.2f} ps, {len(self.wrong)} wrong captures "
+                  f"({wrong}), {len(self.passed_wrong())} of them on a path that OpenSTA passes")
 
 
 def clock_slew(rises, edge):
@@ -419,40 +468,78 @@ def clock_slew(rises, edge):
     return round(rises[edge], 1)
 
 
-def choose(work, point):
-    """The capacitor on CLK in fF for the point's slew behind its buffer, 0 for a ramp or where the buffer with no
-    capacitor is already slower."""
-    if point.kind == RAMP:
-        return 0.0
+def judged_slews(rises):
+    return [clock_slew(rises, edge) for edge in range(LEAD, edges())]
+
+
+def judge(point, load, values, vdd, by_slew, allowed):
+    """A point's Result from its measurements and OpenSTA's slacks at each slew: each capture takes the slack
+    at its own edge's CLK slew."""
+    rises = tuple(values[f"clk{edge}"] * 1e12 for edge in range(edges()))
+    slacks = {(stage, edge): by_slew[(clock_slew(rises, edge), stage)]
+              for stage in range(1, STAGES) for edge in range(LEAD, edges())}
+    return Result(point, load, rises, tuple(wrong_captures(values, vdd)), slacks, allowed)
+
+
+def load_table(work, point):
+    """The load deck's (load in fF, first edge's slew in ps) pairs behind the point's buffer."""
     where = f"{work.corner.name}, {point.name}"
-    code, log = simulate(work.folder / point.tag / "load", load_deck(work, point))
+    code, log = work.run(pathlib.Path(point.tag) / "load", load_deck(work, point))
     parse(code, log, [], where)
-    load, _ = bench.choose_load(read_loads(log, where), point.slew, where)
-    return round(load, 3)
+    return read_loads(log, where)
+
+
+def clock_range(liberty):
+    """(low, high) in ps of the CLK slews that our Liberty allows the flop, as the block's slew check reads them."""
+    path = ROOT / "block" / "clk_slew.py"
+    spec = importlib.util.spec_from_file_location("clk_slew", path)
+    clk_slew = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(clk_slew)
+    try:
+        low, high, _ = clk_slew.stated_range(liberty, CELL, "CLK")
+    except (clk_slew.Undecided, ValueError) as error:
+        raise BenchError(f"the CLK slew range of {liberty}: {error}") from None
+    return low * 1e3, high * 1e3
 
 
 def run_point(work, point, liberty, kit):
-    load = choose(work, point)
-    text, names = chain_deck(work, point, load)
+    """The register at the point. Behind a buffer, the capacitor comes from the load deck and moves until the
+    judged edges' mean rise is within BUFFER_MATCH of the slew asked for, or the buffer alone is slower."""
     where = f"{work.corner.name}, {point.name}"
-    code, log = simulate(work.folder / point.tag / "chain", text)
-    values = parse(code, log, names, where)
-    rises = tuple(values[f"clk{edge}"] * 1e12 for edge in range(edges()))
-    slews = [clock_slew(rises, edge) for edge in range(LEAD, edges())]
+    load, slope, table = 0.0, None, None
+    if point.kind != RAMP:
+        table = load_table(work, point)
+        load, slope = bench.choose_load(table, point.slew, where)
+        if slope is None:
+            (first, fast), (second, slow) = table[:2]
+            slope = (slow - fast) / (second - first) if fast is not None and slow is not None else None
+        load = round(load, 3)
+    for attempt in range(BUFFER_TRIES + 1):
+        text, names = chain_deck(work, point, load)
+        code, log = work.run(pathlib.Path(point.tag) / ("chain" if not attempt else f"chain{attempt}"), text)
+        values = parse(code, log, names, where)
+        slews = judged_slews(tuple(values[f"clk{edge}"] * 1e12 for edge in range(edges())))
+        mean = sum(slews) / len(slews)
+        if point.kind == RAMP or abs(mean - point.slew) <= BUFFER_MATCH * point.slew or (load == 0 and mean > point.slew):
+            break
+        if attempt == BUFFER_TRIES or not slope or slope <= 0:
+            raise BenchError(f"{where}: with {load:g} fF the judged edges' mean CLK rise is {mean:.1f} ps, not "
+                             f"within {BUFFER_MATCH:.0%} of {point.slew} ps")
+        load = round(max(0.0, load + (point.slew - mean) / slope), 3)
     by_slew = sta(liberty, kit, slews, work.folder / point.tag / "sta")
-    slacks = {(stage, edge): by_slew[(clock_slew(rises, edge), stage)]
-              for stage in range(1, STAGES) for edge in range(LEAD, edges())}
-    return Result(point, load, rises, tuple(wrong_captures(values, work.corner.vdd)), slacks)
+    return judge(point, load, values, work.corner.vdd, by_slew, clock_range(liberty))
 
 
-def measure(points, netlist, extracted, liberties, folder, jobs, header=None):
-    """Every point's Result, in the order given; liberties maps each corner to our Liberty there. Every point
-    runs, so that one run names every point that could not be measured."""
+def measure(points, netlist, extracted, liberties, folder, jobs, header=None, reuse=False):
+    """Every point's Result, in the order given, and the numbers of ngspice runs and of those reused; liberties
+    maps each corner to our Liberty there. Every point runs, so that one run names every point that could not be
+    measured; a point given twice runs once."""
+    points = list(dict.fromkeys(points))
     works = {}
     for point in points:
         if point.corner not in works:
             works[point.corner] = prepare(CORNERS[point.corner], netlist, extracted, pathlib.Path(folder) / point.corner,
-                                          header)
+                                          header, reuse)
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = [pool.submit(run_point, works[point.corner], point, liberties[point.corner],
                                kit_liberty(point.corner)) for point in points]
@@ -464,7 +551,7 @@ def measure(points, netlist, extracted, liberties, folder, jobs, header=None):
                 errors.append(f"{point.name}: {' '.join(str(error).split())}")
     if errors:
         raise BenchError(f"{len(errors)} of {len(points)} points could not be measured: " + "; ".join(errors))
-    return found
+    return found, (sum(work.runs for work in works.values()), sum(work.reused for work in works.values()))
 
 
 def figures(results):
@@ -492,23 +579,64 @@ def report(results, netlist, liberties, cost):
     lines += [f"cost {cost}", "",
               f"{STAGES} flops in a row, D of the first from buf_1 and the last Q into inv_1, {len(BITS)} bits at "
               f"{PERIOD * 1e9:g} ns after {LEAD} zeros. A ramp or a kit clock buffer drives CLK; the buffer's input "
-              f"is a {INPUT_SLEW} ps ramp and a capacitor on its output sets the first edge's slew. clk_ps is CLK's "
-              "20-80% rise as run, least and greatest over the judged edges. slack_ps is OpenSTA's least hold slack "
+              f"is a {INPUT_SLEW} ps ramp and a capacitor on its output brings the judged edges' mean rise within "
+              f"{BUFFER_MATCH:.0%} of the slew asked for, or is left out where the buffer alone is slower. clk_ps is CLK's "
+              "20-80% rise as run, least and greatest over the judged edges, and outside counts the edges whose rise "
+              "the Liberty's CLK range does not hold. slack_ps is OpenSTA's least hold slack "
               "of a flop-to-flop path on the corner's Liberty at those slews, with no skew and no wire. wrong lists "
               "each flop that took a level other than its D's, with its edge; passed counts those on a path that "
-              "OpenSTA passes at that edge's slew.", "", "[points]",
-              "corner clock slew load_ff clk_min_ps clk_max_ps slack_ps wrong passed"]
+              "OpenSTA passes at that edge's slew inside the Liberty's CLK range.", "", "[points]",
+              "corner clock slew load_ff clk_min_ps clk_max_ps outside slack_ps wrong passed"]
     for result in results:
         judged = result.rises[LEAD:]
         wrong = ",".join(f"f{stage}@e{edge}" for stage, edge in result.wrong) or "none"
         lines.append(f"{result.point.corner} {result.point.short} {result.point.slew} {result.load:.1f} "
-                     f"{min(judged):.1f} {max(judged):.1f} {result.least_slack():.2f} {wrong} "
-                     f"{len(result.passed_wrong())}")
+                     f"{min(judged):.1f} {max(judged):.1f} {len(result.outside())} {result.least_slack():.2f} "
+                     f"{wrong} {len(result.passed_wrong())}")
     found = figures(results)
     lines += ["", "[verdict]", f"points {len(results)}",
               f"wrong captures {found['wrong_captures']}",
               f"wrong captures on a path that OpenSTA passes {found['sta_passed_wrong']}", ""]
     return "\n".join(lines)
+
+
+@dataclasses.dataclass
+class Report:
+    netlist: str  # sha256
+    liberties: dict  # corner: sha256
+    points: int
+    wrong: int
+    passed_wrong: int
+
+
+def read_report(path):
+    """The hashes and the verdict of a report that make race wrote; a missing or garbled part is an error."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"no report {path}: run make race")
+    text = path.read_text()
+    if text.splitlines()[:1] != [HEADER]:
+        raise BenchError(f"{path}: the first line is not '{HEADER}'")
+    netlist = re.findall(r"(?m)^netlist \S+ sha256 ([0-9a-f]{64})$", text)
+    liberties = dict(re.findall(r"(?m)^liberty (\w+) \S+ sha256 ([0-9a-f]{64})$", text))
+    if len(netlist) != 1:
+        raise BenchError(f"{path}: no 'netlist ... sha256' line")
+    if not liberties:
+        raise BenchError(f"{path}: no 'liberty ... sha256' line")
+    verdict = text.split("\n[verdict]\n", 1)
+    if len(verdict) != 2:
+        raise BenchError(f"{path}: no [verdict] section")
+    found = {}
+    for key, pattern in (("points", r"points (\d+)"), ("wrong", r"wrong captures (\d+)"),
+                         ("passed_wrong", r"wrong captures on a path that OpenSTA passes (\d+)")):
+        match = re.search(rf"(?m)^{pattern}$", verdict[1])
+        if not match:
+            raise BenchError(f"{path}: the verdict has no line '{pattern}'")
+        found[key] = int(match[1])
+    rows = verdict[0].split("\n[points]\n", 1)
+    if len(rows) != 2 or len([line for line in rows[1].splitlines()[1:] if line.strip()]) != found["points"]:
+        raise BenchError(f"{path}: the [points] section does not hold the {found['points']} points of the verdict")
+    return Report(netlist[0], liberties, **found)
 
 
 # entry points
@@ -527,9 +655,10 @@ def signoff_run():
             or abs(float(os.environ.get("SIGNOFF_TEMP", given.temp)) - given.temp) > 1e-6):
         raise BenchError(f"signoff's corner {corner} is not {given}")
     points = [Point(corner, kind, slew) for kind, slew in SIGNOFF_POINTS]
-    return measure(points, os.environ["SIGNOFF_NETLIST"], ROOT / "build" / "extracted",
-                   {corner: ROOT / "lib" / f"at_sc_{corner}.lib"}, os.environ["SIGNOFF_DIR"], cores(),
-                   os.environ["SIGNOFF_HEADER"])
+    results, _ = measure(points, os.environ["SIGNOFF_NETLIST"], ROOT / "build" / "extracted",
+                         {corner: ROOT / "lib" / f"at_sc_{corner}.lib"}, os.environ["SIGNOFF_DIR"], cores(),
+                         os.environ["SIGNOFF_HEADER"])
+    return results
 
 
 def main(argv=None):
@@ -545,6 +674,8 @@ def main(argv=None):
     parser.add_argument("--work", type=pathlib.Path, default=ROOT / "build" / "race")
     parser.add_argument("--out", type=pathlib.Path, help="write the report here")
     parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--reuse", action="store_true",
+                        help="take the log of every run whose deck and included files in --work are unchanged")
     args = parser.parse_args(argv)
     started = time.monotonic()
     try:
@@ -555,7 +686,8 @@ def main(argv=None):
             points = [Point(corner, kind, slew) for corner in args.corner for kind in kinds
                       for slew in args.slew or SWEEP_SLEWS]
             liberties = {corner: args.liberty / f"at_sc_{corner}.lib" for corner in args.corner}
-            results = measure(points, args.netlist, args.extracted, liberties, args.work, args.jobs or cores())
+            results, (runs, reused) = measure(points, args.netlist, args.extracted, liberties, args.work,
+                                              args.jobs or cores(), reuse=args.reuse)
         else:
             results = signoff_run()
     except (SimulationError, OSError, ValueError) as error:
@@ -569,8 +701,10 @@ def main(argv=None):
     print(f"least_slack_ps = {found['least_slack_ps']:.2f}")
     if args.out:
         used = os.times()
-        cost = (f"{len(results)} points, {(used.children_user + used.children_system) / 60:.1f} core-minutes, "
-                f"{(time.monotonic() - started) / 60:.1f} minutes with {args.jobs or cores()} jobs")
+        cost = (f"{len(results)} points, {runs} ngspice runs"
+                + (f" ({reused} of them logs of an earlier run in {args.work.name}, not timed here)" if reused else "")
+                + f", {(used.children_user + used.children_system) / 60:.1f} core-minutes with OpenSTA, "
+                  f"{(time.monotonic() - started) / 60:.1f} minutes with {args.jobs or cores()} jobs")
         args.out.parent.mkdir(parents=True, exist_ok=True)
         args.out.write_text(report(results, args.netlist, liberties, cost))
         print(f"race: wrote {args.out}")

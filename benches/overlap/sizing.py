@@ -61,17 +61,11 @@ def joint(stack_ws, clkb_ls, m6_ls, m7_ls):
                  for w in stack_ws for inv in clkb_ls for m6 in m6_ls for m7 in m7_ls)
 
 
-# The netlist as extracted, then variants around the region that runs moving one size at a time, at nine of the
-# first drawing's binding points (run once, not kept as a target), pointed to: a shorter inverter NMOS gains more
-# race margin at the hot corners than it costs capture at the cold ones, a wider stack buys capture and M6, M7
-# margin back, and a longer M7 adds to TCL and to TM6 + TM7.
-STUDY = (Variant("as extracted"), Variant("W 0.65 Linv 1.4", 0.65, 1.4, 0.85, 0.85),
-         Variant("W 0.65 Linv 1.5 L7 1.1", 0.65, 1.5, 0.85, 1.1)) + joint((0.80,), (1.3, 1.35, 1.4, 1.45, 1.5),
-                                                                         (0.85,), (1.1,)) + (
-    Variant("W 0.8 Linv 1.4", 0.80, 1.4, 0.85, 0.85), Variant("W 0.8 Linv 1.4 L6 0.6", 0.80, 1.4, 0.6, 0.85),
-    Variant("W 0.8 Linv 1.4 L6 1.1 L7 1.1", 0.80, 1.4, 1.1, 1.1), Variant("W 0.95 Linv 1.4 L7 1.1", 0.95, 1.4, 0.85, 1.1),
-    Variant("W 0.65 Linv 1.45", 0.65, 1.45, 0.85, 0.85), Variant("W 0.65 Linv 1.5", 0.65, 1.5, 0.85, 0.85),
-    Variant("W 0.65 Linv 1.55", 0.65, 1.55, 0.85, 0.85))
+# The netlist as extracted; the inverter NMOS longer a step at a time, which buys capture with race margin; and
+# M6 and M7 shorter, which give the N row back the length that the inverter NMOS takes.
+STUDY = ((Variant("as extracted"),) + joint((0.65,), (1.55, 1.6, 1.65, 1.7), (1.0,), (0.85,))
+         + joint((0.65,), (1.7,), (0.85,), (0.85, 0.7)) + joint((0.65,), (1.7,), (1.0,), (0.7,))
+         + joint((0.65,), (1.8,), (0.85,), (0.7,)))
 
 
 # the extracted netlist

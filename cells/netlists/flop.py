@@ -10,10 +10,10 @@ from .devices import WMIN, WN, WP, nfet, pfet
 STACK_FINGERS = 2
 STACK_W = WN
 # clock inverter NMOS: its length sets the overlap window
-CLKB_L = Decimal("1.45")
+CLKB_L = Decimal("1.7")
 # M6 (gate CLK) and M7 (gate V1): long enough that QI falls after V1 has settled
-M6_L = Decimal("0.85")
-M7_L = Decimal("0.85")
+M6_L = Decimal("1.0")
+M7_L = Decimal("0.7")
 if STACK_FINGERS not in (2, 3):
     raise ValueError(f"the stack is drawn in 2 or 3 fingers, not {STACK_FINGERS}")
 
@@ -48,10 +48,12 @@ class at_dfxtp_ov_1:
         mn4c = nfet(w=STACK_W)(d=n1c, g=D, s=n2c, b=VNB)
         mn3c = nfet(w=STACK_W)(d=n2c, g=CLK, s=VGND, b=VNB)
 
-    # second stage; M7 sits at QI so that n67 adds to the load that M6 and M7 discharge
+    # second stage. M6 sits at QI and M7 at the rail: QI's fall then reaches V1 only through M5's gate, so V1
+    # keeps M5 off and QI reaches 0 V after a capture of 0 that follows a 1, and QI is cut from n67 while CLK
+    # is low
     mp5 = pfet(w=WMIN)(d=qi, g=v1, s=VPWR, b=VPB)
-    mn7 = nfet(w=WMIN, l=M7_L)(d=qi, g=v1, s=n67, b=VNB)
-    mn6 = nfet(w=WMIN, l=M6_L)(d=n67, g=CLK, s=VGND, b=VNB)
+    mn6 = nfet(w=WMIN, l=M6_L)(d=qi, g=CLK, s=n67, b=VNB)
+    mn7 = nfet(w=WMIN, l=M7_L)(d=n67, g=v1, s=VGND, b=VNB)
 
     # output inverters; the first one's gates are QI's load, which slows QI's fall
     mp8 = pfet(w=WP)(d=qb, g=qi, s=VPWR, b=VPB)

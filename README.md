@@ -50,7 +50,8 @@ More targets serve the designer:
 |---|---|
 | `make stick-cost` | `reports/stick_cost.txt`: each cell's stick step on its own with two search processes, its CPU and wall time against the 2 core-minute budget, and whether it wrote the committed stick file (fails when a cell is over or differs) |
 | `make overlap-corners` | `reports/overlap_corners.txt`: at_dfxtp_ov_1's overlap bench and a chain of three flops at 270 points (five process corners, -40, 25 and 100 C, 1.60, 1.80 and 1.95 V, three CLK slews, CLK as a straight ramp and from a kit clkbuf_8), naming the extracted netlist's sha256; `tests/test_overlap_corners.py` reruns its worst points (`doc/overlap.rst`) |
-| `make sizing` | `reports/overlap_sizing.txt`: at_dfxtp_ov_1's stack, clock inverter NMOS, M6 and M7 resized jointly on its extracted netlist and screened at the binding points of the corner sweep `SWEEP` (default `reports/overlap_corners.txt`), with each variant's CLK capacitance, sites, V1 dip and supply current and its margins at signoff's corners; the committed table screened the sweep of the drawing before it (`reports/overlap_corners_linv16.txt`), and `reports/overlap_sizing_race300.txt` the race bound at 20 to 300 ps (`doc/overlap.rst`) |
+| `make sizing` | `reports/overlap_sizing.txt`: at_dfxtp_ov_1's stack, clock inverter NMOS, M6 and M7 resized jointly on its extracted netlist and screened at the binding points of the corner sweep `SWEEP` (default `reports/overlap_corners.txt`), with each variant's CLK capacitance, sites, V1 dip and supply current and its margins at signoff's corners; the committed table screened the sweep of the drawing before it (`reports/overlap_corners_linv145.txt`), and `reports/overlap_sizing_race300.txt` the race bound at 20 to 300 ps (`doc/overlap.rst`) |
+| `make race` | `reports/race_chain.txt`: eight extracted at_dfxtp_ov_1 in a shift register at tt, ss and ff, CLK from a ramp and from the kit's clkbuf_8 and clkbuf_16 at 20 to 160 ps, each wrong capture set against OpenSTA's hold slack of its path on the committed Liberty, naming the netlist's and the Liberty's sha256; `tests/test_race.py` fails when either differs (`doc/overlap.rst`) |
 | `make overlap-sf` | `build/overlap/sf/`: the overlap bench at the sf corner, which the sign-off does not run |
 | `make compare` | `reports/kit_compare.txt`: each of our cells against its kit counterpart in ngspice at tt, on `signoff extract` netlists of both, every input driven by the kit's buf_1 and from an ideal ramp (committed) |
 | `make mux4-sweep` | `reports/mux4_sweep.txt`: at_mux4_2's input inverters and S0 gates resized on its schematic, driven by buf_1 against the kit's mux4_2 |
