@@ -40,6 +40,6 @@ def instance(name, cell, ports, nets):
     return f"x{name} {' '.join(nets[port] for port in ports)} {cell}"
 
 
-def transient(stop):
-    return simsetup.transient(stop, MAX_STEP, "1p")
+def transient(stop, max_step=MAX_STEP):
+    return simsetup.transient(stop, max_step, "1p")
 

@@ -14,6 +14,14 @@ LATE = 1.1
 RESOLUTION_PS = 1
 SETTLED = 0.01
 WIDENINGS = 3
+# Q's fastest edges take about 21 ps (20-80%, ff): the CLK-to-Q runs step at most this far
+CLOCK_STEP = 1e-12
+# a hold trial's D leaves the level of the first edge late in the low phase before the capturing edge, or as a
+# flop's Q does, GUARD after the first edge's CLK ramp: either with its whole ramp in the high phase, or still
+# moving when CLK falls, which it crosses at ACROSS of its ramp. The hold is the longest of the three.
+HISTORIES = ("late", "early", "across")
+GUARD = 0.3e-9
+ACROSS = 0.85
 
 
 class FlopError(Exception):
@@ -89,7 +97,7 @@ def clock_point(session, corner, slew, load, run):
                 f"to={deck.seconds(start + 2 * high)}",
             ]
             names += [f"{kind}{name}" for kind in "dsebvl"]
-        text = session.run("\n".join([alter(times), "reset", deck.transient(edges[2] + 2 * high), *lines,
+        text = session.run("\n".join([alter(times), "reset", deck.transient(edges[2] + 2 * high, CLOCK_STEP), *lines,
                                       deck.echo(names), "destroy all"]))
         values = read_values(text, names, f"{session.folder} CLK slew {slew} load {load}")
         if (abs(values[f"vrise_{tag}"] - vdd) <= SETTLED * vdd and abs(values[f"vfall_{tag}"]) <= SETTLED * vdd):
@@ -172,7 +180,7 @@ class Trials:
             self.target = 1 - self.target     # a hold test captures the level that D leaves
         self.count = 0
 
-    def timing(self, clock_slew, data_slew, offset_ps, high):
+    def timing(self, clock_slew, data_slew, offset_ps, high, history="late"):
         load = self.cell.loads[0]
         span = self.span(clock_slew, data_slew)
         tc0 = 0.1e-9 + clock_slew / 1.2
@@ -180,10 +188,28 @@ class Trials:
         offset = offset_ps * 1e-12
         if self.kind == "setup":
             ta, tb = tc1 - offset, tc1 + 2 * span + 4 * high
+        elif history in ("early", "across"):
+            # CLK runs at a period of twice its high time, as a clock does, so the low phase is no longer than that
+            tc1 = tc0 + 2 * high
+            ta, tb = tc0 + clock_slew / 1.2 + GUARD + data_slew / 1.2, tc1 + offset
         else:
             ta, tb = tc1 - span, tc1 + offset
         return dict(cslew=clock_slew, dslew=data_slew, load=load, tc0=tc0, tc1=tc1, tc2=tc1 + 4 * high, high=high,
                     ta=ta, tb=tb)
+
+    def high(self, clock_slew, data_slew, history):
+        """CLK's high time; in the early history long enough that D's whole ramp lies in the first high phase, and in
+        the history across the fall just so long that CLK falls at ACROSS of D's ramp."""
+        high = high_time(clock_slew, self.cell.loads[0], self.corner.vdd)
+        if history == "early":
+            high = max(high, clock_slew / 0.6 + GUARD + data_slew / 0.6)
+        elif history == "across":
+            high = max(high, clock_slew / 1.2 + GUARD + ACROSS * data_slew / 0.6)
+        return high
+
+    def histories(self):
+        """A setup trial moves D once, the move that is bisected, so only the hold has a history to choose."""
+        return HISTORIES if self.kind == "hold" else ("late",)
 
     @staticmethod
     def span(clock_slew, data_slew):
@@ -197,46 +223,67 @@ class Trials:
         # D must come back no earlier than 50 ps after it left, or the PWL would turn back in time
         return -round((0.25e-9 + clock_slew / 0.6) * 1e12), reach
 
-    def run(self, clock_slew, data_slew, offset_ps, high, with_overlap=False):
+    def run(self, clock_slew, data_slew, offset_ps, high, history="late", with_overlap=False):
         self.count += 1
         vdd = self.corner.vdd
-        times = self.timing(clock_slew, data_slew, offset_ps, high)
+        times = self.timing(clock_slew, data_slew, offset_ps, high, history)
         tag = f"t{self.count}"
         out = "rise" if self.target else "fall"
         start = times["tc1"] - clock_slew / 1.2
         lines = [
+            f"meas tran b{tag} find v(q) at={deck.seconds(start - 1e-12)}",
             f"meas tran q{tag} find v(q) at={deck.seconds(times['tc1'] + high - 1e-12)}",
             f"meas tran d{tag} trig v(clk) val={vdd / 2:g} td={deck.seconds(start)} rise=1 "
             f"targ v(q) val={vdd / 2:g} td={deck.seconds(start)} {out}=1",
         ]
-        names = [f"q{tag}", f"d{tag}"]
+        names = [f"b{tag}", f"q{tag}", f"d{tag}"]
         if with_overlap:
             lines.append(f"meas tran o{tag} trig v(clk) val={vdd / 2:g} td={deck.seconds(start)} rise=1 "
                          f"targ v(x1.clkb) val={vdd / 2:g} td={deck.seconds(start)} fall=1")
             names.append(f"o{tag}")
         text = self.session.run("\n".join([alter(times), "reset", deck.transient(times["tc1"] + high), *lines,
                                            deck.echo(names), "destroy all"]))
-        where = f"{self.session.folder} {self.kind} {self.edge} offset {offset_ps} ps"
-        level = read_values(text, [f"q{tag}"], where)[f"q{tag}"]
+        where = f"{self.session.folder} {self.kind} {self.edge} D {history} offset {offset_ps} ps"
+        values = read_values(text, [f"b{tag}", f"q{tag}"], where)
+        # the first edge must have captured the level opposite to the target, or the trial tests nothing
+        if abs(values[f"b{tag}"] - (1 - self.target) * vdd) > BAND * vdd:
+            raise FlopError(f"{where}: Q was {values[f'b{tag}']:.3f} V before the capturing edge, "
+                            f"not the level that the first edge captured")
         found = optional_values(text, names)
-        return level, found[f"d{tag}"], found.get(f"o{tag}")
+        return values[f"q{tag}"], found[f"d{tag}"], found.get(f"o{tag}")
 
     def point(self, clock_slew, data_slew):
+        """The constraint at one pair of slews, the longest over the D histories, and the longest TOV seen."""
+        values, overlaps, timings = [], [], set()
+        for history in self.histories():
+            # a history whose deck is the same as one already run (a short D ramp) is not run again
+            timing = tuple(sorted(self.timing(clock_slew, data_slew, 0, self.high(clock_slew, data_slew, history),
+                                              history).items()))
+            if timing in timings:
+                continue
+            timings.add(timing)
+            value, overlap = self.bisected(clock_slew, data_slew, history)
+            values.append(value)
+            overlaps.append(overlap)
+        return max(values), max(overlaps)
+
+    def bisected(self, clock_slew, data_slew, history):
         vdd = self.corner.vdd
-        high = high_time(clock_slew, self.cell.loads[0], vdd)
+        high = self.high(clock_slew, data_slew, history)
         low_end, high_end = self.ends(clock_slew, data_slew)
-        level, reference, overlap = self.run(clock_slew, data_slew, high_end, high, with_overlap=True)
+        level, reference, overlap = self.run(clock_slew, data_slew, high_end, high, history, with_overlap=True)
         if abs(level - self.target * vdd) > BAND * vdd or reference is None:
-            raise FlopError(f"{self.session.folder}: with D {abs(high_end)} ps from the edge, Q ended at {level:.3f} V")
+            raise FlopError(f"{self.session.folder}: with D {abs(high_end)} ps from the edge (D {history}), "
+                            f"Q ended at {level:.3f} V")
         if overlap is None:
             raise FlopError(f"{self.session.folder}: no CLKB fall found after the CLK edge")
 
         def passes(offset):
-            level, delay, _ = self.run(clock_slew, data_slew, offset, high)
+            level, delay, _ = self.run(clock_slew, data_slew, offset, high, history)
             try:
                 return captured(level, delay, reference, self.target, vdd)
             except FlopError as error:
-                raise FlopError(f"{self.session.folder} offset {offset} ps: {error}") from None
+                raise FlopError(f"{self.session.folder} offset {offset} ps (D {history}): {error}") from None
 
         value, _ = bisect(passes, low_end, high_end)
         return value * 1e-12, overlap

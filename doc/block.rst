@@ -259,14 +259,14 @@ counts the hold gates in the routed netlist.
      - -41.0 ps, stage7 to stage8; 15 of the 15 direct links below 0
    * - tt and ff
      - 15 dlygate4sd3_1, one on each direct link
-     - 302.1 ps, stage15 to stage0
-     - 175.2 ps, stage15 to stage0
+     - 301.8 ps, stage15 to stage0
+     - 174.9 ps, stage15 to stage0
 
 The first row is ``block/hold.py`` on the block that the flow routed with
 the tt Liberty alone (the flow of ``make block`` with ``CORNERS=tt``, on
-the layout and Liberty of the commit that adds this text); the second is
-the same check on the block routed with ``CORNERS = tt ff`` (``make block``
-on the same commit). At ff the flop's hold at the block's 105.6 ps CLK slew
+the layout and Liberty of commit e60e5f2); the second is the same check on
+the block routed with ``CORNERS = tt ff`` (``make block`` on the same
+layout and the Liberty whose holds take the worst D history). At ff the flop's hold at the block's 105.6 ps CLK slew
 is 0.182 ns and its CLK-to-Q into one D pin 0.211 ns, so a direct link
 keeps 28 ps before the SDC's 0.1 ns of uncertainty and the skew; at tt its
 hold is 0.21 ns against a 0.30 ns CLK-to-Q rise.

@@ -86,7 +86,9 @@ resistors, capacitors and the legacy corner files) took about 7 s of each
 printed digits with the whole section and with this part (103.2442 ps and
 0.300655 fC).
 
-Transients use a 10 ps maximum step (DR-12), inputs are straight ramps whose
+Transients use a 10 ps maximum step (DR-12), and the flop's CLK-to-Q runs
+1 ps, because Q's fastest edges take about 21 ps (20-80%) at ff, where a
+10 ps step read them up to 2 ps slow. Inputs are straight ramps whose
 full length is the 20-80% slew over 0.6, delays are taken at 50% and slews
 from 20% to 80%, which are the thresholds the Liberty header states.
 
@@ -196,7 +198,20 @@ Setup and hold
    trial fails when Q ends more than 10% of VDD from the value it should
    capture, or when its CLK-to-Q is more than 10% above that of the far
    edge at the same slews (R2-4). Setup is the least passing offset before
-   CLK, hold the least passing offset after it. The CLK-to-Q of a late
+   CLK, hold the least passing offset after it. A hold trial captures one
+   level at a first edge, and D leaves it for the level that the next edge
+   must capture in one of three ways: late in the low phase before that
+   edge; as a flop's Q does, its ramp starting 0.3 ns after the first
+   edge's CLK ramp and ending inside the high phase; or from the same start
+   with CLK falling at 85% of its ramp. In the last two CLK's period is
+   twice its high time, which is lengthened to fit D's ramp. Each history
+   is bisected against its own far edge, and the hold is the longest. At
+   ff with D at 1.5 ns the early histories set it: the table gives 292 ps
+   for D's rise at CLK 100 ps, where the late history alone gives 264 ps,
+   which leaves CLK-to-Q 1.37 times that of the far edge after D left
+   across CLK's fall.
+   A setup trial moves D once, the move that is bisected, so it has no
+   history to choose. The CLK-to-Q of a late
    capture of 0 can sit near the 10% line over 170 ps of offsets, so two
    neighbouring CLK slews may land at either end of that stretch. Each row is
    therefore bisected again halfway along both CLK intervals (60 and 200 ps),
@@ -213,7 +228,15 @@ Hold and the race margin
    bisected at 70 ps at tt, and TOV is 161 ps. The signoff configuration
    therefore sets ``[models] differs.hold``, so signoff prints the holds and
    does not compare them, and ``tests/test_char_figures.py`` checks the
-   table against TOV and the bisected threshold.
+   table against TOV and the bisected threshold, with D leaving late and
+   early. The ``flop_liberty`` bench of ``signoff/at_sc.toml``
+   (``benches/flop_liberty.py``) runs a hold trial of its own at each
+   corner, D at 1.5 ns and CLK at 20, 100 and 160 ps, D leaving in the
+   high phase in three ways, and its row ``hold_history`` holds CLK-to-Q
+   at the Liberty's hold within 10% of that of a far D edge. Its row
+   ``clkq_fine_step`` holds the Liberty's CLK-to-Q delays and transitions
+   at 20 ps and 0.5 fF to a run at a 0.5 ps step, within the larger of 5%
+   and 2 ps.
 
 Cost
 ----

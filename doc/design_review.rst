@@ -1008,3 +1008,9 @@ before it is built.
        capture of 0 after 1 left QI above 0 V.
      - M6 at QI, M7 at the rail; window resized.
      - Spec row ``race_chain``; ``make race``.
+   * - HH-1
+     - medium
+     - At ff, D rising at 1.5 ns after leaving in the high phase, as a Q
+       does, left CLK-to-Q 1.37 times the far edge's at the Liberty's hold.
+     - Hold bisected over three D histories; CLK-to-Q at 1 ps steps.
+     - Spec rows ``hold_history``, ``clkq_fine_step``.

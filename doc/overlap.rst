@@ -431,7 +431,7 @@ buffers at 20, 50, 100, 130, 140, 150 and 160 ps: 63 points. The report,
 ``reports/race_chain.txt``, names the sha256 of the extracted netlist and
 of each Liberty, and ``tests/test_race.py`` fails when either differs. On
 the drawn cell and the committed Liberty no capture went wrong at any point.
-OpenSTA's least hold slack was 10.95 ps (ff, 160 ps ramp), and 11.56 ps
+OpenSTA's least hold slack was 10.44 ps (ff, 160 ps ramp), and 11.04 ps
 behind clkbuf_8 at 154.9 to 158.1 ps at ff. With eight flops and no
 capacitor, clkbuf_8 gives 147 to 152 ps at tt and 194 to 206 ps at ss, so
 its points below those slews run at that edge, and at ss outside the range.

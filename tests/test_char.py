@@ -104,6 +104,92 @@ def test_bisection_needs_its_ends_to_fail_and_pass():
         flop.bisect(threshold(-300)[0], -300, 300)
 
 
+# hold histories
+
+class FakeSession:
+    """Answers each run with Q's level before the capturing edge, after it, and CLK-to-Q."""
+
+    folder = "fake"
+
+    def __init__(self, before, after=0.0, delay=300e-12):
+        self.before, self.after, self.delay = before, after, delay
+
+    def run(self, text):
+        tag = next(line.split()[2][1:] for line in text.splitlines() if line.startswith("meas tran b"))
+        return (f"@v b{tag} {self.before}\n@v q{tag} {self.after}\n@v d{tag} {self.delay}\n"
+                f"@v o{tag} 150e-12\n")
+
+
+def trials(kind="hold", edge="rise", session=None):
+    return flop.Trials(session or FakeSession(VDD), FLOP, simsetup.CORNERS["tt"], kind, edge)
+
+
+@pytest.mark.parametrize("clock_slew, data_slew", [(0.02e-9, 1.5e-9), (0.16e-9, 0.25e-9), (0.1e-9, 0.01e-9)])
+def test_an_early_d_moves_in_the_high_phase_after_the_edge(clock_slew, data_slew):
+    hold = trials()
+    high = hold.high(clock_slew, data_slew, "early")
+    times = hold.timing(clock_slew, data_slew, 100, high, "early")
+    ramp_start, ramp_end = times["ta"] - data_slew / 1.2, times["ta"] + data_slew / 1.2
+    assert ramp_start == pytest.approx(times["tc0"] + clock_slew / 1.2 + flop.GUARD)
+    # the whole ramp lies before CLK starts to fall, and CLK's period is twice its high time
+    assert ramp_end <= times["tc0"] + high - clock_slew / 1.2 + 1e-15
+    assert times["tc1"] == pytest.approx(times["tc0"] + 2 * high)
+    assert times["tb"] == pytest.approx(times["tc1"] + 100e-12)
+
+
+def test_a_d_across_the_fall_is_at_its_share_of_the_ramp_when_clk_falls():
+    hold = trials()
+    clock_slew, data_slew = 0.1e-9, 1.5e-9
+    high = hold.high(clock_slew, data_slew, "across")
+    times = hold.timing(clock_slew, data_slew, 100, high, "across")
+    ramp_start = times["ta"] - data_slew / 1.2
+    assert (times["tc0"] + high - ramp_start) / (data_slew / 0.6) == pytest.approx(flop.ACROSS)
+
+
+def test_a_late_d_moves_in_the_low_phase_before_the_edge():
+    hold = trials()
+    high = hold.high(0.1e-9, 1.5e-9, "late")
+    times = hold.timing(0.1e-9, 1.5e-9, 100, high, "late")
+    assert times["tc0"] + high < times["ta"] - 1.5e-9 / 1.2
+    assert times["ta"] + 1.5e-9 / 1.2 < times["tc1"] - 0.1e-9 / 1.2
+
+
+def test_only_the_hold_has_histories():
+    assert trials().histories() == flop.HISTORIES
+    assert trials(kind="setup").histories() == ("late",)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_hold_is_the_longest_over_the_histories(monkeypatch, order):
+    found = dict(zip(flop.HISTORIES, [120e-12, 180e-12, 150e-12][::order]))
+    hold = trials()
+    monkeypatch.setattr(hold, "bisected", lambda clock, data, history: (found[history], 100e-12 + found[history] / 10))
+    value, overlap = hold.point(0.1e-9, 1.5e-9)
+    assert value == max(found.values())
+    assert overlap == pytest.approx(100e-12 + max(found.values()) / 10)
+
+
+def test_a_history_with_the_same_deck_runs_once(monkeypatch):
+    # a short D ramp fits the high phase either way, so the early and across histories are one deck
+    ran = []
+    hold = trials()
+    monkeypatch.setattr(hold, "bisected", lambda clock, data, history: ran.append(history) or (1e-10, 1e-10))
+    hold.point(0.1e-9, 0.01e-9)
+    assert ran == ["late", "early"]
+
+
+@pytest.mark.parametrize("before, fails", [(VDD * (1 - flop.BAND) + 0.001, False),
+                                           (VDD * (1 - flop.BAND) - 0.001, True)])
+def test_a_first_capture_that_missed_fails(before, fails):
+    # a hold of D's rise captures 0 at the second edge, so the first edge must have left Q at VDD
+    hold = trials(session=FakeSession(before))
+    if fails:
+        with pytest.raises(flop.FlopError, match="before the capturing edge"):
+            hold.run(0.1e-9, 1.5e-9, 100, 1e-9, "early")
+    else:
+        assert hold.run(0.1e-9, 1.5e-9, 100, 1e-9, "early")[0] == 0.0
+
+
 # worst side state, screening
 
 def figures_of(delays):

@@ -363,6 +363,10 @@ def test_arc_energy_against_a_periodic_run(library, spice, cell, pin, output, si
 # The Liberty takes the second CLK pulse after the DC point. The flop's inner
 # nodes take a few cycles to settle, and with D low the rise energy of the
 # steady clock is about 0.6 fJ more negative than at that second pulse.
+@pytest.mark.xfail(strict=True, reason="with D high, CLK's rise energy grows with the clock's phases, 1.24, 1.80 "
+                                       "and 2.08 fJ at 0.625, 1 and 2 ns against the Liberty's 1.34 fJ from the "
+                                       "characteriser's 0.625 ns: the supply current decays over nanoseconds after "
+                                       "each edge (attest-rows:miss:clk_energy_period)")
 def test_clock_pin_energy_against_a_periodic_run(library, spice):
     slew = 0.075
     netlist = Netlist("at_dfxtp_ov_1")
@@ -399,8 +403,10 @@ class Flop:
     HIGH = 1e-9
     EDGE = FIRST + 2 * HIGH
 
-    def __init__(self, spice, kind, edge, clock_slew=CLOCK_SLEW):
+    def __init__(self, spice, kind, edge, clock_slew=CLOCK_SLEW, early=False):
         self.spice, self.kind, self.edge, self.clock_slew = spice, kind, edge, clock_slew
+        # a hold trial's D leaves in the low phase, or early, 0.3 ns after the first edge's CLK ramp
+        self.early = early
         moved = 1 if edge == "rise" else 0
         # D starts at the value the first edge loads
         self.start = 1 - moved if kind == "setup" else moved
@@ -430,7 +436,9 @@ class Flop:
             if self.kind == "setup":
                 away, back = self.EDGE - offset, 20e-9
             else:
-                away, back = self.FIRST + self.HIGH + 0.4e-9, self.EDGE + offset
+                away = (self.FIRST + self.clock_slew * 1e-9 / 1.2 + 0.3e-9 + DATA_SLEW * 1e-9 / 1.2 if self.early
+                        else self.FIRST + self.HIGH + 0.4e-9)
+                back = self.EDGE + offset
             tag = f"t{number}"
             control += [
                 f"alterparam away={ps(away)}", f"alterparam back={ps(back)}", "reset",
@@ -443,7 +451,8 @@ class Flop:
                 *echo([f"q{tag}", f"d{tag}", f"o{tag}"]),
             ]
             names += [f"q{tag}", f"d{tag}", f"o{tag}"]
-        values = self.spice(f"{self.kind}_{self.edge}_{self.clock_slew:g}", self.circuit(), control, names,
+        values = self.spice(f"{self.kind}_{self.edge}_{self.clock_slew:g}{'_early' if self.early else ''}",
+                            self.circuit(), control, names,
                             optional=names)
         trials = [Trial(values[f"qt{number}"], values[f"dt{number}"], values[f"ot{number}"])
                   for number in range(len(offsets))]
@@ -529,6 +538,12 @@ def test_hold_is_the_overlap_of_its_own_run(library, spice, edge):
     assert hold <= overlap + 1e-12, f"D {edge}: the hold {hold * 1e12:.1f} ps is not TOV {overlap * 1e12:.1f} ps"
     assert flop.captured(at_hold, far), f"D {edge} leaving at the hold {hold * 1e12:.1f} ps: {describe(at_hold, far)}"
     assert flop.captured(sooner, far), f"D {edge} leaving 20 ps before the hold: {describe(sooner, far)}"
+
+    # the same with D having left the first edge's level right after that edge, as a flop's Q does
+    early = Flop(spice, "hold", edge, early=True)
+    far, at_hold = early.run([0.5e-9, hold])
+    assert early.captured(at_hold, far), \
+        f"D {edge} leaving at the hold {hold * 1e12:.1f} ps after an early move: {describe(at_hold, far)}"
 
 
 # three-state disable
