@@ -464,9 +464,6 @@ def test_tov_against_the_clock_inverter(fresh, hand):
     assert_near(results[SLEW].tov, step_estimate(hand, "clkb"), "TOV")
 
 
-@pytest.mark.xfail(strict=True, reason="TM6 + TM7 at 100 ps is 1.34 times the estimate (214.1 against 159.8 ps "
-                                       "with the inverter NMOS at 1.45 um), so half the figure still falls inside "
-                                       "the band and a factor of 2 would not show (attest-rows:miss:tm67_estimate)")
 def test_tm67_against_m6_and_m7(fresh, hand):
     # C on qi and the current of M6 and M7 in series with V1 high and qi at VDD/2
     results, _ = fresh
