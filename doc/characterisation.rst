@@ -278,12 +278,13 @@ alone (H-4). The README gives the step's time pinned to two cores.
 Results
 -------
 
-The specify delays in ``lib/CELL.v`` are the tt tables at 0.1 ns and
-0.01 pF, and give the cells' speed at a glance (ns, rise then fall). The
-``$setuphold`` limits are the tables' entries at 0.01 ns of D slew (the
-point nearest 0.1 ns) and 0.1 ns of CLK slew, the greater of rise and fall:
--0.032 ns of setup and 0.196 ns of hold. Both lie below the flop's own
-CLK-to-Q, so a shift register of these flops meets them in simulation.
+The specify delays in ``lib/CELL.v`` are the tt tables' entries at the
+index points nearest 0.1 ns and 0.01 pF, and give the cells' speed at a
+glance (ns, rise then fall). The ``$setuphold`` limits are the tables'
+entries at 0.01 ns of D slew (the point nearest 0.1 ns) and 0.1 ns of CLK
+slew, the greater of rise and fall: -0.032 ns of setup and 0.196 ns of
+hold. Both lie below the flop's own CLK-to-Q, so a shift register of these
+flops meets them in simulation.
 
 .. list-table::
    :header-rows: 1
