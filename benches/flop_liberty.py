@@ -86,14 +86,18 @@ def liberty_cell(path):
     return cells[CELL]
 
 
+def one_timing(cell, pin, kind):
+    """The one timing group of a pin with the timing_type kind."""
+    timings = [timing for timing in libread.timings(libread.pins(cell)[pin]) if timing.get("timing_type") == kind]
+    if len(timings) != 1:
+        raise BenchError(f"{CELL}/{pin} has {len(timings)} {kind} arcs, not one")
+    return timings[0]
+
+
 def holds(cell):
     """{(D edge, D slew s, CLK slew s): hold s} from hold_rising's tables, at the trial's D slew and CLK slews."""
-    data = libread.pins(cell)["D"]
-    arcs = [timing for timing in libread.timings(data) if timing.get("timing_type") == "hold_rising"]
-    if len(arcs) != 1:
-        raise BenchError(f"{CELL}/D has {len(arcs)} hold_rising arcs, not one")
     found = {}
-    for group in arcs[0].groups:
+    for group in one_timing(cell, "D", "hold_rising").groups:
         if group.kind in ("rise_constraint", "fall_constraint"):
             table = libread.table(group)
             for clock in CLOCK_SLEWS:
@@ -106,12 +110,8 @@ def holds(cell):
 
 def arcs(cell, load):
     """{(table kind, edge): s} of CLK to Q at ARC_SLEW and the load in pF."""
-    out = libread.pins(cell)["Q"]
-    timings = [timing for timing in libread.timings(out) if timing.get("timing_type") == "rising_edge"]
-    if len(timings) != 1:
-        raise BenchError(f"{CELL}/Q has {len(timings)} rising_edge arcs, not one")
     found = {}
-    for group in timings[0].groups:
+    for group in one_timing(cell, "Q", "rising_edge").groups:
         if group.kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             table = libread.table(group)
             found[group.kind] = interpolate(table.index_1, table.index_2, table.values, ARC_SLEW * 1e9, load) * 1e-9
@@ -121,8 +121,7 @@ def arcs(cell, load):
 
 
 def lightest(cell):
-    out = libread.pins(cell)["Q"]
-    timing = next(timing for timing in libread.timings(out) if timing.get("timing_type") == "rising_edge")
+    timing = one_timing(cell, "Q", "rising_edge")
     return libread.table(next(group for group in timing.groups if group.kind == "cell_rise")).index_2[0]
 
 

@@ -157,16 +157,21 @@ def driver_path():
     return folder / "libs.ref" / DRIVER_LIBRARY / "spice" / f"{DRIVER_LIBRARY}.spice"
 
 
+def find_subckt(path, cell):
+    """One subcircuit's text, from a netlist file that may hold other cells."""
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*\n", pathlib.Path(path).read_text(),
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if match is None:
+        raise BenchError(f"{path}: no '.subckt {cell}'")
+    return match.group(0)
+
+
 def kit_subckt(cell):
     """One subcircuit's text, cut from the kit's SPICE netlist."""
     path = driver_path()
     if not path.is_file():
         raise BenchError(f"no kit netlist {path}: {cell} is taken from it")
-    match = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*\n", path.read_text(),
-                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if match is None:
-        raise BenchError(f"{path}: no '.subckt {cell}'")
-    return match.group(0)
+    return find_subckt(path, cell)
 
 
 def read_driver():

@@ -728,6 +728,15 @@ def measure_slew(work, ports, slew, clock=None, search=True):
                   values["v1_least"], -values["dut_current"])
 
 
+def write_copy(path, content, reuse):
+    """Writes a run folder's copy of an input; with reuse, a copy already there must be the same."""
+    path = pathlib.Path(path)
+    if reuse and path.is_file() and path.read_text() != content:
+        raise BenchError(f"{path} differs from this run's copy, so the logs in {path.parent} are not this run's: "
+                         f"run without reusing them")
+    path.write_text(content)
+
+
 def prepare(corner, netlist, folder, header=None, buffer=None, reuse=False):
     """The Work and the port order for runs at one corner in folder. Without a header file, one for the corner is
     written into the folder. With reuse, every copy that the folder already holds must be the same."""
@@ -736,10 +745,7 @@ def prepare(corner, netlist, folder, header=None, buffer=None, reuse=False):
     text, ports = read_netlist(netlist)
 
     def write(path, content):
-        if reuse and path.is_file() and path.read_text() != content:
-            raise BenchError(f"{path} differs from this run's copy, so the logs in {folder} are not this run's: "
-                             f"run without reusing them")
-        path.write_text(content)
+        write_copy(path, content, reuse)
 
     if header is None:
         header = folder / "header.spice"

@@ -14,7 +14,7 @@ import subprocess
 import sys
 import time
 
-from benches.kit_compare.bench import BenchError
+from benches.kit_compare.bench import BenchError, find_subckt
 from benches.overlap import bench
 from simsetup import CORNERS, NUMBER, Corner, SimulationError, cores, kit_root, parse, simulate, transient
 
@@ -114,11 +114,7 @@ def cut_subckt(path, cell):
     path = pathlib.Path(path)
     if not path.is_file():
         raise BenchError(f"no netlist {path}: run 'make extract'")
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*\n", path.read_text(),
-                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if match is None:
-        raise BenchError(f"{path}: no '.subckt {cell}'")
-    body = match.group(0)
+    body = find_subckt(path, cell)
     return body, re.sub(r"\n\+", " ", body).splitlines()[0].split()[2:]
 
 
@@ -163,10 +159,7 @@ def prepare(corner, netlist, extracted, folder, header=None, reuse=False):
     folder.mkdir(parents=True, exist_ok=True)
 
     def write(path, content):
-        if reuse and path.is_file() and path.read_text() != content:
-            raise BenchError(f"{path} differs from this run's copy, so the logs in {folder} are not this run's: "
-                             f"run without reusing them")
-        path.write_text(content)
+        bench.write_copy(path, content, reuse)
 
     if header is None:
         header = folder / "header.spice"
