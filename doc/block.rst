@@ -308,26 +308,26 @@ A register of kit flops was not routed to compare.
 The run
 -------
 
-The 8-core CI run of commit 4814b3f (``bash .ci/run`` on a clean clone,
+The 8-core CI run of commit 44c0106 (``bash .ci/run`` on a clean clone,
 README), where ``make block`` ran beside the characteriser:
 
-- ORFS took 83 s of wall time and 2.1 core-minutes, against the plan's
+- ORFS took 77 s of wall time and 2.7 core-minutes, against the plan's
   budget of 8 (``build/block/cost.txt``), and put in 15 hold gates;
 - the even-row check: 4 double-height instances, 0 findings, 14 row edges
   showing the expected rail, after detailed placement and on the routed
   block;
-- the CLK slew check after clock-tree synthesis: 16 pins, 86.2 to
-  130.7 ps, 0 findings; on the routed block with its SPEF, 86.3 to
-  130.4 ps at tt and 79.4 to 101.7 ps at ff, 0 findings;
+- the CLK slew check after clock-tree synthesis: 16 pins, 90.0 to
+  136.8 ps, 0 findings; on the routed block with its SPEF, 89.7 to
+  136.1 ps at tt and 82.9 to 105.6 ps at ff, 0 findings;
 - the hold check on the routed block with its SPEF: 18 hold checks, 16 of
-  them on at_dfxtp_ov_1/D, worst slack 262.1 ps at tt and 140.1 ps at ff
-  (stage15 to stage0), 0 findings; the worst hold skew 2.7 ps at tt and
-  2.3 ps at ff (stage8 to stage9);
+  them on at_dfxtp_ov_1/D, worst slack 301.8 ps at tt and 174.9 ps at ff
+  (stage15 to stage0), 0 findings; the worst hold skew 0.7 ps at tt and
+  0.8 ps at ff (stage0 to stage1);
 - the flow's final report: no setup or hold violation, worst setup slack
-  1.80 ns at 5 ns, no slew, capacitance or fanout violation, and 0 antenna
+  1.82 ns at 5 ns, no slew, capacitance or fanout violation, and 0 antenna
   violations;
 - signoff's ``routed`` check: the block uses at_dfxtp_ov_1, at_einvp_1,
-  at_mux2i_1 and at_mux4_2 as now drawn, LVS matches 690 devices, and Magic
+  at_mux2i_1 and at_mux4_2 as now drawn, LVS matches 694 devices, and Magic
   and the kit's KLayout deck find no DRC violation. Its six other items are
-  the undrawn cells, each a row of ``signoff/pending``. signoff reports 172
+  the undrawn cells, each a row of ``signoff/pending``. signoff reports 167
   routed instances, fill and taps included.

@@ -241,7 +241,7 @@ Hold and the race margin
 Cost
 ----
 
-The characterise step of ``.ci/run`` on a clean clone of commit 4814b3f, on
+The characterise step of ``.ci/run`` on a clean clone of commit 44c0106, on
 8 cores, where the three corners and the block ran at once
 (``build/char/CORNER/cost.txt``):
 
@@ -254,26 +254,27 @@ The characterise step of ``.ci/run`` on a clean clone of commit 4814b3f, on
      - Wall time on 8 workers
    * - tt
      - 35
-     - 9.0
-     - 3.9 minutes
+     - 7.8
+     - 3.3 minutes
    * - ss
      - 35
-     - 10.9
-     - 4.5 minutes
+     - 9.2
+     - 3.7 minutes
    * - ff
      - 35
-     - 8.3
-     - 3.8 minutes
+     - 7.2
+     - 3.2 minutes
 
-The three corners take 28.2 core-minutes, and the whole step, with the
-Verilog writer and the block, took 317 s. The ff corner adds 8.3
+The three corners take 24.2 core-minutes, and the whole step, with the
+Verilog writer and the block, took 273 s. The ff corner adds 7.2
 core-minutes, and the plan's budget is 45 core-minutes for all ten cells at
-three corners. at_mux4_2's six arcs take about half of the jobs' time (S0
-alone 126 s at ss in ``make liberty`` of the same code on 8 cores, one
-corner at a time). The first
-version of ``char`` loaded the whole combined section in every process and
-ran every side state over the whole grid, which took 24.8 core-minutes at tt
-alone (H-4). The README gives the step's time pinned to two cores.
+three corners. By the jobs' own times in that run, at_mux4_2's six arcs
+take 43 to 50% of each corner and at_dfxtp_ov_1 34 to 39%, more than half
+of it in its two hold jobs, which bisect three D histories at each point. The
+first version of ``char`` loaded the whole combined section in every
+process and ran every side state over the whole grid, which took 24.8
+core-minutes at tt alone (H-4). The README gives the step's time pinned to
+two cores.
 
 Results
 -------

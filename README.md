@@ -65,11 +65,11 @@ More targets serve the designer:
 
 `.ci/run` builds the library from a clean clone, extracts it, characterises it and routes the block at once (`make -j3 liberty block`), runs `make test` and the whole `signoff run`, prints `signoff/pending`, and fails when the sign-off says FAIL.
 
-The runs below were made on clean clones with an empty HOME on the same 8-core machine, one after the other: the 8-core run on commit 4814b3f first, then the two-core one on commit 9476977, which differs from it only in two block scripts sharing their parsing. The cells step holds the stick step of every cell (`reports/stick_cost.txt` gives each one's CPU time with two search processes), the drawing, Magic and the LEF writer. The characterise step runs `char` at tt, ss and ff and writes the Verilog, and routes the block at the same time (`make -j3 liberty block`), with its checks: even rows, CLK slews at tt and ff, and hold at tt and ff on the routed SPEF. `build/char/CORNER/cost.txt` gives the characteriser's ngspice time and `build/block/cost.txt` the block's. The tests run the stick step again for at_einvp_1 and at_mux2i_1, the block's checks on its databases, the overlap bench at tt, the overlap bench and the chain at the worst point of each bound of `reports/overlap_corners.txt` with their second simulation (`tests/test_overlap_corners.py`, 51 s of wall time and 1.2 core-minutes on its own pinned to two cores, with its unit tests), the comparison bench, the block's hold check and its tests (`tests/test_block_hold.py`), and the second simulations of the Liberty figures, of the block's CLK slew and of the ff hold in a direct link.
+The runs below were made on clean clones with an empty HOME on the same 8-core machine, one after the other: the 8-core run on commit 44c0106 first, then the two-core one on commit c4fd740, which differs from it only in three benches sharing helpers and leaves the cells, the characteriser and the block as they were. The cells step holds the stick step of every cell (`reports/stick_cost.txt` gives each one's CPU time with two search processes), the drawing, Magic and the LEF writer. The characterise step runs `char` at tt, ss and ff and writes the Verilog, and routes the block at the same time (`make -j3 liberty block`), with its checks: even rows, CLK slews at tt and ff, and hold at tt and ff on the routed SPEF. `build/char/CORNER/cost.txt` gives the characteriser's ngspice time and `build/block/cost.txt` the block's. The tests run the stick step again for at_einvp_1 and at_mux2i_1, the block's checks on its databases, the overlap bench at tt, the overlap bench and the chain at the worst point of each bound of `reports/overlap_corners.txt` with their second simulation (`tests/test_overlap_corners.py`, 51 s of wall time and 1.2 core-minutes on its own pinned to two cores, with its unit tests), the comparison bench, the block's hold check and its tests (`tests/test_block_hold.py`), and the second simulations of the Liberty figures, of the block's CLK slew and of the ff hold in a direct link.
 
 | Run | Install | Cells | Extraction | Characterise and block | Tests | Sign-off | Wall time |
 |---|---|---|---|---|---|---|---|
-| `taskset -c 0,1 bash .ci/run`, 2 cores | 43 s | 47 s | 4 s | 747 s | 455 s | 229 s | 25 min 25 s |
-| `bash .ci/run`, 8 cores | 57 s | 25 s | 4 s | 317 s | 237 s | 75 s | 11 min 55 s |
+| `taskset -c 0,1 bash .ci/run`, 2 cores | 43 s | 35 s | 3 s | 693 s | 311 s | 200 s | 21 min 25 s |
+| `bash .ci/run`, 8 cores | 60 s | 25 s | 3 s | 273 s | 249 s | 87 s | 11 min 37 s |
 
-In the two-core run the whole of `.ci/run` took 46.2 core-minutes (user and system time), the characteriser's ngspice 22.2 core-minutes (7.1 at tt, 8.7 at ss, 6.4 at ff), and the block's ORFS run 1.7 core-minutes in 148 s. In the 8-core run the whole run took 53.2 core-minutes, the characteriser's ngspice 28.2 core-minutes (9.0 at tt, 10.9 at ss, 8.3 at ff), and ORFS 2.1 core-minutes in 83 s. The ff corner costs 6.4 to 8.3 core-minutes of ngspice and the third corner of signoff's logic, liberty, arcs and spec checks: the sign-off step took 229 s on two cores, where it took 203 s with two corners in the two-core run of commit 203b894. In the two-core run every step is inside its budget in the plan's table; tt and ss alone take 15.8 of the 20 core-minutes that the plan gives the first four cells there. The characteriser's decks took 24.2 core-minutes of ngspice at tt and ss alone in a two-core run of commit 385d17f, so this machine's speed can differ from run to run by a factor of two. Both runs passed 604 tests with 9 expected failures and ended SIGNOFF OPEN, every failure on `signoff/pending`.
+In the two-core run the whole of `.ci/run` took 39.3 core-minutes (user and system time), the characteriser's ngspice 20.5 core-minutes (6.6 at tt, 7.7 at ss, 6.2 at ff), and the block's ORFS run 1.7 core-minutes in 112 s. In the 8-core run the whole run took 49.8 core-minutes, the characteriser's ngspice 24.2 core-minutes (7.8 at tt, 9.2 at ss, 7.2 at ff), and ORFS 2.7 core-minutes in 77 s. The ff corner costs 6.2 to 7.2 core-minutes of ngspice and the third corner of signoff's logic, liberty, arcs and spec checks. In the two-core run every step is inside its budget in the plan's table; tt and ss alone take 14.3 of the 20 core-minutes that the plan gives the first four cells there. The characteriser's decks took 24.2 core-minutes of ngspice at tt and ss alone in a two-core run of commit 385d17f, so this machine's speed can differ from run to run by a factor of two. Both runs passed 682 tests with 7 expected failures and ended SIGNOFF OPEN, every failure on `signoff/pending`.
