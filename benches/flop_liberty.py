@@ -4,14 +4,13 @@ CLK edge and lightest load with a step fine enough for Q's edge."""
 
 import argparse
 import dataclasses
-import os
 import pathlib
 import sys
 
 from benches.kit_compare.bench import BenchError
 from benches.overlap import bench
 from char import libread
-from simsetup import CORNERS, Corner, SimulationError, parse, simulate
+from simsetup import CORNERS, SimulationError, parse, simulate
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELL = "at_dfxtp_ov_1"
@@ -20,7 +19,7 @@ CELL = "at_dfxtp_ov_1"
 # captures it, leaves it for the level that the second edge must capture, and comes back the Liberty's hold
 # after the second edge. D leaves as a flop's Q does, its ramp starting GUARD after the first edge and ending
 # inside the high phase; or still moving when CLK falls, at ACROSS of its ramp; or with its midpoint at CLK's fall.
-FIRST = 2e-9
+FIRST = bench.FIRST  # s, CLK's first rising midpoint, as in the overlap bench's waveforms
 HIGH = 3.5e-9
 PERIOD = 7e-9
 SECOND = FIRST + PERIOD
@@ -95,7 +94,7 @@ def one_timing(cell, pin, kind):
 
 
 def holds(cell):
-    """{(D edge, D slew s, CLK slew s): hold s} from hold_rising's tables, at the trial's D slew and CLK slews."""
+    """{(D edge, CLK slew s): hold s} from hold_rising's tables, at the trial's D slew and each of its CLK slews."""
     found = {}
     for group in one_timing(cell, "D", "hold_rising").groups:
         if group.kind in ("rise_constraint", "fall_constraint"):
@@ -109,7 +108,7 @@ def holds(cell):
 
 
 def arcs(cell, load):
-    """{(table kind, edge): s} of CLK to Q at ARC_SLEW and the load in pF."""
+    """{table kind: s} of CLK to Q (cell_rise, cell_fall and both transitions) at ARC_SLEW and the load in pF."""
     found = {}
     for group in one_timing(cell, "Q", "rising_edge").groups:
         if group.kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
@@ -126,17 +125,6 @@ def lightest(cell):
 
 
 # decks
-
-def ramp_pairs(centres, slew, vdd, start):
-    """PWL pairs of a signal that starts at start (0 or 1) and crosses VDD/2 at each centre with a straight ramp
-    of the 20-80% slew."""
-    half = slew * bench.FULL_RAMP / 2
-    level, pairs = start, [(0, start * vdd)]
-    for centre in centres:
-        pairs += [(centre - half, level * vdd), (centre + half, (1 - level) * vdd)]
-        level = 1 - level
-    return pairs
-
 
 def opening(title, header, netlist, ports, load):
     nets = {"CLK": "clk", "D": "d", "Q": "q", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
@@ -179,11 +167,12 @@ def arc_deck(header, netlist, ports, corner, load):
     """Q rises at the second edge and falls at the third, at ARC_SLEW and the load, with a step of FINE_STEP."""
     vdd = corner.vdd
     edges = [FIRST + number * PERIOD for number in range(3)]
-    clock = ramp_pairs([time for edge in edges for time in (edge, edge + HIGH)], ARC_SLEW, vdd, 0)
-    data = ramp_pairs((FIRST + HIGH, SECOND + HIGH), bench.DATA_RAMP / bench.FULL_RAMP, vdd, 0)
+    # the overlap bench's waveforms, which share FIRST; D moves a quarter period before each edge
+    clock = bench.clock_pwl(ARC_SLEW * 1e12, vdd, period=PERIOD, high=HIGH, edges=len(edges))
+    data = bench.data_pwl(vdd, bits=(0, 1, 0), period=PERIOD)
     lines = opening(f"CLK to Q at {ARC_SLEW * 1e9:g} ns and {load * 1e3:g} fF, {FINE_STEP * 1e12:g} ps step",
                     header, netlist, ports, load)
-    lines += [f"vclk clk 0 pwl({bench.points(clock)})", f"vd d 0 pwl({bench.points(data)})", ".control",
+    lines += [f"vclk clk 0 pwl({clock})", f"vd d 0 pwl({data})", ".control",
               *bench.CONTROL, "save v(clk) v(q)",
               f"tran 0.1p {bench.ps(edges[2] + HIGH)} 0 {bench.ps(FINE_STEP)}"]
     for out, edge in (("rise", edges[1]), ("fall", edges[2])):

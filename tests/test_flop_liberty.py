@@ -27,7 +27,7 @@ def test_interpolation_is_exact_at_the_grid_and_bilinear_between():
     index_1, index_2 = (0.0, 1.0), (0.0, 2.0)
     values = ((1.0, 3.0), (5.0, 11.0))
     assert flop_liberty.interpolate(index_1, index_2, values, 1.0, 2.0) == pytest.approx(11.0)
-    # by hand: along index_2 at x=0.5, 2.0 and 8.0, then half way along index_1
+    # by hand: half way along index_2 (y=1.0) the two rows give 2.0 and 8.0, then half way along index_1 (x=0.5)
     assert flop_liberty.interpolate(index_1, index_2, values, 0.5, 1.0) == pytest.approx(5.0)
     assert flop_liberty.interpolate(index_1, index_2, values, 0.25, 0.0) == pytest.approx(2.0)
 

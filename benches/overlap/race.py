@@ -4,6 +4,7 @@ that goes wrong in ngspice where OpenSTA passes the flop-to-flop path."""
 import argparse
 import concurrent.futures
 import dataclasses
+import functools
 import hashlib
 import importlib.util
 import math
@@ -482,8 +483,10 @@ def load_table(work, point):
     return read_loads(log, where)
 
 
+@functools.lru_cache(maxsize=None)
 def clock_range(liberty):
-    """(low, high) in ps of the CLK slews that our Liberty allows the flop, as the block's slew check reads them."""
+    """(low, high) in ps of the CLK slews that our Liberty allows the flop, as the block's slew check reads them;
+    read once for each Liberty."""
     path = ROOT / "block" / "clk_slew.py"
     spec = importlib.util.spec_from_file_location("clk_slew", path)
     clk_slew = importlib.util.module_from_spec(spec)
